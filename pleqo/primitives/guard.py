@@ -1,0 +1,65 @@
+from dataclasses import dataclass
+
+from .. import draw, pdk
+from ..circuit import Circuit
+
+# ntap1 pieces draw nBuLay, which needs 1 um of width (NBL.a)
+WIDTH = {"ptap1": 0.8, "ntap1": 1.0}
+METAL_INSET = 0.15
+
+
+@dataclass
+class Ring:
+    kind: str
+    net: str
+    well: str
+    cell: object
+    circuit: Circuit
+    outer: tuple
+    inner: tuple
+    width: float
+
+
+def build(layout, name, kind, inner, net, well):
+    """Closed ring of kind (ptap1 or ntap1) around the box inner = (x1, y1, x2, y2), tied to net."""
+    if kind not in WIDTH:
+        raise ValueError(f"guard ring kind must be ptap1 or ntap1, not {kind!r}")
+    width = WIDTH[kind]
+    x1, y1, x2, y2 = inner
+    if x2 - x1 <= 0 or y2 - y1 <= 0:
+        raise ValueError(f"guard ring {name}: empty inner box {inner}")
+    ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
+    cell = layout.create_cell(name)
+
+    # sides: the vertical ones own the corners so that no two pieces overlap
+    pieces = [
+        (ox1, oy1, width, oy2 - oy1),
+        (x2, oy1, width, oy2 - oy1),
+        (x1, oy1, x2 - x1, width),
+        (x1, y2, x2 - x1, width),
+    ]
+    for px, py, pw, pl in pieces:
+        tap = pdk.instantiate(layout, kind, w=pdk.um(pw), l=pdk.um(pl))
+        draw.place(cell, tap, px, py)
+
+    # one continuous Metal1 ring over the pieces, which leave gaps at their joints
+    inset = METAL_INSET
+    draw.box(cell, "Metal1", ox1 + inset, oy1 + inset, ox2 - inset, oy1 + width - inset)
+    draw.box(cell, "Metal1", ox1 + inset, oy2 - width + inset, ox2 - inset, oy2 - inset)
+    draw.box(cell, "Metal1", ox1 + inset, oy1 + inset, ox1 + width - inset, oy2 - inset)
+    draw.box(cell, "Metal1", ox2 - width + inset, oy1 + inset, ox2 - inset, oy2 - inset)
+
+    area = (ox2 - ox1) * (oy2 - oy1) - (x2 - x1) * (y2 - y1)
+    perimeter = 2 * ((ox2 - ox1) + (oy2 - oy1)) + 2 * ((x2 - x1) + (y2 - y1))
+    circuit = Circuit(name, [net, well])
+    circuit.add(kind, "ring", dict(w=width, l=perimeter / 2, a=area, p=perimeter), tie=net, well=well)
+    return Ring(kind, net, well, cell, circuit, (ox1, oy1, ox2, oy2), inner, width)
+
+
+def is_closed(ring):
+    """True when the ring's Activ is one piece with exactly one hole."""
+    active = draw.region(ring.cell, "Activ").merged()
+    if active.count() != 1:
+        return False
+    polygon = next(active.each())
+    return polygon.holes() == 1

@@ -1,0 +1,51 @@
+from pleqo import draw, pdk
+from pleqo.cells import gm_cell
+from pleqo.primitives import guard, quad
+
+
+def built():
+    return gm_cell.build(pdk.new_layout())
+
+
+def labels(cell):
+    found = {}
+    layout = cell.layout()
+    for metal in ("Metal1", "Metal3"):
+        texts = cell.shapes(layout.layer(*draw.tech.layer(metal + ".text")))
+        pins = draw.region(cell, metal + ".pin", recursive=False)
+        for shape in texts.each():
+            point = shape.text.trans.disp
+            if pins.interacting(draw.db.Region(draw.db.Box(point, point).enlarged(1))).count():
+                found[shape.text.string] = metal
+    return found
+
+
+def test_size_within_cell_limits():
+    cell = built()
+    assert cell.width <= 30.0
+    assert cell.height <= 40.0
+    box = cell.cell.dbbox()
+    assert box.width() <= 30.0 and box.height() <= 40.0
+
+
+def test_every_port_labelled_on_metal():
+    cell = built()
+    assert set(labels(cell.cell)) == set(gm_cell.PORTS)
+
+
+def test_quads_centred_and_rings_closed():
+    cell = built()
+    for q in cell.quads.values():
+        assert quad.centroid_error(q) < draw.tech.GRID
+    for ring in cell.rings.values():
+        assert guard.is_closed(ring)
+
+
+def test_netlists_agree_on_devices():
+    cell = built()
+    spice = cell.circuit.spice().splitlines()
+    cdl = cell.circuit.cdl().splitlines()
+    mos = [line for line in spice if line.startswith("X")]
+    assert len(mos) == sum(1 for d in cell.circuit.devices if d.kind in ("nmos", "pmos"))
+    assert sum(1 for line in cdl if line.startswith("R")) == 2
+    assert all(" sub " in line for line in cdl if "sg13_lv_nmos" in line)

@@ -1,0 +1,57 @@
+import pytest
+
+from pleqo import pdk, tech
+from pleqo.primitives import guard, quad
+
+
+def leg_quad(layout):
+    spec = quad.QuadSpec("legs", "nmos", 2.4, [1.5, 1.125, 1.125],
+                         quad.Unit("b1", ["wp", "s", "m"], ["dp", "s", "m", "tb"]),
+                         quad.Unit("a2", ["wn", "s", "m"], ["dn", "s", "m", "ta"]),
+                         ports=["wp", "wn", "dp", "dn", "ta", "tb"])
+    return quad.build(layout, spec)
+
+
+def test_quad_centroids_coincide():
+    built = leg_quad(pdk.new_layout())
+    assert quad.centroid_error(built) < tech.GRID
+    names = {name for name, _ in built.centroids}
+    assert names == {"b1", "a2"}
+    assert len(built.centroids) == 6
+
+
+def test_unit_moved_by_hand_is_off_centroid():
+    built = leg_quad(pdk.new_layout())
+    name, index, placed = built.units[0]
+    placed.x += 0.5
+    assert quad.centroid_error(built) == pytest.approx(0.25)
+
+
+def test_quad_dummies_and_circuit():
+    built = leg_quad(pdk.new_layout())
+    devices = built.circuit.devices
+    active = [d for d in devices if not d.name.startswith("dum")]
+    dummies = [d for d in devices if d.name.startswith("dum")]
+    assert len(active) == 12
+    assert all(set(d.pins.values()) == {"vss"} for d in dummies)
+    assert len(dummies) == 2 * 8 + 4
+
+
+def test_guard_ring_closed():
+    layout = pdk.new_layout()
+    ring = guard.build(layout, "ring", "ptap1", (0, 0, 12, 9), "vss", "sub")
+    assert guard.is_closed(ring)
+    assert ring.circuit.devices[0].pins == {"tie": "vss", "well": "sub"}
+
+
+def test_guard_ring_cut_is_open():
+    layout = pdk.new_layout()
+    ring = guard.build(layout, "ring", "ntap1", (0, 0, 6, 5), "vdd", "nw")
+    instance = next(ring.cell.each_inst())
+    instance.delete()
+    assert not guard.is_closed(ring)
+
+
+def test_guard_ring_rejects_empty_box():
+    with pytest.raises(ValueError):
+        guard.build(pdk.new_layout(), "ring", "ptap1", (0, 0, 0, 5), "vss", "sub")
