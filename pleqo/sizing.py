@@ -43,8 +43,8 @@ class Row:
     unit_width: float = 2.4
     tail_width: float = 2.0
     tail_length: float = 5.0
-    switch_width: float = 0.3
-    switch_length: float = 0.13
+    inverter_width: float = 0.3
+    inverter_length: float = 0.13
     steer_width: float = 1.0
     steer_length: float = 0.13
 

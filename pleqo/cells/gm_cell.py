@@ -116,9 +116,8 @@ def _island(layout, cell, circuit, row, name, x0, y0, y_top, x_limit):
     steer = Stack("steer", "pmos", row.steer_width, [row.steer_length] * 4,
                   ["pwm_b", "pwm", "pwm", "pwm_b"], ["sum_p", "dp", "dump", "dn", "sum_n"], "vdd")
     inverter_p = Stack("invp", "pmos", row.steer_width, [row.steer_length], ["pwm"], ["pwm_b", "vdd"], "vdd")
-    switches = Stack("invn", "nmos", row.switch_width, [row.switch_length],
-                     ["pwm"], ["pwm_b", "vss"], "vss")
-    for stack in (steer, inverter_p, switches):
+    inverter_n = Stack("invn", "nmos", row.inverter_width, [row.inverter_length], ["pwm"], ["pwm_b", "vss"], "vss")
+    for stack in (steer, inverter_p, inverter_n):
         circuit.include(stack.circuit(), stack.name, {n: n for n in stack.circuit().ports})
 
     # ntap ring around the PMOS row
@@ -135,8 +134,8 @@ def _island(layout, cell, circuit, row, name, x0, y0, y_top, x_limit):
     circuit.include(ring.circuit, "ntap", {"vdd": "vdd", "nw": "nw"})
     ox1, oy1, ox2, oy2 = ring.outer
     draw.box(cell, "NWell", ox1 - 0.24, oy1 - 0.24, ox2 + 0.24, oy2 + 0.24)
-    if ox2 + 0.24 > x_limit - 0.3 or oy1 - 0.24 - 1.0 < y0 + 0.6 + row.switch_width:
-        raise ValueError(f"{name}: switch island does not fit beside the narrow quad")
+    if ox2 + 0.24 > x_limit - 0.3 or oy1 - 0.24 - 1.0 < y0 + 0.6 + row.inverter_width:
+        raise ValueError(f"{name}: steering island does not fit beside the narrow quad")
 
     # PMOS row, gates on top
     y_row = ring_y + 0.7
@@ -152,8 +151,6 @@ def _island(layout, cell, circuit, row, name, x0, y0, y_top, x_limit):
     for index in (0, 3):
         gx, gy = placed_steer.contacts[index]
         gate_via(cell, gx, gy, y_pwm_b)
-    for index in (1, 2):
-        gx, gy = placed_steer.contacts[index]
     g1, g2 = placed_steer.contacts[1], placed_steer.contacts[2]
     draw.hwire(cell, "Metal1", g1[0], g2[0], g1[1], 0.32)
     gate_via(cell, g1[0], g1[1], y_pwm)
@@ -182,27 +179,27 @@ def _island(layout, cell, circuit, row, name, x0, y0, y_top, x_limit):
         col_stubs[net] = (x, yv + 0.45)
 
     # inverter NMOS below the ring
-    y_sw = y0 + 0.6
-    xw = ox1 + 0.2
-    placed_sw = draw_stack(cell, switches, xw, y_sw, 1)
-    sw_edge = y_sw + row.switch_width
-    y_sw_pwm = sw_edge + 1.25
-    gx, gy = placed_sw.contacts[0]
-    gate_via(cell, gx, gy, y_sw_pwm)
-    tracks.append(("pwm", y_sw_pwm, xw - 0.3, x_right + 0.3))
-    draw.hwire(cell, "Metal2", xw - 0.3, x_right + 0.3, y_sw_pwm)
-    for index, net in enumerate(switches.cols):
-        x = placed_sw.col_x(index)
+    y_inv = y0 + 0.6
+    x_inv = ox1 + 0.2
+    placed_invn = draw_stack(cell, inverter_n, x_inv, y_inv, 1)
+    inv_edge = y_inv + row.inverter_width
+    y_inv_pwm = inv_edge + 1.25
+    gx, gy = placed_invn.contacts[0]
+    gate_via(cell, gx, gy, y_inv_pwm)
+    tracks.append(("pwm", y_inv_pwm, x_inv - 0.3, x_right + 0.3))
+    draw.hwire(cell, "Metal2", x_inv - 0.3, x_right + 0.3, y_inv_pwm)
+    for index, net in enumerate(inverter_n.cols):
+        x = placed_invn.col_x(index)
         if net == "vss":
-            draw.vwire(cell, "Metal1", x, y0 - QUAD_GAP - 0.2, y_sw + 0.1)
+            draw.vwire(cell, "Metal1", x, y0 - QUAD_GAP - 0.2, y_inv + 0.1)
         else:
-            yv = y_sw + row.switch_width / 2
+            yv = y_inv + row.inverter_width / 2
             col_via(cell, x, yv, below=0.2)
             draw.vwire(cell, "Metal2", x, yv - 0.15, yv + 0.6)
-            col_stubs["sw_" + net] = (x, yv)
+            col_stubs["inv_" + net] = (x, yv)
 
     return {"ring": ring, "tracks": tracks, "cols": col_stubs, "x_right": x_right, "steer": placed_steer,
-            "switches": placed_sw, "y_pwm_b": y_pwm_b, "outer": ring.outer}
+            "inverter": placed_invn, "y_pwm_b": y_pwm_b, "outer": ring.outer}
 
 
 def _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, height):
@@ -225,7 +222,7 @@ def _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, 
     for net in ("sum_p", "dp", "dump", "dn", "sum_n"):
         cx, cy = cols[net]
         trunks.append(Trunk(net, cx, cy - 0.15, top if net not in ("dp", "dn") else y_wide + wide.height, (cy,)))
-    bx, by = cols["sw_pwm_b"]
+    bx, by = cols["inv_pwm_b"]
     trunks.append(Trunk("pwm_b", bx, by + 0.3, island["y_pwm_b"] + 0.2, (by + 0.45,)))
     trunks.append(Trunk("pwm", island["x_right"], bottom, island["y_pwm_b"] + 0.7))
     return trunks
