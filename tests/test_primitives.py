@@ -33,7 +33,7 @@ def test_quad_dummies_and_circuit():
     active = [d for d in devices if not d.name.startswith("dum")]
     dummies = [d for d in devices if d.name.startswith("dum")]
     assert len(active) == 12
-    assert all(set(d.pins.values()) == {"vss"} for d in dummies)
+    assert all({d.pins[t] for t in "dgs"} == {"vss"} and d.pins["b"] == "sub" for d in dummies)
     assert len(dummies) == 2 * 8 + 4
 
 

@@ -97,26 +97,16 @@ def build(layout, row=None, name="gm_cell"):
     trunks = _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, height)
     _draw_trunks(cell, trunks, tracks)
     _ports(cell, trunks, ring, island, height)
-    _fix_body(circuit)
     return GmCell(layout, cell, circuit, width, height, {"wide": wide, "narrow": narrow, "tail": tail},
                   {"ptap": ring, "ntap": island["ring"]}, trunks)
-
-
-def _fix_body(circuit):
-    """NMOS bodies sit on the substrate and PMOS bodies on the ntap ring's well."""
-    for device in circuit.devices:
-        if device.kind == "nmos":
-            device.pins["b"] = "sub"
-        elif device.kind == "pmos":
-            device.pins["b"] = "nw"
 
 
 def _island(layout, cell, circuit, row, name, x0, y0, y_top, x_limit):
     """PMOS steering switches and the pwm inverter in an ntap ring, the inverter NMOS below it."""
     steer = Stack("steer", "pmos", row.steer_width, [row.steer_length] * 4,
-                  ["pwm_b", "pwm", "pwm", "pwm_b"], ["sum_p", "dp", "dump", "dn", "sum_n"], "vdd")
-    inverter_p = Stack("invp", "pmos", row.steer_width, [row.steer_length], ["pwm"], ["pwm_b", "vdd"], "vdd")
-    inverter_n = Stack("invn", "nmos", row.inverter_width, [row.inverter_length], ["pwm"], ["pwm_b", "vss"], "vss")
+                  ["pwm_b", "pwm", "pwm", "pwm_b"], ["sum_p", "dp", "dump", "dn", "sum_n"], "nw")
+    inverter_p = Stack("invp", "pmos", row.steer_width, [row.steer_length], ["pwm"], ["pwm_b", "vdd"], "nw")
+    inverter_n = Stack("invn", "nmos", row.inverter_width, [row.inverter_length], ["pwm"], ["pwm_b", "vss"], "sub")
     for stack in (steer, inverter_p, inverter_n):
         circuit.include(stack.circuit(), stack.name, {n: n for n in stack.circuit().ports})
 

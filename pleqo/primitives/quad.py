@@ -31,7 +31,8 @@ class QuadSpec:
     lengths: list
     a: Unit
     b: Unit
-    body: str = "vss"
+    tie: str = "vss"
+    body: str = "sub"
     ports: list = field(default_factory=list)
 
 
@@ -57,7 +58,7 @@ def _rename(unit, index, ports):
 def build(layout, spec):
     """Common-centroid quad A B / B A with a ring of dummy units; returns the cell, circuit and centroids."""
     cell = layout.create_cell(spec.name)
-    ports = set(spec.ports) | {spec.body}
+    ports = set(spec.ports) | {spec.tie, spec.body}
     span = Stack("probe", spec.kind, spec.width, spec.lengths, spec.a.gates, spec.a.cols, spec.body).span
     left_len, right_len = spec.lengths[0], spec.lengths[-1]
     side_span = {"left": left_len + 0.68, "right": right_len + 0.68}
@@ -77,15 +78,15 @@ def build(layout, spec):
     height = y_dummy_top + DUMMY_WIDTH + 0.15 + BAR
 
     circuit = Circuit(spec.name, sorted(ports))
-    body = spec.body
+    tie, body = spec.tie, spec.body
     dummies = 0
 
     def dummy_stack(lengths, width):
         nonlocal dummies
         dummies += 1
-        stack = Stack(f"dummy{dummies}", spec.kind, width, lengths, [body] * len(lengths),
-                      [body] * (len(lengths) + 1), body, dummy=True)
-        circuit.include(stack.circuit(), f"dum{dummies}", {body: body})
+        stack = Stack(f"dummy{dummies}", spec.kind, width, lengths, [tie] * len(lengths),
+                      [tie] * (len(lengths) + 1), body, dummy=True)
+        circuit.include(stack.circuit(), f"dum{dummies}", {tie: tie, body: body})
         return stack
 
     # dummy rows below and above, aligned with the units
@@ -151,10 +152,10 @@ def build(layout, spec):
             track(cell, ty, x_frame_left, width)
             tracks.append((net, ty, x_frame_left, width))
 
-        # body columns reach the frame through their track
-        if body in row_y:
+        # columns on the tie net reach the frame through their track
+        if tie in row_y:
             for x in (x_frame_left + FRAME / 2, x_frame_right + FRAME / 2):
-                draw.square(cell, "Via1", x, row_y[body], draw.VIA_SIZE)
+                draw.square(cell, "Via1", x, row_y[tie], draw.VIA_SIZE)
 
     return Quad(spec, cell, circuit, width, height, tracks, centroids(units), units)
 
