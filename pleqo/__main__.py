@@ -3,20 +3,22 @@ import os
 import sys
 
 from . import pdk
-from .cells import gm_cell
+from .cells import gm_doublet
+
+CELLS = {"gm_doublet": gm_doublet.build}
 
 
 def build(out):
-    layout = pdk.new_layout()
-    gm = gm_cell.build(layout)
     for folder in ("gds", "spice", "cdl"):
         os.makedirs(os.path.join(out, folder), exist_ok=True)
-    gm.cell.write(os.path.join(out, "gds", "gm_cell.gds"))
-    with open(os.path.join(out, "spice", "gm_cell.spice"), "w") as handle:
-        handle.write(gm.circuit.spice())
-    with open(os.path.join(out, "cdl", "gm_cell.cdl"), "w") as handle:
-        handle.write(gm.circuit.cdl())
-    print(f"gm_cell {gm.width:.2f} um x {gm.height:.2f} um, {len(gm.circuit.devices)} devices")
+    for name, builder in CELLS.items():
+        built = builder(pdk.new_layout())
+        built.cell.write(os.path.join(out, "gds", f"{name}.gds"))
+        with open(os.path.join(out, "spice", f"{name}.spice"), "w") as handle:
+            handle.write(built.circuit.spice())
+        with open(os.path.join(out, "cdl", f"{name}.cdl"), "w") as handle:
+            handle.write(built.circuit.cdl())
+        print(f"{name} {built.width:.2f} um x {built.height:.2f} um, {len(built.circuit.devices)} devices")
 
 
 def main(argv=None):

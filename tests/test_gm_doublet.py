@@ -1,10 +1,10 @@
 from pleqo import draw, pdk
-from pleqo.cells import gm_cell
+from pleqo.cells import gm_doublet
 from pleqo.primitives import guard, quad
 
 
 def built():
-    return gm_cell.build(pdk.new_layout())
+    return gm_doublet.build(pdk.new_layout())
 
 
 def labels(cell):
@@ -30,7 +30,7 @@ def test_size_within_cell_limits():
 
 def test_every_port_labelled_on_metal():
     cell = built()
-    assert set(labels(cell.cell)) == set(gm_cell.PORTS)
+    assert set(labels(cell.cell)) == set(gm_doublet.PORTS)
 
 
 def test_quads_centred_and_rings_closed():

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .. import draw, pdk, sizing
+from .. import doublet, draw
 from ..circuit import Circuit
 from ..primitives import guard, quad
 from ..primitives.stack import Stack, col_via, draw_stack, gate_via
@@ -51,8 +51,8 @@ def leg_units(row):
     }
 
 
-def build(layout, row=None, name="gm_cell"):
-    row = row or sizing.design()
+def build(layout, row=None, name="gm_doublet"):
+    row = row or doublet.doublet()
     cell = layout.create_cell(name)
     circuit = Circuit(name, PORTS)
     units = leg_units(row)
