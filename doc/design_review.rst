@@ -1,7 +1,10 @@
 Design review
 =============
 
-The design review of the column8 plan took place before design work began. Every finding below has its fix in the plan and names the test or signoff run of this project that covers it. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
+The column8 plan was reviewed in two rounds. Round 1 took place before design work began, and Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
+
+Round 1
+-------
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +28,13 @@ The design review of the column8 plan took place before design work began. Every
    * - R3
      - L was defined as the bridge device over the pair device, so cutting it to 1 improved flatness and the fault could not fail.
      - critical
-     - L is the beta of the pair device over the beta of its degeneration device, as in Section 2.3 of the correlation filter dissertation.
-     - tests/test_sizing.py checks that G_m and its flatness move when L is cut to 1. The degeneration_one fault is not built yet and is held by column8:faults:degeneration_one.
+     - L is the beta of the pair device over the beta of its degeneration device, as in Section 2.3 of "Digitally Interfaced Analog Correlation Filter System for Object Tracking Applications". The doublet's flatness did not depend on L, so the row changed to the voltage-controlled degeneration, in which L sets the flatness.
+     - The degeneration_one fault is a [[fault]] of signoff/column8.toml that cuts L to 1 and fails spec:gm_flatness.
    * - R4
      - Gating the tail alone lost the charge of the tail drain and the source node at every pulse, so small codes read short.
      - major
-     - The drain currents are steered into the summing nets only during the pulse and into a dump otherwise. The tail is no longer switched at all (second review, case 1).
-     - benches/idle.sp (own figure idle.loss_pct). The charge testbench per code is held by pleqo:benches:charge_per_code and the single-row code vectors by column8:spec:rms_error.
+     - The drain currents are steered into the summing nets only during the pulse and into a dump otherwise. The tail conducts all the time (second review, case 1).
+     - benches/idle.sp with its own row idle_loss (figure idle.loss_pct). The charge testbench per code is held by pleqo:benches:charge_per_code and the single-row code vectors by column8:spec:rms_error.
    * - R5
      - A 140 um² mirror device gives τ = 2.3 us at 6.2 nA, so the -FS vector trips with charge still missing.
      - major
@@ -40,8 +43,8 @@ The design review of the column8 plan took place before design work began. Every
    * - R6
      - No linearization candidate reached a G_m ratio of 0.85 at tt (the two-diode legs gave 0.79).
      - major
-     - The study includes the doublet of two diode-degenerated pairs with mirrored 2.5:1 legs.
-     - The gm testbench (spec gm_flatness) in signoff/column8.toml, at the five corners on the extracted gm_cell.
+     - The row uses the voltage-controlled degeneration, with both degeneration gates at vc. The doublet of two diode-degenerated pairs, which was built first, is kept as gm_doublet for comparison.
+     - The gm testbench (spec:gm_flatness) in signoff/column8.toml, at the five corners on the extracted gm_cell. gm_doublet has its own flatness row (doublet_flatness).
    * - R7
      - The idle discharge sink sat at vdd and injected about one count, depending on the output level, when dis rose.
      - minor
@@ -51,7 +54,7 @@ The design review of the column8 plan took place before design work began. Every
      - An opened-cascode fault bound to rms_error would rerun 160 transients and push CI past 60 minutes.
      - minor
      - The fault is bound to spec:swing, and the time of one extracted vector is measured before the vector and corner counts are fixed.
-     - Not built yet, held by column8:faults:open_cascode. The CI time is recorded in README.md.
+     - Not built yet, held by pleqo:faults:open_cascode. The CI time is recorded in README.md.
    * - R9
      - The pair-offset factor used half the span as FS, and the fold shot noise was given as 0.7% of FS instead of about 0.1%.
      - minor
@@ -72,6 +75,48 @@ These cases come from a later reading of the plan.
      - Status
    * - 1
      - The reset phase is too short to settle the rows after they have idled, and benches that run a single conversion hide it.
-     - Held for the plan, fixed in gm_cell.
+     - Fixed in the plan and in gm_cell by a tail that is never switched.
 
-With the tail switched on by rst or pwm, a schematic run of gm_cell at tt gave 0.27 fC for a 16 T_u pulse at full weight after 320 T_u of idle and 16 T_u of reset, against 2.05 fC from a settled row. The source nodes of the doublet carry about 0.1 pF of diode gates per tail, so reset would have to last several hundred T_u. The tail is therefore never switched. Each row draws its tail current all the time and the drain steering alone follows pwm, which costs 8 tails of about 2.3 nA on the quiescent current. benches/idle.sp gives the same pulse once from a settled row and once after 320 T_u of idle and reports the difference as idle.loss_pct, an own figure bounded to 1% by a goal in signoff/column8.toml. The dot, swing and mismatch testbenches of the column must still run a complete conversion before each measured one, and that rule stands in the pending row pleqo:cells:column8.
+The case was found on the doublet row, which was then drawn as gm_cell. With its tail switched on by rst or pwm, a schematic run at tt gave 0.27 fC for a 16 T_u pulse at full weight after 320 T_u of idle and 16 T_u of reset, against 2.05 fC from a settled row. The doublet's source nodes carry about 0.1 pF of diode gates per tail, so reset would have to last several hundred T_u. The tail is therefore never switched. Each row draws its tail current all the time, and the drain steering alone follows pwm. The standing tail current is part of the quiescent row.
+
+benches/idle.sp gives the same pulse once from a settled row and once after 320 T_u of idle, and reports the difference as idle.loss_pct. The figure has its own row, idle_loss, which is a [[spec]] of signoff/column8.toml with a limit of 1%. The dot, swing and mismatch testbenches of the column must still run a complete conversion before each measured one, and that rule stands in the pending row pleqo:cells:column8.
+
+Round 2
+-------
+
+In the changed plan the row uses the voltage-controlled degeneration of Section 2.3 of the dissertation (R3 and R6) and the tail conducts all the time (second review, case 1). The tail, offset and row-gain budgets moved with it. The cases of this round were worked by hand and with short schematic runs of one row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With every mismatch term at its budget, the root sum square on the +FS vector exceeded the plan's 1.5% of FS and the 2% mismatch row. The fold sources and the mirror, which integrate over the whole 320 T_u window, were the largest terms, and the reference shared by all eight tails had no line. With sum_n on the mirror's diode side, out received I_n - I_p and +FS read as -FS.
+     - critical
+     - sum_p is placed on the mirror's diode side. The fold sources are chopped at T_u 160, which cancels their constant mismatch, and the mirror is sized for σ(ΔI/I) ≤ 0.7% per device. The shared tail reference gets its own line (σ ≤ 0.5%), and the sizing code prints the root sum square.
+     - Not built yet, held by pleqo:cells:subtractor and column8:spec:mismatch.
+   * - V2
+     - All eight pwm lines and ped rise together on the +FS vector, and each edge couples onto vbn, a high-impedance node shared by every tail. In the plan's schematic runs a 1.2 V step coupled onto vbn through 1 fF cost about 1.45% of FS at out. The dis and ped edges disturb the i_dis and i_ped lines in the same way. The gm and idle testbenches drive vbn from an ideal source and cannot show it.
+     - major
+     - vbn, vc and the cascode bias nets are shielded like the summing nets and included in the shield check. The digital lines run in their own channel, and the tails' reference carries at least the total tail current. Extra decoupling does not help, because the lost charge is set by the coupling capacitance, the edge and the reference's 1/g_m.
+     - Not built yet. The shield check is held by pleqo:route. The coupled charge, which the vector of full inputs at zero weight shows as an offset, is held by pleqo:cells:column8 and pleqo:cells:bias.
+   * - V3
+     - A threshold shift of a degeneration device gives a larger input offset than the same shift of the pair device, so with equal lengths the degeneration devices dominate the offset. Widening the pair alone left the offset over the 4 mV budget (4.1 mV with pair devices of 9.6 um / 3 um in the plan's 40-sample Monte Carlo at tt).
+     - major
+     - Each degeneration device gets more gate area than its pair device, about L times as much, with a longer gate. A longer device of the kit is relatively stronger than W/L predicts, so the drawn ratio of the flattest curve is found again for each pair of lengths.
+     - The 40-sample Monte Carlo of input offset and G_m(0) at the chosen sizes and the area-split table of ``python3 -m pleqo.study``, and the offset and row-gain sigma equations of ``python3 -m pleqo.sizing``, compared with that Monte Carlo in tests/test_sizing.py. The mismatch row is held by column8:spec:mismatch.
+   * - V4
+     - At ff_bcs with the tail 5% high the +FS count passes 256, and out ends where the PMOS cascode has almost no headroom. At ss_wcs with the tail 5% low the span approaches the 400 mV minimum. The large-signal current at 100 mV lies above G_m × 100 mV, and the spreads of G_m, C_int and the tail left almost no margin under the ratio of 1.5 that the 0.3 V to 0.9 V out range allows.
+     - major
+     - The tails, i_dis and i_ped are mirrored from one reference, so an error of the reference cancels in the count. Each tail is held within ±2% of its set current at every corner. i_dis is sized from the large-signal current, and the 16-count margins are checked at ff_bcs and ss_wcs.
+     - Not built yet. The tail error is held by pleqo:cells:bias, the ±FS vectors at ff_bcs and ss_wcs by column8:spec:rms_error and the span by column8:spec:swing.
+   * - V5
+     - The CI budget counted one conversion per vector, but a complete conversion must precede each measured one. Twice the conversions at the expected cost of extraction put the dot testbench over the 60-minute CI limit.
+     - minor
+     - Each corner runs one chained transient of 33 conversions, in which a first conversion is followed by the 32 vectors back to back.
+     - Not built yet. The CI time is recorded in README.md once the column exists, and the chained testbench is held by pleqo:cells:column8.

@@ -3,9 +3,9 @@ import os
 import sys
 
 from . import pdk
-from .cells import gm_doublet
+from .cells import gm_cell, gm_doublet
 
-CELLS = {"gm_doublet": gm_doublet.build}
+CELLS = {"gm_cell": gm_cell.build, "gm_doublet": gm_doublet.build}
 
 
 def build(out):

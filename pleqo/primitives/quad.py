@@ -55,27 +55,42 @@ def _rename(unit, index, ports):
     return [net(n) for n in unit.gates], [net(n) for n in unit.cols]
 
 
+def _grid(spec):
+    """x of the frames, dummies and units and y of the rows, without drawing anything."""
+    span = Stack("probe", spec.kind, spec.width, spec.lengths, spec.a.gates, spec.a.cols, spec.body).span
+    side_span = {"left": spec.lengths[0] + 0.68, "right": spec.lengths[-1] + 0.68}
+    grid = {"frame_left": 0.0}
+    grid["dummy_left"] = grid["frame_left"] + FRAME + FRAME_GAP
+    grid["unit0"] = grid["dummy_left"] + side_span["left"] + GAP
+    grid["unit1"] = grid["unit0"] + span + GAP
+    grid["dummy_right"] = grid["unit1"] + span + GAP
+    grid["frame_right"] = grid["dummy_right"] + side_span["right"] + FRAME_GAP
+    grid["width"] = grid["frame_right"] + FRAME
+
+    grid["dummy_bottom"] = BAR + 0.15
+    grid["row1"] = grid["dummy_bottom"] + CHANNEL
+    grid["row2"] = grid["row1"] + spec.width + ROW_GAP
+    grid["dummy_top"] = grid["row2"] + spec.width + CHANNEL - DUMMY_WIDTH
+    grid["height"] = grid["dummy_top"] + DUMMY_WIDTH + 0.15 + BAR
+    return grid
+
+
+def size(spec):
+    """(width, height) of the quad that build draws for spec, in um."""
+    grid = _grid(spec)
+    return grid["width"], grid["height"]
+
+
 def build(layout, spec):
     """Common-centroid quad A B / B A with a ring of dummy units; returns the cell, circuit and centroids."""
     cell = layout.create_cell(spec.name)
     ports = set(spec.ports) | {spec.tie, spec.body}
-    span = Stack("probe", spec.kind, spec.width, spec.lengths, spec.a.gates, spec.a.cols, spec.body).span
+    grid = _grid(spec)
     left_len, right_len = spec.lengths[0], spec.lengths[-1]
-    side_span = {"left": left_len + 0.68, "right": right_len + 0.68}
-
-    x_frame_left = 0.0
-    x_dummy_left = x_frame_left + FRAME + FRAME_GAP
-    x_unit0 = x_dummy_left + side_span["left"] + GAP
-    x_unit1 = x_unit0 + span + GAP
-    x_dummy_right = x_unit1 + span + GAP
-    x_frame_right = x_dummy_right + side_span["right"] + FRAME_GAP
-    width = x_frame_right + FRAME
-
-    y_dummy_bottom = BAR + 0.15
-    y_row1 = y_dummy_bottom + CHANNEL
-    y_row2 = y_row1 + spec.width + ROW_GAP
-    y_dummy_top = y_row2 + spec.width + CHANNEL - DUMMY_WIDTH
-    height = y_dummy_top + DUMMY_WIDTH + 0.15 + BAR
+    x_frame_left, x_dummy_left, x_unit0, x_unit1, x_dummy_right, x_frame_right, width = (
+        grid[key] for key in ("frame_left", "dummy_left", "unit0", "unit1", "dummy_right", "frame_right", "width"))
+    y_dummy_bottom, y_row1, y_row2, y_dummy_top, height = (
+        grid[key] for key in ("dummy_bottom", "row1", "row2", "dummy_top", "height"))
 
     circuit = Circuit(spec.name, sorted(ports))
     tie, body = spec.tie, spec.body

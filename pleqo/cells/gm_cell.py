@@ -1,0 +1,176 @@
+from dataclasses import dataclass
+
+from .. import draw, sizing
+from ..circuit import Circuit
+from ..primitives import guard, quad
+from . import steering
+
+PORTS = ["vdd", "vss", "wp", "wn", "vc", "vbn", "pwm", "sum_p", "sum_n", "dump"]
+BOTTOM_PORTS = ("wp", "wn", "vc", "vbn")
+TRUNK_ORDER = ("wp", "wn", "vc", "vbn", "ta", "tb", "sp", "sn", "dp", "dn")
+
+QUAD_GAP = 0.2
+FRAME_X = 0.4
+MARGIN = 0.3
+TRUNK_X = 1.6
+TRUNK_PITCH = 0.6
+# Metal3 past the last Via2 of a trunk (M3.c1)
+END = 0.2
+ISLAND_GAP = 0.7
+# ptap ring to the island's NWell
+NWELL_SPACE = 0.6
+
+
+@dataclass
+class GmCell:
+    layout: object
+    cell: object
+    circuit: Circuit
+    width: float
+    height: float
+    quads: dict
+    rings: dict
+    trunks: list
+
+
+def quad_specs(row, name="gm_cell"):
+    """The tail, degeneration and pair quads, bottom to top."""
+    if row.units != 2 or row.tail_units != 4:
+        raise ValueError(f"{name}: the quads draw 2 units per device and 4 tail units, "
+                         f"not {row.units} and {row.tail_units}")
+    if row.arrangement == "series":
+        pair = (quad.Unit("p", ["wp"], ["dp", "sp"]), quad.Unit("n", ["wn"], ["dn", "sn"]))
+        degeneration = (quad.Unit("dp", ["vc"], ["sp", "ta"]), quad.Unit("dn", ["vc"], ["sn", "ta"]))
+        tail = (quad.Unit("ta", ["vbn"], ["ta", "vss"]), quad.Unit("tb", ["vbn"], ["ta", "vss"]))
+        degeneration_width = row.degeneration_width
+    else:
+        pair = (quad.Unit("p", ["wp"], ["dp", "ta"]), quad.Unit("n", ["wn"], ["dn", "tb"]))
+        # the bridge's two units become four in the quad, each half as wide
+        degeneration = (quad.Unit("ba", ["vc"], ["ta", "tb"]), quad.Unit("bb", ["vc"], ["tb", "ta"]))
+        tail = (quad.Unit("ta", ["vbn"], ["ta", "vss"]), quad.Unit("tb", ["vbn"], ["tb", "vss"]))
+        degeneration_width = round(row.degeneration_width / 2, 2)
+
+    def ports(units):
+        return sorted({net for unit in units for net in unit.gates + unit.cols} - {"vss"})
+
+    return [
+        ("tail", quad.QuadSpec(f"{name}_tail", "nmos", row.tail_width, [row.tail_length], *tail,
+                               ports=ports(tail))),
+        ("degeneration", quad.QuadSpec(f"{name}_degeneration", "nmos", degeneration_width,
+                                       [row.degeneration_length], *degeneration, ports=ports(degeneration))),
+        ("pair", quad.QuadSpec(f"{name}_pair", "nmos", row.pair_width, [row.pair_length], *pair,
+                               ports=ports(pair))),
+    ]
+
+
+def floorplan(row, name="gm_cell"):
+    """Quad origins, the island's place and the ptap ring's inner box, without drawing."""
+    specs = quad_specs(row, name)
+    sizes = {key: quad.size(spec) for key, spec in specs}
+    ring_width = guard.WIDTH["ptap1"]
+    y = ring_width + MARGIN
+    origins = {}
+    for key, _ in specs:
+        origins[key] = y
+        y += sizes[key][1] + QUAD_GAP
+    top = y - QUAD_GAP + MARGIN
+
+    island = steering.footprint(row)
+    island_x = FRAME_X + sizes["pair"][0] + ISLAND_GAP
+    nwell_top = top - NWELL_SPACE
+    nwell_bottom = nwell_top - island["nwell_h"]
+    right = max(FRAME_X + max(w for w, _ in sizes.values()) - 0.4,
+                island_x + island["pwm_x"] + 0.5)
+    inner = (ring_width, ring_width, right, top)
+    return dict(specs=specs, sizes=sizes, origins=origins, inner=inner, island_x=island_x,
+                nwell_top=nwell_top, nwell_bottom=nwell_bottom,
+                width=right + ring_width, height=top + ring_width)
+
+
+def outline(row):
+    """(width, height) in um of the gm_cell that build draws for row."""
+    plan = floorplan(row)
+    return plan["width"], plan["height"]
+
+
+def build(layout, row=None, name="gm_cell"):
+    row = row or sizing.design()
+    plan = floorplan(row, name)
+    cell = layout.create_cell(name)
+    circuit = Circuit(name, PORTS)
+
+    # quads, bottom to top, left frames on the ring
+    quads, tracks = {}, []
+    for key, spec in plan["specs"]:
+        built = quad.build(layout, spec)
+        y = plan["origins"][key]
+        draw.place(cell, built.cell, FRAME_X, y)
+        circuit.include(built.circuit, key, {net: net for net in built.circuit.ports})
+        for net, ty, x1, x2 in built.tracks:
+            tracks.append((net, ty + y, x1 + FRAME_X, x2 + FRAME_X))
+        quads[key] = built
+
+    ring = guard.build(layout, f"{name}_ptap", "ptap1", plan["inner"], "vss", "sub")
+    draw.place(cell, ring.cell, 0, 0)
+    circuit.include(ring.circuit, "ptap", {"vss": "vss", "sub": "sub"})
+
+    # steering island beside the pair quad, inverter NMOS under it
+    y_pair = plan["origins"]["pair"]
+    # the inverter's pwm via must clear the ntap ring's Metal1 as well as the nBuLay spacing
+    inverter_y = plan["nwell_bottom"] - 1.6 - row.inverter_width
+    vss_y = y_pair - QUAD_GAP - 0.2
+    if plan["island_x"] + 1.0 > FRAME_X + plan["sizes"]["degeneration"][0]:
+        raise ValueError(f"{name}: the degeneration quad does not reach under the inverter's ground")
+    island = steering.island(layout, cell, circuit, row, name, plan["island_x"], plan["nwell_top"],
+                             inverter_y, vss_y, plan["inner"][2])
+    tracks.extend(island["tracks"])
+
+    trunks = _plan_trunks(tracks, island, quads["pair"], y_pair, plan["height"])
+    for trunk in trunks:
+        if trunk.net in ("dp", "dn") and trunk.landings:
+            tracks.append(trunk.extension)
+            draw.hwire(cell, "Metal2", trunk.extension[2], trunk.extension[3], trunk.extension[1])
+    steering.draw_trunks(cell, trunks, tracks)
+    steering.ports(cell, trunks, ring, island, plan["height"], PORTS)
+    return GmCell(layout, cell, circuit, plan["width"], plan["height"], quads,
+                  {"ptap": ring, "ntap": island["ring"]}, trunks)
+
+
+@dataclass
+class IslandTrunk(steering.Trunk):
+    extension: tuple = ()
+
+
+def _plan_trunks(tracks, island, pair, y_pair, height):
+    """Metal3 trunks: one per quad net on the left, the island's columns, pwm and pwm_b."""
+    trunks = []
+    x = TRUNK_X
+    for net in TRUNK_ORDER:
+        ys = [y for name, y, _, _ in tracks if name == net]
+        if not ys:
+            continue
+        y1 = 0.0 if net in BOTTOM_PORTS else min(ys) - END
+        trunks.append(steering.Trunk(net, x, y1, max(ys) + END))
+        x += TRUNK_PITCH
+
+    # the island's dp and dn columns reach down to the pair quad's lower row, whose dp track lies
+    # below its dn track, so the dp extension never passes under the dn column
+    right = FRAME_X + pair.width
+    lower = {}
+    for net, y, _, x2 in pair.tracks:
+        if net in ("dp", "dn") and net not in lower:
+            lower[net] = y + y_pair
+    if not lower.get("dp", 1e9) < lower.get("dn", -1e9):
+        raise ValueError("the pair quad's lower row must carry dp below dn")
+    cols = island["cols"]
+    for net in ("sum_p", "dump", "sum_n"):
+        cx, cy = cols[net]
+        trunks.append(steering.Trunk(net, cx, cy - 0.15, height, (cy,)))
+    for net in ("dp", "dn"):
+        cx, cy = cols[net]
+        extension = (net, lower[net], right - 0.2, cx + 0.2)
+        trunks.append(IslandTrunk(net, cx, lower[net] - END, cy + 0.15, (cy,), extension))
+    bx, by = cols["inv_pwm_b"]
+    trunks.append(steering.Trunk("pwm_b", bx, by + 0.3, island["y_pwm_b"] + 0.2, (by + 0.45,)))
+    trunks.append(steering.Trunk("pwm", island["x_right"], 0.0, island["y_pwm_b"] + 0.7))
+    return trunks
