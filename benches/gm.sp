@@ -4,7 +4,7 @@
 vvdd vdd 0 {vdd}
 vpwm pwm 0 {vdd}
 
-* weight w = v(wp) - v(wn) about vcm, summing nets and dump at vsum (sizing.Row)
+* weight about the common mode, sums and dump at vsum
 vcm cm 0 0.7
 vw w 0 0
 ewp wp cm w 0 0.5
@@ -13,18 +13,21 @@ vsum_p sum_p 0 1.0
 vsum_n sum_n 0 1.0
 vdump dump 0 1.0
 
-* tail bias: an ideal vbn trimmed so that each tail carries tail_current at zero weight (sizing.Row)
+* tail bias
 vbias vbn 0 0.05
 
-xdut vdd 0 wp wn vbn pwm sum_p sum_n dump gm_cell
+* vc sits on cm itself. A separate source would put any difference to the weight common mode
+* straight into G_m (about 2.3 % per mV).
+xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
 
 .control
+* trim vbn to tail_current at zero weight
 set vbias_now = 0.05
 repeat 8
   alter vbias dc = $vbias_now
   op
-  let tail = (-i(vsum_p) - i(vsum_n)) / 2
-  let next = $vbias_now + 0.0316 * ln(2.33e-9 / tail)
+  let tail = -i(vsum_p) - i(vsum_n)
+  let next = $vbias_now + 0.0316 * ln(3.32e-9 / tail)
   set vbias_now = "$&next"
 end
 alter vbias dc = $vbias_now

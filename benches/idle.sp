@@ -1,39 +1,54 @@
-gm_cell charge of a pulse after an idle conversion
-* weight +100 mV around vcm = 0.7 V, summing nets and dump at vsum = 1.0 V (pleqo.sizing)
-* the same 16 T_u pulse is given once from the settled row and once after 320 T_u idle
-vdd vdd 0 {vdd}
-vss vss 0 0
-vsp sum_p 0 1.0
-vsn sum_n 0 1.0
+* pleqo gm_cell charge of a pulse after an idle conversion
+
+vvdd vdd 0 {vdd}
+
+* weight +100 mV about the common mode, sums and dump at vsum
+vcm cm 0 0.7
+vwp wp cm 0.05
+vwn wn cm -0.05
+vsum_p sum_p 0 1.0
+vsum_n sum_n 0 1.0
 vdump dump 0 1.0
-vwp wp 0 0.75
-vwn wn 0 0.65
-* ideal vbn trimmed so that each tail carries tail_current with the row steered to the summing nets
+
+* tail bias
 vbias vbn 0 0.05
-vpwm pwm 0 pwl(0 {vdd} 10n {vdd} 11n 0 800n 0 801n {vdd} 1600n {vdd} 1601n 0 18400n 0 18401n {vdd} 19200n {vdd} 19201n 0)
-x1 vdd vss wp wn vbn pwm sum_p sum_n dump gm_cell
+
+* a 16 T_u pulse at 800 ns from a settled row, and the same pulse again after 320 T_u idle.
+* Every edge and every measuring instant is a corner of the pwl, so the 100 ns step lands on them.
+vpwm pwm 0 pwl(0 {vdd} 100n {vdd} 101n 0 800n 0 801n {vdd} 1600n {vdd} 1601n 0 2400n 0
++ 17600n 0 17601n {vdd} 18400n {vdd} 18401n 0 19200n 0)
+
+xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
+
+.options klu
+
 .control
+* trim vbn to tail_current with the row steered to the sums
 set vbias_now = 0.05
 repeat 8
   alter vbias dc = $vbias_now
   op
-  let tail = (-i(vsp) - i(vsn)) / 2
-  let next = $vbias_now + 0.0316 * ln(2.33e-9 / tail)
+  let tail = -i(vsum_p) - i(vsum_n)
+  let next = $vbias_now + 0.0316 * ln(3.32e-9 / tail)
   set vbias_now = "$&next"
 end
 alter vbias dc = $vbias_now
+echo "tail bias $vbias_now V"
 
-tran 10n 19500n
-let idiff = i(vsn) - i(vsp)
+tran 100n 19200n 0 100n
+
+* charge of each window, pulse and 16 T_u after it
+let idiff = i(vsum_n) - i(vsum_p)
 let charge = integ(idiff)
-meas tran q0 find charge at=790n
-meas tran q1 find charge at=1850n
-meas tran q2 find charge at=18390n
-meas tran q3 find charge at=19450n
+meas tran q0 find charge at=800n
+meas tran q1 find charge at=2400n
+meas tran q2 find charge at=17600n
+meas tran q3 find charge at=19200n
 let first = q1 - q0
 let second = q3 - q2
 let loss_pct = 100 * abs(1 - second / first)
 let first_fc = first * 1e15
 print first_fc loss_pct
 .endc
+
 .end

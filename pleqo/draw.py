@@ -78,3 +78,15 @@ def place(parent, child, x, y, mirror_x=False):
     """Instance of child with its origin at (x, y); mirror_x flips it about the x axis."""
     trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, dbu(x), dbu(y))
     return parent.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def labels(cell, metals=("Metal1", "Metal2", "Metal3")):
+    """Port name to metal for every label in cell's own shapes that sits on a pin of its metal."""
+    found = {}
+    for metal in metals:
+        pins = region(cell, metal + ".pin", recursive=False)
+        for shape in cell.shapes(index(cell, metal + ".text")).each():
+            point = shape.text.trans.disp
+            if pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
+                found[shape.text.string] = metal
+    return found

@@ -1,5 +1,11 @@
+import argparse
 import math
+import statistics
+import sys
 from dataclasses import dataclass
+
+from . import rows, spice, tech
+from .report import table
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -56,9 +62,11 @@ class Row:
         if self.arrangement not in ("series", "bridge"):
             raise ValueError(f"arrangement must be series or bridge, not {self.arrangement!r}")
         for name in ("ratio", "pair_width", "pair_length", "degeneration_length", "tail_current",
-                     "tail_width", "tail_length"):
+                     "tail_width", "tail_length", "units", "tail_units"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+        if self.arrangement == "bridge" and self.tail_units % 2:
+            raise ValueError(f"a bridge row splits its tail in two, so tail_units must be even, not {self.tail_units}")
 
     @property
     def degeneration_width(self):
@@ -82,6 +90,10 @@ class Row:
     @property
     def tail_area(self):
         return self.tail_units * self.tail_width * self.tail_length
+
+    @property
+    def tail_count(self):
+        return 1 if self.arrangement == "series" else 2
 
 
 def design():
@@ -120,3 +132,392 @@ def offset_error(sigma, rows=8, code=255, full_scale=FULL_SCALE):
 def gain_error(sigma, rows=8, weight=WEIGHT, code=255, full_scale=FULL_SCALE):
     """sigma of the +FS vector's error as a fraction of FS, from independent relative G_m errors of sigma."""
     return math.sqrt(rows) * weight * code * sigma / full_scale
+
+
+# weak-inversion equations of the degenerated row
+
+def _y(weight, n):
+    return weight / (2 * n * thermal_voltage())
+
+
+def differential_current(weight, tail_current, ratio, n):
+    """I_dp - I_dn = I_t sinh(y) / (L + cosh y) with y = w / (2 n U_T)."""
+    y = _y(weight, n)
+    return tail_current * math.sinh(y) / (ratio + math.cosh(y))
+
+
+def transconductance(weight, tail_current, ratio, n):
+    """G_m(w) = I_t / (2 n U_T) (L cosh y + 1) / (L + cosh y)^2."""
+    y = _y(weight, n)
+    shape = (ratio * math.cosh(y) + 1) / (ratio + math.cosh(y)) ** 2
+    return tail_current / (2 * n * thermal_voltage()) * shape
+
+
+def gm_ratio(weight, ratio, n):
+    return transconductance(weight, 1.0, ratio, n) / transconductance(0.0, 1.0, ratio, n)
+
+
+def tail_for_gm(target, ratio, n):
+    """Tail current that puts G_m(0) at target, I_t = 2 n U_T (L + 1) G_m."""
+    return 2 * n * thermal_voltage() * (ratio + 1) * target
+
+
+# kit figures at the row's operating point
+
+def device_probe(row, source, tail_node, corner="tt", folder=None):
+    """Small-signal figures of single sg13_lv_nmos devices biased as in the row at zero weight.
+
+    The pair device has its gate at vcm, its source at source and its drain at vsum. The
+    degeneration device has its gate at vcm, its drain at source and its source at tail_node (both
+    at the same voltage in a bridge). Each copy is driven by ac on one terminal. Conductances are in
+    S, capacitances in F at the node of the terminal. The tail device's n comes from its
+    subthreshold slope over +-10 % of its own current with the drain at tail_node.
+    """
+    pair = f"sg13_lv_nmos w={row.pair_width}u l={row.pair_length}u ng=1 m={row.units}"
+    degeneration = f"sg13_lv_nmos w={row.degeneration_width}u l={row.degeneration_length}u ng=1 m={row.units}"
+    tail_units = row.tail_units // row.tail_count
+    tail_current = row.tail_current / row.tail_count
+    frequency = 1e3
+    omega = 2 * math.pi * frequency
+    lines = [
+        "* pleqo row device probe",
+        f".lib cornerMOSlv.lib {spice.CORNERS[corner]}",
+        f"vgate_a g_a 0 dc {row.vcm} ac 1",
+        f"vsource_a s_a 0 {source:.6g}",
+        f"vdrain_a d_a 0 {row.vsum}",
+        f"xpair_a d_a g_a s_a 0 {pair}",
+        f"vgate_b g_b 0 {row.vcm}",
+        f"vsource_b s_b 0 dc {source:.6g} ac 1",
+        f"vdrain_b d_b 0 {row.vsum}",
+        f"xpair_b d_b g_b s_b 0 {pair}",
+        f"vgate_c g_c 0 {row.vcm}",
+        f"vsource_c s_c 0 {tail_node:.6g}",
+        f"vdrain_c d_c 0 dc {source:.6g} ac 1",
+        f"xdegeneration_c d_c g_c s_c 0 {degeneration}",
+        f"vgate_d g_d 0 {row.vcm}",
+        f"vsource_d s_d 0 dc {tail_node:.6g} ac 1",
+        f"vdrain_d d_d 0 {source:.6g}",
+        f"xdegeneration_d d_d g_d s_d 0 {degeneration}",
+        f"vgate_e g_e 0 dc {row.vcm} ac 1",
+        f"vsource_e s_e 0 {tail_node:.6g}",
+        f"vdrain_e d_e 0 {source:.6g}",
+        f"xdegeneration_e d_e g_e s_e 0 {degeneration}",
+        "vgate_t g_t 0 0",
+        f"vdrain_t d_t 0 {tail_node:.6g}",
+        f"xtail d_t g_t 0 0 sg13_lv_nmos w={row.tail_width}u l={row.tail_length}u ng=1 m={tail_units}",
+        ".control",
+        "op",
+        "let pair_current = -i(vdrain_a)",
+        "print pair_current",
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        "let gm_pair = -real(i(vdrain_a))",
+        "let gs_pair = -real(i(vsource_b))",
+        f"let cs_pair = -imag(i(vsource_b)) / {omega:.6g}",
+        "let gd_degeneration = -real(i(vdrain_c))",
+        f"let cd_degeneration = -imag(i(vdrain_c)) / {omega:.6g}",
+        "let gs_degeneration = -real(i(vsource_d))",
+        f"let cs_degeneration = -imag(i(vsource_d)) / {omega:.6g}",
+        "let gm_degeneration = -real(i(vdrain_e))",
+        "print gm_pair gs_pair cs_pair gd_degeneration cd_degeneration gs_degeneration cs_degeneration",
+        "print gm_degeneration",
+        "dc vgate_t 0 0.6 0.0005",
+        "let tail = -i(vdrain_t)",
+        f"meas dc vlow when tail={tail_current / 1.1:.6g}",
+        f"meas dc vhigh when tail={tail_current * 1.1:.6g}",
+        ".endc",
+        ".end",
+    ]
+    names = ["pair_current", "gm_pair", "gs_pair", "cs_pair", "gd_degeneration", "cd_degeneration",
+             "gs_degeneration", "cs_degeneration", "gm_degeneration", "vlow", "vhigh"]
+    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="row_devices"), names)
+    probe = {name: found[name] for name in names if name not in ("vlow", "vhigh")}
+    probe["n_tail"] = (found["vhigh"] - found["vlow"]) / (2 * math.log(1.1) * thermal_voltage())
+    return probe
+
+
+def effective_ratio(row, probe):
+    """L_eff = g_s of the pair over g_d of its degeneration, which counts twice in a bridge."""
+    return probe["gs_pair"] / (probe["gd_degeneration"] * (1 if row.arrangement == "series" else 2))
+
+
+def slope_factor(probe):
+    """n = g_s / g_m of the pair device."""
+    return probe["gs_pair"] / probe["gm_pair"]
+
+
+def operating_point(row=None, corner="tt", folder=None):
+    """Node voltages and simulated G_m of the row with an ideal tail of row.tail_current, with the
+    device probe at those voltages and the L_eff and n it gives."""
+    row = row or design()
+    found = rows.measure([(rows.Form("r", "row", row), row.tail_current)], corner, folder)["r"]
+    probe = device_probe(row, found["source"], found["tail_node"], corner, folder)
+    return dict(found, **probe, ratio=effective_ratio(row, probe), n=slope_factor(probe))
+
+
+def gate_shift_offset(row=None, shift=1e-3, corner="tt", folder=None):
+    """Input offset per volt of a shift of the p leg's degeneration gate, series rows only.
+
+    The weak-inversion model gives L_eff, because a leg's current follows its degeneration gate L
+    times as strongly as its pair gate.
+    """
+    row = row or design()
+    if row.arrangement != "series":
+        raise ValueError("a bridge row has no degeneration gate of its own per leg")
+    circuit = rows.degeneration_circuit(row, name="shifted_row")
+    circuit.ports.insert(circuit.ports.index("vc") + 1, "vcp")
+    next(device for device in circuit.devices if device.name == "dp").pins["g"] = "vcp"
+    lines = [
+        "* pleqo degeneration gate shift",
+        f".lib cornerMOSlv.lib {spice.CORNERS[corner]}",
+        circuit.spice().rstrip(),
+        f"vcm cm 0 {row.vcm}",
+        "vw w 0 dc 0 ac 1",
+        "ep wp cm w 0 0.5",
+        "en wn cm w 0 -0.5",
+        f"vc vc 0 {row.vcm}",
+        f"vcp vcp 0 {row.vcm + shift:.6g}",
+        f"vdp dp 0 {row.vsum}",
+        f"vdn dn 0 {row.vsum}",
+        f"ita ta 0 {row.tail_current:.6g}",
+        "x1 wp wn vc vcp dp dn ta 0 shifted_row",
+        ".control",
+        "op",
+        "let idiff = i(vdn) - i(vdp)",
+        "print idiff",
+        "ac lin 1 1 1",
+        "let gm = real(i(vdn) - i(vdp))",
+        "print gm",
+        ".endc",
+        ".end",
+    ]
+    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="gate_shift"), ["idiff", "gm"])
+    return found["idiff"] / found["gm"] / shift
+
+
+def node_ratio(point):
+    """The large-signal ratio exp((V_s - V_ta) / U_T) - 1 of a series row, which the flatness does not follow."""
+    return math.exp((point["source"] - point["tail_node"]) / thermal_voltage()) - 1
+
+
+# time constants
+
+def node_conductances(row, ratio):
+    """Conductance of the pair source node and of the tail node at zero weight, each with its
+    neighbours held.
+
+    The source node sees g_s of the pair device, I_leg / U_T, and g_d of the degeneration device,
+    I_leg / (L U_T), so I_leg (1 + 1/L) / U_T. The tail node sees the degeneration sources, each
+    carrying its forward current I_leg (1 + 1/L), so I_t (1 + 1/L) / U_T. If the source nodes are
+    left free, the tail node sees only I_t / U_T at low frequency. In a bridge the source node is
+    also the tail node, and the bridge counts twice in differential mode, which gives the same
+    I_leg (1 + 1/L) / U_T.
+    """
+    leg = row.tail_current / 2
+    source = leg * (1 + 1 / ratio) / thermal_voltage()
+    if row.arrangement == "bridge":
+        return dict(source=source, tail=source)
+    return dict(source=source, tail=row.tail_current * (1 + 1 / ratio) / thermal_voltage())
+
+
+def node_capacitances(row):
+    """Gate capacitance at the pair source node and at the tail node, from GATE_CAPACITANCE.
+
+    Half of each degeneration gate is counted at each of its terminals, since that device runs
+    near V_DS = 0. The pair gate is left out, because in weak inversion it couples almost only to
+    the bulk. Junctions and wiring are left to extraction. The device probe puts about a tenth of
+    each gate on each terminal, so these figures are upper estimates.
+    """
+    half = gate_capacitance(row.degeneration_area) / 2
+    if row.arrangement == "bridge":
+        return dict(source=half, tail=half)
+    return dict(source=half, tail=2 * half)
+
+
+def node_time_constants(row, ratio):
+    """tau = C / G of the pair source node and of the tail node.
+
+    Both nodes are driven through device sources, whose conductance carries no n, so tau = C n U_T / I
+    turns into the node capacitance over the conductance of node_conductances.
+    """
+    conductances = node_conductances(row, ratio)
+    capacitances = node_capacitances(row)
+    return {node: capacitances[node] / conductances[node] for node in conductances}
+
+
+def probe_conductances(row, point):
+    if row.arrangement == "bridge":
+        source = point["gs_pair"] + 2 * point["gd_degeneration"]
+        return dict(source=source, tail=source)
+    return dict(source=point["gs_pair"] + point["gd_degeneration"], tail=2 * point["gs_degeneration"])
+
+
+def probe_time_constants(row, point):
+    """tau of the same nodes from the device probe's conductances and terminal capacitances."""
+    conductances = probe_conductances(row, point)
+    source = point["cs_pair"] + point["cd_degeneration"]
+    capacitances = dict(source=source, tail=source if row.arrangement == "bridge" else 2 * point["cs_degeneration"])
+    return {node: capacitances[node] / conductances[node] for node in conductances}
+
+
+# mismatch
+
+def threshold_sigma(area, avt=AVT_NMOS):
+    """sigma of V_T of a device of area um2, all its units together."""
+    return avt / math.sqrt(area)
+
+
+def offset_sigma(row, ratio, avt=AVT_NMOS):
+    """Input offset sigma of the pair and degeneration devices, ideal tails.
+
+    A threshold shift of a degeneration device moves the input by L times as much. The bridge
+    carries no current at zero weight, so it adds no offset.
+    """
+    pair = threshold_sigma(row.pair_area, avt)
+    if row.arrangement == "bridge":
+        return math.sqrt(2) * pair
+    degeneration = threshold_sigma(row.degeneration_area, avt)
+    return math.sqrt(2 * (pair ** 2 + ratio ** 2 * degeneration ** 2))
+
+
+def tail_offset_sigma(row, ratio, n, n_tail, avt=AVT_NMOS):
+    """Input offset sigma of a bridge row from the mismatch of its two tails, zero for a series row.
+
+    A relative difference e of the two tail currents shifts the input by L n U_T e.
+    """
+    if row.arrangement == "series":
+        return 0.0
+    side = threshold_sigma(row.tail_area / 2, avt) / (n_tail * thermal_voltage())
+    return math.sqrt(2) * ratio * n * thermal_voltage() * side
+
+
+def gm_sigma(row, ratio, n, avt=AVT_NMOS):
+    """Relative sigma of G_m(0) from the pair and degeneration devices, ideal tails.
+
+    A series row gives L / ((1 + L) sqrt 2) sqrt(sigma_p^2 + sigma_d^2) / (n U_T), because
+    d ln G_m(0) = L / (2 (1 + L)) (dV_p + dV_n - dV_dp - dV_dn) / (n U_T). A bridge row gives
+    L / (1 + L) sqrt(sigma_p^2 / 2 + sigma_b^2) / (n U_T), with its single bridge device.
+    """
+    pair = threshold_sigma(row.pair_area, avt)
+    degeneration = threshold_sigma(row.degeneration_area, avt)
+    scale = ratio / (1 + ratio) / (n * thermal_voltage())
+    if row.arrangement == "bridge":
+        return scale * math.sqrt(pair ** 2 / 2 + degeneration ** 2)
+    return scale * math.sqrt((pair ** 2 + degeneration ** 2) / 2)
+
+
+def tail_sigma(row, n_tail, avt=AVT_NMOS):
+    """sigma(dI/I) of the row's whole tail current, which G_m(0) follows. The two tails of a
+    bridge average to the same figure."""
+    return threshold_sigma(row.tail_area, avt) / (n_tail * thermal_voltage())
+
+
+def row_gain_sigma(row, ratio, n, n_tail, avt=AVT_NMOS):
+    return math.hypot(gm_sigma(row, ratio, n, avt), tail_sigma(row, n_tail, avt))
+
+
+def budget_misses(offset, gain):
+    """Names of the row budgets that offset (V) and gain (relative) sigmas exceed."""
+    misses = []
+    for name, value, limit in (("offset", offset, OFFSET_LIMIT), ("gain", gain, GAIN_LIMIT)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{name} sigma must be a finite non-negative number, not {value!r}")
+        if value > limit:
+            misses.append(name)
+    return misses
+
+
+def spread(samples):
+    """Offset sigma (V) and relative G_m(0) sigma of rows.monte_carlo samples."""
+    offsets = [offset for offset, _ in samples]
+    gms = [gm for _, gm in samples]
+    return statistics.stdev(offsets), statistics.stdev(gms) / statistics.mean(gms)
+
+
+# summary
+
+def summary(folder=None, samples=40, row=None):
+    row = row or design()
+    target = gm_target()
+    point = operating_point(row, folder=folder)
+    ratio, n, n_tail = point["ratio"], point["n"], point["n_tail"]
+    simulated = point["gm"]
+
+    equation = transconductance(0.0, row.tail_current, ratio, n)
+    taus = node_time_constants(row, ratio)
+    probed = probe_time_constants(row, point)
+    offset = math.hypot(offset_sigma(row, ratio), tail_offset_sigma(row, ratio, n, n_tail))
+    gm_spread = gm_sigma(row, ratio, n)
+    gain = row_gain_sigma(row, ratio, n, n_tail)
+    ideal_offset, ideal_gm = spread(rows.monte_carlo(row, samples, folder=folder, tails=False))
+    tail_offset, tail_gain = spread(rows.monte_carlo(row, samples, folder=folder, tails=True))
+
+    def mv(value):
+        return f"{value * 1e3:.2f} mV"
+
+    def percent(value):
+        return f"{100 * value:.2f} %"
+
+    def ns(value):
+        return f"{value * 1e9:.0f} ns"
+
+    source_name = "V(sp)" if row.arrangement == "series" else "V(ta)"
+    lines = [
+        ("G_m target", f"{target * 1e9:.2f} nS", ""),
+        ("Tail current for the G_m target", f"{tail_for_gm(target, ratio, n) * 1e9:.2f} nA",
+         f"{row.tail_current * target / simulated[0.0] * 1e9:.2f} nA"),
+        ("Tail current of the row", f"{row.tail_current * 1e9:.2f} nA", ""),
+        (f"V(ta) and {source_name} at zero weight", "", f"{point['tail_node']:.3f} V, {point['source']:.3f} V"),
+        ("n of the pair device, g_s / g_m", "", f"{n:.3f}"),
+        ("n of the tail device", "", f"{n_tail:.3f}"),
+        ("L drawn", f"{row.ratio:.2f}", ""),
+        ("L_eff = g_s(pair) / g_d(degeneration)", "", f"{ratio:.3f}"),
+    ]
+    if row.arrangement == "series":
+        lines += [
+            ("Input offset per mV on one degeneration gate", f"{ratio:.2f} mV",
+             f"{gate_shift_offset(row, folder=folder):.2f} mV"),
+            ("exp((V(sp) - V(ta)) / U_T) - 1", "", f"{node_ratio(point):.2f}"),
+        ]
+    lines += [
+        ("G_m(0)", f"{equation * 1e9:.2f} nS", f"{simulated[0.0] * 1e9:.2f} nS"),
+        ("G_m(+100 mV) / G_m(0)", f"{gm_ratio(WEIGHT, ratio, n):.3f}",
+         f"{simulated[WEIGHT] / simulated[0.0]:.3f}"),
+        ("G_m(-100 mV) / G_m(0)", f"{gm_ratio(-WEIGHT, ratio, n):.3f}",
+         f"{simulated[-WEIGHT] / simulated[0.0]:.3f}"),
+        ("tau of the pair source node", ns(taus["source"]), ns(probed["source"])),
+        ("tau of the tail node", ns(taus["tail"]), ns(probed["tail"])),
+        ("Offset sigma, ideal tail", mv(offset_sigma(row, ratio)), mv(ideal_offset)),
+        ("Offset sigma with the tail devices", mv(offset), mv(tail_offset)),
+        ("G_m(0) sigma, ideal tail", percent(gm_spread), percent(ideal_gm)),
+        ("Tail sigma(dI/I)", percent(tail_sigma(row, n_tail)), ""),
+        ("Row gain sigma with the tail devices", percent(gain), percent(tail_gain)),
+        ("+FS error from the offset, 8 rows", f"{100 * offset_error(offset):.2f} % of FS",
+         f"{100 * offset_error(tail_offset):.2f} % of FS"),
+        ("+FS error from the row gain, 8 rows", f"{100 * gain_error(gain):.2f} % of FS",
+         f"{100 * gain_error(tail_gain):.2f} % of FS"),
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pleqo.sizing",
+                                     description="sizing figures of the degenerated row at tt, by equation and by simulation")
+    parser.add_argument("--samples", type=int, default=40, help="Monte Carlo rows (40 by default, at least 2)")
+    parser.add_argument("--folder", help="parent of the ngspice run folders (a temporary folder by default)")
+    args = parser.parse_args(argv)
+    if args.samples < 2:
+        parser.exit(2, f"{parser.prog}: --samples must be at least 2 for a sigma, not {args.samples}\n")
+
+    try:
+        figures = summary(args.folder, args.samples)
+    except (spice.SpiceError, tech.KitError) as error:
+        parser.exit(1, f"{parser.prog}: {error}\n")
+    print(table(["Quantity", "Equation", "Simulation"], [list(line) for line in figures]))
+    print(f"Simulations run at tt with an ideal tail of the row's current where no tail devices are named. "
+          f"Simulated sigmas come from {args.samples} rows on mos_tt_mismatch with seed {spice.SEED}, and "
+          f"simulated time constants from the terminal capacitances and conductances of single devices.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

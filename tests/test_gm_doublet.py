@@ -7,19 +7,6 @@ def built():
     return gm_doublet.build(pdk.new_layout())
 
 
-def labels(cell):
-    found = {}
-    layout = cell.layout()
-    for metal in ("Metal1", "Metal3"):
-        texts = cell.shapes(layout.layer(*draw.tech.layer(metal + ".text")))
-        pins = draw.region(cell, metal + ".pin", recursive=False)
-        for shape in texts.each():
-            point = shape.text.trans.disp
-            if pins.interacting(draw.db.Region(draw.db.Box(point, point).enlarged(1))).count():
-                found[shape.text.string] = metal
-    return found
-
-
 def test_size_within_cell_limits():
     cell = built()
     assert cell.width <= 30.0
@@ -30,7 +17,7 @@ def test_size_within_cell_limits():
 
 def test_every_port_labelled_on_metal():
     cell = built()
-    assert set(labels(cell.cell)) == set(gm_doublet.PORTS)
+    assert set(draw.labels(cell.cell)) == set(gm_doublet.PORTS)
 
 
 def test_quads_centred_and_rings_closed():

@@ -1,0 +1,45 @@
+* pleqo gm_doublet transconductance sweep
+
+* row steered to the summing nets
+vvdd vdd 0 {vdd}
+vpwm pwm 0 {vdd}
+
+* weight about the common mode, sums and dump at vsum
+vcm cm 0 0.7
+vw w 0 0
+ewp wp cm w 0 0.5
+ewn wn cm w 0 -0.5
+vsum_p sum_p 0 1.0
+vsum_n sum_n 0 1.0
+vdump dump 0 1.0
+
+* tail bias
+vbias vbn 0 0.05
+
+xdut vdd 0 wp wn vbn pwm sum_p sum_n dump gm_doublet
+
+.control
+* trim vbn so that each of the two tails carries tail_current at zero weight
+set vbias_now = 0.05
+repeat 8
+  alter vbias dc = $vbias_now
+  op
+  let tail = (-i(vsum_p) - i(vsum_n)) / 2
+  let next = $vbias_now + 0.0316 * ln(2.33e-9 / tail)
+  set vbias_now = "$&next"
+end
+alter vbias dc = $vbias_now
+echo "tail bias $vbias_now V"
+
+dc vw -0.15 0.15 0.001
+
+* currents sunk by the row
+let w = v(w)
+let isum_p = -i(vsum_p)
+let isum_n = -i(vsum_n)
+set wr_singlescale
+set wr_vecnames
+wrdata gm_sweep.txt w isum_p isum_n
+.endc
+
+.end

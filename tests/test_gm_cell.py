@@ -1,0 +1,90 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from pleqo import draw, pdk, sizing
+from pleqo.cells import gm_cell
+from pleqo.primitives import guard, quad
+
+
+@pytest.fixture(scope="module")
+def built():
+    return gm_cell.build(pdk.new_layout())
+
+
+def test_size_within_cell_limits(built):
+    assert built.width <= sizing.CELL_WIDTH and built.height <= sizing.CELL_HEIGHT
+    box = built.cell.dbbox()
+    assert box.width() <= sizing.CELL_WIDTH and box.height() <= sizing.CELL_HEIGHT
+
+
+def test_outline_matches_drawing(built):
+    assert gm_cell.outline(sizing.design()) == pytest.approx((built.width, built.height))
+    assert (built.width, built.height) == pytest.approx(tuple(built.rings["ptap"].outer[2:]))
+
+
+def test_every_port_labelled_on_metal(built):
+    assert set(draw.labels(built.cell)) == set(gm_cell.PORTS)
+    assert draw.labels(built.cell)["vc"] == "Metal3"
+
+
+def test_quads_centred_and_rings_closed(built):
+    assert set(built.quads) == {"tail", "degeneration", "pair"}
+    for placed in built.quads.values():
+        assert quad.centroid_error(placed) < draw.tech.GRID
+    for ring in built.rings.values():
+        assert guard.is_closed(ring)
+
+
+def test_device_sizes_follow_row(built):
+    row = sizing.design()
+    sizes = {}
+    for device in built.circuit.devices:
+        pins = device.pins
+        if device.kind != "nmos" or {pins["d"], pins["g"], pins["s"]} == {"vss"}:
+            continue
+        sizes.setdefault((pins["g"], device.params["w"], device.params["l"]), 0)
+        sizes[(pins["g"], device.params["w"], device.params["l"])] += 1
+    assert sizes == {
+        ("wp", row.pair_width, row.pair_length): 2,
+        ("wn", row.pair_width, row.pair_length): 2,
+        ("vc", row.degeneration_width, row.degeneration_length): 4,
+        ("vbn", row.tail_width, row.tail_length): 4,
+        ("pwm", row.inverter_width, row.inverter_length): 1,
+    }
+
+
+def test_outline_grows_with_degeneration_width():
+    row = sizing.design()
+    wide = replace(row, ratio=1.0)
+    assert gm_cell.outline(wide)[1] > gm_cell.outline(row)[1]
+
+
+def test_unit_counts_checked():
+    with pytest.raises(ValueError, match="units"):
+        gm_cell.quad_specs(replace(sizing.design(), tail_units=2))
+
+
+# netlists, with the quads' dummies counted apart
+
+CASES = Path(__file__).parent / "cases"
+
+
+def without_dummies(text):
+    kept, dummies = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if line[:1] in "XM" and fields[1] == fields[2] == fields[3] == "vss":
+            dummies += 1
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n", dummies
+
+
+@pytest.mark.parametrize("writer, case", [("spice", "gm_cell.spice"), ("cdl", "gm_cell.cdl")])
+def test_netlist_against_expected(built, writer, case):
+    text, dummies = without_dummies(getattr(built.circuit, writer)())
+    assert text == (CASES / case).read_text()
+    # 12 dummy units around each of the three quads
+    assert dummies == 36
