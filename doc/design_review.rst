@@ -29,7 +29,7 @@ Round 1
      - L was defined as the bridge device over the pair device, so cutting it to 1 improved flatness and the fault could not fail.
      - critical
      - L is the beta of the pair device over the beta of its degeneration device, as in Section 2.3 of "Digitally Interfaced Analog Correlation Filter System for Object Tracking Applications". The doublet's flatness did not depend on L, so the row changed to the voltage-controlled degeneration, in which L sets the flatness.
-     - The degeneration_one fault is a [[fault]] of signoff/column8.toml that cuts L to 1 and fails spec:gm_flatness.
+     - The degeneration_one fault is a [[fault]] of signoff/column8.toml that cuts L to 1 and fails spec:gm_flatness (50.7% to 54.5% deviation on the extracted gm_cell), and tests/test_sizing.py checks that L = 1 breaks the flatness of the schematic row.
    * - R4
      - Gating the tail alone lost the charge of the tail drain and the source node at every pulse, so small codes read short.
      - major

@@ -1,9 +1,11 @@
 Transconductor
 ==============
 
-Every row of the column is a doublet of two NMOS differential pairs in weak inversion, drawn as gm_cell. Each leg of a pair is a pair device with two diode-connected devices in series below its source, down to the pair's own tail node. The legs of a pair differ in width by the asymmetry A, and the second pair has the wide leg on the other side. Each pair therefore has a built-in offset, positive in one pair and negative in the other, and the sum of the two bell-shaped G_m curves is flat over the ±100 mV weight range. The bodies of all NMOS devices are at vss.
+Every row of the column is an NMOS differential pair in weak inversion with voltage-controlled degeneration, drawn as gm_cell. Each pair device has a degeneration device in series below its source, down to the common tail node ta, and the gates of both degeneration devices sit at vc, which is the same reference as the weight common mode. This is the form of Section 2.3 of "Digitally Interfaced Analog Correlation Filter System for Object Tracking Applications". The degeneration ratio L sets how far the G_m curve stays flat over the ±100 mV weight range. The bodies of all NMOS devices are at vss.
 
-The tails conduct all the time. PMOS steering switches send the drain currents into sum_p and sum_n while pwm is high and into dump otherwise, so the row's output is gated by pwm alone. The plan switched the tail on by rst or pwm, but after an idle conversion the source nodes then take several hundred T_u to settle (design review, second review case 1), and the gated tail was dropped.
+The tail conducts all the time. PMOS steering switches send the drain currents into sum_p and sum_n while pwm is high and into dump otherwise, so the row's output is gated by pwm alone and its source and tail nodes never move between pulses.
+
+The row built first, a doublet of two diode-degenerated pairs, is kept as gm_doublet and described at the end of this document. Its flatness does not depend on L, so the degeneration fault could never fail on it, and the column does not use it.
 
 Ports
 -----
@@ -27,14 +29,18 @@ Ports
      - analog input
      - Metal3, bottom
      - Weight gate voltages, within ±100 mV of vcm = 0.7 V
+   * - vc
+     - analog input
+     - Metal3, bottom
+     - Gate voltage of both degeneration devices, the weight common mode
    * - vbn
      - analog input
      - Metal3, bottom
-     - Gate voltage of both tails, from the column's bias cell
+     - Gate voltage of the tail, from the column's bias cell
    * - pwm
      - digital input
      - Metal3, bottom
-     - Row pulse; high steers the drains into sum_p and sum_n
+     - Row pulse. High steers the drains into sum_p and sum_n
    * - sum_p, sum_n
      - analog output
      - Metal3, top
@@ -47,7 +53,7 @@ Ports
 Circuit
 -------
 
-The sizes below are those of ``sizing.design()``. A unit is one finger, and a wide unit is drawn as two folded halves of ``wide_width``.
+The sizes below are those of ``sizing.design()``. Each pair and degeneration device is drawn as two units in parallel, and the tail as four.
 
 .. list-table::
    :header-rows: 1
@@ -59,47 +65,26 @@ The sizes below are those of ``sizing.design()``. A unit is one finger, and a wi
      - Width per unit (um)
      - Units
      - Length (um)
-   * - a1 (wide, pair a)
-     - wp
-     - dp
-     - a1s
-     - 3.84
-     - 4
-     - 1.5
-   * - a2 (narrow, pair a)
-     - wn
-     - dn
-     - a2s
-     - 2.4
+   * - p, n (pair)
+     - wp, wn
+     - dp, dn
+     - sp, sn
+     - 4.0
      - 2
-     - 1.5
-   * - b1 (narrow, pair b)
-     - wp
-     - dp
-     - b1s
-     - 2.4
+     - 3.0
+   * - dp, dn (degeneration)
+     - vc
+     - sp, sn
+     - ta
+     - 3.0
      - 2
-     - 1.5
-   * - b2 (wide, pair b)
-     - wn
-     - dn
-     - b2s
-     - 3.84
-     - 4
-     - 1.5
-   * - Diodes, two per leg
-     - own drain
-     - leg node above
-     - leg node below, the last on ta or tb
-     - as the leg's pair device
-     - as the leg's pair device
-     - 1.125
-   * - Tails ta and tb
+     - 4.5
+   * - Tail
      - vbn
-     - ta, tb
+     - ta
      - vss
      - 2.0
-     - 2
+     - 4
      - 5.0
    * - Steering to sum_p, sum_n (PMOS)
      - pwm_b
@@ -123,36 +108,217 @@ The sizes below are those of ``sizing.design()``. A unit is one finger, and a wi
      - 1
      - 0.13
 
-The diode length is L times the pair length, with the degeneration ratio L = β of the pair device over β of its degeneration device as defined in Section 2.3 of "Digitally Interfaced Analog Correlation Filter System for Object Tracking Applications". At equal widths L = 0.75 gives diodes of 1.125 um under pair devices of 1.5 um.
+The fields of ``sizing.Row`` that the layout and the testbenches read are these.
 
-The row fields read by the layout are listed below.
+=====================  ========  =====================================================
+Field                  Value     Meaning
+=====================  ========  =====================================================
+vcm                    0.7 V     Weight common mode, also vc
+vsum                   1.0 V     Summing-net voltage seen by the drains
+tail_current           3.32 nA   Tail current, set at tt for G_m(0) = 15.54 nS
+arrangement            series    A degeneration device below each pair device
+ratio                  2.0       Drawn degeneration ratio L
+pair_width             4.0 um    Width of a pair unit
+pair_length            3.0 um    Length of the pair devices
+degeneration_length    4.5 um    Length of the degeneration devices
+=====================  ========  =====================================================
 
-=============  ========  ===================================================
-Field          Value     Meaning
-=============  ========  ===================================================
-vcm            0.7 V     Weight common mode
-vsum           1.0 V     Summing-net voltage seen by the drains
-tail_current   2.33 nA   Tail current of each pair
-asymmetry      3.2       Width ratio A of the wide leg to the narrow leg
-ratio          0.75      Degeneration ratio L
-pair_length    1.5 um    Length of the pair devices
-unit_width     2.4 um    Width of a narrow unit
-wide_width     3.84 um   Width of each folded half of a wide unit
-=============  ========  ===================================================
+L is β of the pair device over β of its degeneration device. At fixed lengths it sets the degeneration width, W_d = W_p L_d / (L_p L), which is 3.0 um per unit at L = 2.
 
 Operation
 ---------
 
-At zero weight the wide leg of each pair carries 4.11 times the current of the narrow leg (``python3 -m pleqo.sizing``) and not the drawn 3.2, because the kit's narrow-width effect gives the 3.84 um fingers more current per um than the 2.4 um fingers. The layout must therefore keep the finger widths of the schematic exactly. A weight v = wp - wn moves the current of both pairs towards dp. Pair a has its G_m peak at -V_o and pair b at +V_o, so the loss of one pair is made up by the other.
+In weak inversion a device with its body at vss carries I = β exp(V_G / n U_T) (exp(-V_S / U_T) - exp(-V_D / U_T)). The pair device is in saturation, and its degeneration device runs near V_DS = 0. Eliminating the source nodes of the two legs gives
 
-The drains are held at vsum by the subtractor. The stack voltages at tt with the tail current of the table are 0.515 V at the tail node and 0.641 V at the pair source (``python3 -m pleqo.study``). The lowest tail-node voltage over the five corners is 0.410 V at ss_wcs, which is the room left for the tail device.
+.. math::
 
-The steering switches are PMOS because the drains sit at 1.0 V. An off switch has its gate at 1.2 V, 0.2 V above its source, and an NMOS switch with its gate at 1.2 V would barely conduct at that source voltage with its body at vss.
+   I_{dp} - I_{dn} = I_t \frac{\sinh y}{L + \cosh y}, \qquad y = \frac{w}{2 n U_T},
+
+   G_m(w) = \frac{I_t}{2 n U_T} \frac{L \cosh y + 1}{(L + \cosh y)^2}, \qquad
+   G_m(0) = \frac{I_t}{2 n U_T (L + 1)}.
+
+The curve is flattest at L = 2, where G_m(±100 mV) / G_m(0) is 0.91 for y = 1.47 (``sizing.gm_ratio``). The bridge arrangement, one device between the two pair sources with a tail on each side, gives the same equation with L = β_pair / (2 β_bridge), which is how its drawn L is defined here.
+
+The kit's devices deviate from the ideal equation in two ways. The pair device in saturation has a higher effective β than the degeneration device near V_DS = 0, and a longer device is relatively stronger than W/L predicts. The effective ratio is taken at the operating point as the pair's source conductance over the degeneration device's drain conductance, L_eff = g_s / g_d, which is 2.51 at drawn L = 2 (``python3 -m pleqo.sizing``).
+
+vc sets the effective ratio as L exp((vcm - vc) / n U_T). vc must therefore come from the same reference as the weight common mode. The testbenches connect vc to the common-mode node of the weight sources.
 
 Linearization study
 -------------------
 
-The study simulates each form in schematic with ideal tail current sources at the five process corners of cornerMOSlv (27 °C). The drains are held at 1.0 V, the weight common mode is 0.7 V, and G_m is the small-signal AC transconductance at the DC weights -100 mV, 0 and +100 mV. The tail current of every form is set at tt so that G_m(0) is the 15.54 nS target. It starts from the equation below and is rescaled twice by the target over the simulated G_m(0), which converges because G_m is proportional to the tail current in weak inversion. The same current is then used at every corner. All forms use the row's pair length, unit width and L, and the single pairs have two narrow legs. The tables of this section are printed by ``python3 -m pleqo.study``.
+``python3 -m pleqo.study`` simulates both arrangements in schematic with ideal tails at the five process corners of cornerMOSlv (27 °C). The drains are held at 1.0 V, the weight common mode and vc are 0.7 V, and G_m is the small-signal AC transconductance at the DC weights -100 mV, 0 and +100 mV. For each arrangement, pair length, degeneration length and pair width (3 um and 4 um per unit), the drawn L is swept from 1.0 to 3.0 in steps of 0.05. The tail current of every point is set at tt so that G_m(0) is the 15.54 nS target and then held at every corner. The flattest L of each sweep becomes a candidate, and each candidate gets two 40-row Monte Carlo runs on mos_tt_mismatch with seed 12, one with an ideal tail and one with the row's own tail devices at the nominal vbn. The cell outline comes from ``gm_cell.outline``. A whole run took about 2.5 minutes on three ngspice workers.
+
+The candidate with the largest worst-corner margin on gm_flatness is chosen among those that meet the row budgets: input offset σ ≤ 4 mV, row gain σ ≤ 3% with the tail, and a cell of at most 30 um × 40 um. The two Monte Carlo runs are separate draws of 40 rows, which fix σ only to about 11%, so the offset budget is held against the larger of the two. The table below gives selected candidates of the run. Offsets are given as with own tails / with ideal tails.
+
+===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
+Candidate    Pair (um)    Degen. (um)  L     Worst dev. (%)   Offset σ (mV)   Gain σ  Cell (um)     Budgets
+===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
+s_2_3_w4     4 / 2        3 / 3        2.00  1.5 (ff_bcs)     3.90 / 4.43     2.83 %  26.2 × 37.7   offset
+s_3_4p5_w3   3 / 3        2.25 / 4.5   2.00  1.3 (ss_wcs)     3.59 / 4.07     2.73 %  28.0 × 34.2   offset
+s_3_4p5_w4   4 / 3        3 / 4.5      2.00  1.6 (ff_bcs)     3.17 / 3.61     2.54 %  28.0 × 37.7   met, chosen
+s_3_5p61_w4  4 / 3        3.18 / 5.61  2.35  3.7 (ss_wcs)     2.78 / 3.16     2.46 %  28.6 × 38.1   met
+s_4_6_w4     4 / 4        3 / 6        2.00  1.4 (ff_bcs)     2.73 / 3.10     2.38 %  32.0 × 37.7   width
+b_2_4_w3     3 / 2        1.46 / 4     2.05  1.2 (tt)         3.47 / 1.75     3.99 %  26.2 × 31.2   gain
+b_3_5p61_w3  3 / 3        1.44 / 5.61  1.95  1.3 (tt)         3.28 / 1.43     3.47 %  28.6 × 31.1   gain
+===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
+
+The corners spread least where the degeneration device is about 1.5 times as long as the pair device and the drawn L is near 2. There G_m(±100 mV) / G_m(0) of the chosen row moves by less than 0.02 over the five corners. Every series candidate on this ridge keeps the worst corner within 1.6%, against 3.7% and 3.8% for the plan's lengths of 3 um and 5.61 um, and the choice between them is made by the mismatch budgets and the outline. The bridge arrangement is as flat, and without tail mismatch its offset is only 1.1 mV to 1.8 mV, because the bridge carries no current at zero weight. Its two tails, however, add their mismatch to the offset, and the bridge's mismatch moves the gain. Every bridge candidate misses the gain budget or the width. The chosen row is s_3_4p5_w4.
+
+The sweep of L at the chosen lengths is given below for both arrangements (selected rows of the study's table).
+
+====  ==================  ==========  ==================  ==========
+L     Series worst (%)    I_t (nA)    Bridge worst (%)    I_t (nA)
+====  ==================  ==========  ==================  ==========
+1.00  55.2 (ss_wcs)       1.703       35.6 (ss_wcs)       2.168
+1.50  26.4 (ss_wcs)       2.465       4.1 (ff_bcs)        3.161
+1.80  10.0 (ss_wcs)       2.974       16.7 (ss_wcs)       3.764
+1.90  5.1 (ss_wcs)        3.141       22.2 (ss_wcs)       3.972
+1.95  2.7 (ss_wcs)        3.226       24.7 (ss_wcs)       4.072
+2.00  1.6 (ff_bcs)        3.317       27.3 (ss_wcs)       4.177
+2.05  3.6 (ff_bcs)        3.400       30.0 (ss_wcs)       4.288
+2.10  5.7 (ff_bcs)        3.487       32.0 (ss_wcs)       4.374
+2.20  9.5 (ff_bcs)        3.661       37.0 (ss_wcs)       4.590
+2.50  20.5 (tt)           4.188       49.1 (ss_wcs)       5.169
+3.00  35.7 (ss_wcs)       5.042       66.0 (ss_wcs)       6.114
+====  ==================  ==========  ==================  ==========
+
+Cutting L to 1 raises the worst deviation from 1.6% to 55%, so the degeneration_one fault breaks the gm_flatness row by a wide margin. The chosen row at the five corners, from the same run:
+
+======  ========  ===========  =================  =========  =========
+Corner  I_t (nA)  G_m(0) (nS)  G(±100) / G(0)     V(ta) (V)  V(sp) (V)
+======  ========  ===========  =================  =========  =========
+tt      3.317     15.54        1.011              0.588      0.623
+ss_wcs  3.317     15.80        0.997              0.554      0.588
+ff_bcs  3.317     15.45        1.016              0.621      0.655
+sf_wcs  3.317     15.67        1.004              0.571      0.605
+fs_bcs  3.317     15.49        1.013              0.604      0.639
+======  ========  ===========  =================  =========  =========
+
+G_m(0) at a fixed tail current spreads by only -0.6% to +1.7% about tt, against -7% to +19% for the doublet. The tail node stays at 0.554 V or more, which leaves room for the tail device.
+
+Gate area
+---------
+
+A threshold shift of a degeneration device moves the input by L_eff times as much as the same shift of its pair device (2.46 mV per mV in simulation, ``python3 -m pleqo.sizing``). For the least offset at a given area the degeneration device would get about L times the pair's gate area. The study holds the total gate area of the chosen row and moves its share between the two devices, finding the flattest L again at each share.
+
+=========  ===========  ============  ====  ==============  ==============  ======  ============
+A_d / A_p  Pair (um)    Degen. (um)   L     Worst dev. (%)  Offset σ (mV)   Gain σ  Cell (um)
+=========  ===========  ============  ====  ==============  ==============  ======  ============
+0.5        5.67 / 3     3.91 / 2.17   1.05  8.3 (ff_bcs)    3.77 / 4.25     2.60 %  28.0 × 42.9
+1.1        4.05 / 3     3.04 / 4.39   1.95  0.8 (ff_bcs)    3.16 / 3.59     2.54 %  28.0 × 37.9
+1.5        3.4 / 3      2.69 / 5.69   2.40  3.7 (ff_bcs)    3.01 / 3.42     2.56 %  28.9 × 35.9
+2          2.83 / 3     2.37 / 7.16   2.85  6.4 (ss_wcs)    2.91 / 3.31     2.60 %  34.8 × 34.1
+3          2.12 / 3     2.12 / 9      3.00  18.4 (ss_wcs)   2.58 / 2.89     2.65 %  42.2 × 32.2
+=========  ===========  ============  ====  ==============  ==============  ======  ============
+
+Moving area into the degeneration device lowers the offset, as expected, but the flattest curve sits near a share of 1.1, and at a share of 2 the longer degeneration device moves the flattest L to 2.85 and the worst corner to 6.4%, in a cell too wide for the row. The chosen row has a drawn share of 1.125.
+
+vc tolerance
+------------
+
+The study repeats the chosen row with vc offset from the weight common mode.
+
+=============  ================  ==================  ==============
+vc - vcm (mV)  G_m(0) at tt      G_m(0) change       Worst dev. (%)
+=============  ================  ==================  ==============
+-5             13.89 nS          -10.6% to -10.7%    11.2 (ff_bcs)
+-2             14.86 nS          -4.3% to -4.4%      5.4 (ff_bcs)
+0              15.54 nS                              1.6 (ff_bcs)
++2             16.24 nS          +4.5%               4.0 (ss_wcs)
++5             17.33 nS          +11.4% to +11.5%    9.5 (ss_wcs)
+=============  ================  ==================  ==============
+
+The gm_flatness row holds at every corner for vc within ±5 mV of the weight common mode. The gain moves by about 2.2% per mV at every corner, so the column's gain budget, not the flatness, sets the tolerance of vc at ±1 mV.
+
+Sizing
+------
+
+The row G_m follows from the output span, the integration capacitor, the count period and the full scale of eight rows,
+
+.. math::
+
+   G_m = \frac{500\ \mathrm{mV} \times 634\ \mathrm{fF}}{408\ \mathrm{V\,counts} \times 50\ \mathrm{ns}} = 15.54\ \mathrm{nS}.
+
+``python3 -m pleqo.sizing`` prints the equations' figures beside a simulation of the schematic row at tt with an ideal tail of 3.32 nA. n and L_eff come from single devices biased at the row's node voltages.
+
+============================================  ============  ================
+Quantity                                      Equation      Simulation
+============================================  ============  ================
+V(ta) and V(sp) at zero weight                              0.588 V, 0.623 V
+n of the pair device, g_s / g_m                             1.135
+n of the tail device                                        1.219
+L_eff = g_s(pair) / g_d(degeneration)                       2.513
+Input offset per mV on one degeneration gate  2.51 mV       2.46 mV
+G_m(0)                                        16.10 nS      15.55 nS
+G_m(±100 mV) / G_m(0)                         0.998         1.011
+tau of the pair source node                   236 ns        154 ns
+tau of the tail node                          236 ns        73 ns
+Offset σ, ideal tail                          2.89 mV       3.61 mV
+Offset σ with the tail devices                2.89 mV       3.17 mV
+G_m(0) σ, ideal tail                          1.89%         1.89%
+Tail σ(ΔI/I)                                  1.96%
+Row gain σ with the tail devices              2.72%         2.54%
++FS error from the offset, 8 rows             0.51% of FS   0.56% of FS
++FS error from the row gain, 8 rows           0.48% of FS   0.45% of FS
+============================================  ============  ================
+
+The equation's G_m(0) is 3.5% above the simulation and its ratio at ±100 mV 1.3% below. tests/test_sizing.py holds both within 10%, and the σ figures within a factor of 1.5 of the Monte Carlo. The simulated σ figures come from 40 rows with seed 12. A one-off run of 1000 rows (seeds 12 to 16), which is not part of the repository, gave an offset σ of about 3.0 mV and a G_m(0) σ of about 1.7%, so this seed-12 set sits high.
+
+The input offset is σ² = 2 (σ_p² + L_eff² σ_d²), with σ = A_VT / sqrt(a) for the gate area a of all units of a device and A_VT = 3.9 mV um. The relative G_m(0) σ is L / ((1 + L) sqrt 2) sqrt(σ_p² + σ_d²) / (n U_T), and the tail adds σ(ΔI/I) = A_VT / sqrt(a_t) / (n_t U_T) in root sum square. Every millivolt of row offset σ costs 0.177% of FS on the +FS vector, and every percent of row gain σ 0.177% of FS.
+
+The time constants use τ = C n U_T / I (Section 2.3.1 of the dissertation) with the node conductances of the weak-inversion model, I_leg (1 + 1/L) / U_T at a source node and I_t (1 + 1/L) / U_T at the tail node. The equation column counts half of each degeneration gate at each of its terminals, which is an upper estimate, and the simulation column takes the terminal capacitances of single devices. Both time constants are well below the 16 T_u reset, and because the tail is never switched the source and tail nodes do not move between pulses.
+
+Layout
+------
+
+gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tail at the bottom, the degeneration devices in the middle and the pair devices at the top. Each quad places its two devices in the order A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. The tail quad holds the four tail units. The PMOS steering switches and the inverter sit beside the pair quad in their own ntap ring, with the inverter NMOS below that ring.
+
+Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tracks in the row's contact channel. Metal3 trunks on the left join the tracks of each net across the quads and carry wp, wn, vc and vbn to the bottom edge. The island's dp and dn columns reach the lower row of the pair quad through Metal3 trunks and Metal2 extensions of its dp and dn tracks, and sum_p, sum_n and dump leave at the top edge. The cell has 56 devices, of which 36 are dummy units.
+
+Extracted results
+-----------------
+
+The figures below come from ``signoff run signoff/column8.toml`` on the build of this revision, with RC extraction of gm_cell. DRC and LVS passed. The gm testbench (benches/gm.sp) trims an ideal vbn so that the tail carries tail_current at zero weight and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with KLU and a 100 ns step.
+
+======  ====================  ===========  =========  =================
+Corner  gm.deviation_pct (%)  g0_ns (nS)   vbn (mV)   idle.loss_pct (%)
+======  ====================  ===========  =========  =================
+tt      0.71                  15.49        33.2       0.017
+ss_wcs  0.65                  15.80        71.0       0.028
+ff_bcs  1.24                  15.26        -2.7       0.012
+sf_wcs  0.02                  15.57        51.9       0.072
+fs_bcs  0.98                  15.47        15.4       0.018
+======  ====================  ===========  =========  =================
+
+==================================  ===================================================
+Figure                              Value
+==================================  ===================================================
+Worst-corner flatness               1.24% at ff_bcs, a margin of 13.8 points on the 15% row
+G_m(0) over the corners             15.26 nS to 15.80 nS, -1.5% to +2.0% about tt
+Cell width, height                  28.06 um, 37.76 um
+gm_cell.area_um2                    1059.5
+gm_cell.wiring_fF                   130.5
+degeneration_one fault              50.7% to 54.5% deviation, caught by spec:gm_flatness
+==================================  ===================================================
+
+vbn is the trimmed tail gate voltage of each run. At ff_bcs the tail needs a gate voltage below 0 V to carry only 3.32 nA, so the bias cell must hold the tails above the leakage floor with longer tail devices or a cascode. The idle loss of about 0.1% or less is near the resolution of the integrated charge. One-off runs of the same deck at tt gave 0.017% with KLU at 100 ns, 0.023% with KLU at 10 ns and 0.074% with the default solver at 100 ns.
+
+Two effects are not covered by these rows. At the default abstol of 1 pA, KLU stopped the operating point of the extracted cell with the tail 4% off its trimmed current, so signoff/column8.toml sets abstol to 1 fA for every simulation. At zero weight a 16 T_u pulse of the extracted cell at tt delivered 0.13 fC of differential charge from unequal coupling of pwm and pwm_b onto dp and dn. That charge does not depend on the weight, and the charge-per-code testbench (pleqo:benches:charge_per_code) is to measure it.
+
+Doublet
+-------
+
+The first row was a doublet of two NMOS differential pairs, each leg a pair device over two diode-connected devices down to the pair's own tail. The legs of a pair differ in width by the asymmetry A = 3.2, and the second pair has the wide leg on the other side, so the two bell-shaped G_m curves add to a flat one. It is drawn as gm_doublet from ``doublet.doublet()`` (pair units of 2.4 um and 3.84 um by 1.5 um, diodes of 1.125 um, two tails of 2.33 nA) and has the ports of gm_cell without vc.
+
+The doublet's G_m is
+
+.. math::
+
+   G_m(v) = \frac{I_t}{2 n_{eff} U_T} \left[\operatorname{sech}^2\frac{v + V_o}{2 n_{eff} U_T}
+   + \operatorname{sech}^2\frac{v - V_o}{2 n_{eff} U_T}\right],
+   \qquad V_o = n_{eff} U_T \ln A, \quad n_{eff} = n (1 + n_d + n_d^2).
+
+Both legs of a pair carry the same L, so L cancels from V_o, and neither G_m nor its flatness depends on L. Over L = 0.5 to 2.5 the worst deviation moved by at most 0.8 points, and the degeneration fault could not fail on this form. ``python3 -m pleqo.study doublet`` prints its study and ``python3 -m pleqo.doublet`` its sizing figures.
 
 ====  =============================  ===================  ======
 Form  Description                    Worst deviation (%)  Corner
@@ -165,195 +331,16 @@ e     chosen doublet                 1.9                  ff_bcs
 f     doublet, three diodes per leg  1.1                  ss_wcs
 ====  =============================  ===================  ======
 
-The plan's doublet is form d (L = 2.5, A = 2.5). Form f adds a third diode to every leg of the chosen doublet. It is flatter, but it needs 3.28 nA per pair instead of 2.33 nA and a sixth gate per leg, and its tail node falls to 0.298 V at ss_wcs, so form e is kept. The ratios at +100 mV and -100 mV are equal because the schematic rows are symmetric. Mismatch and layout break this symmetry, so both ends are measured on the extracted cell.
+gm_doublet passes DRC, LVS and extraction in the same sign-off run, and its flatness is the own row doublet_flatness (benches/gm_doublet.sp).
 
-====  ======  ========  ===========  ============  ============  =========  ==========  =========  ========
-Form  Corner  I_t (nA)  G_m(0) (nS)  G(+100)/G(0)  G(-100)/G(0)  V(ta) (V)  V(a1s) (V)  V(dp) (V)  V_cm (V)
-====  ======  ========  ===========  ============  ============  =========  ==========  =========  ========
-a     tt      0.95      15.54        0.141         0.141         0.640      0.640       1.00       0.70
-a     ss_wcs  0.95      15.62        0.139         0.139         0.600      0.600       1.00       0.70
-a     ff_bcs  0.95      15.54        0.141         0.141         0.677      0.677       1.00       0.70
-a     sf_wcs  0.95      15.58        0.140         0.140         0.620      0.620       1.00       0.70
-a     fs_bcs  0.95      15.54        0.141         0.141         0.659      0.659       1.00       0.70
-b     tt      1.96      15.54        0.577         0.577         0.538      0.621       1.00       0.70
-b     ss_wcs  1.96      15.33        0.575         0.575         0.461      0.581       1.00       0.70
-b     ff_bcs  1.96      16.55        0.562         0.562         0.607      0.658       1.00       0.70
-b     sf_wcs  1.96      15.38        0.577         0.577         0.500      0.601       1.00       0.70
-b     fs_bcs  1.96      15.91        0.573         0.573         0.573      0.639       1.00       0.70
-c     tt      3.10      15.54        0.796         0.796         0.430      0.609       1.00       0.70
-c     ss_wcs  3.10      15.28        0.794         0.794         0.321      0.569       1.00       0.70
-c     ff_bcs  3.10      16.66        0.790         0.790         0.529      0.646       1.00       0.70
-c     sf_wcs  3.10      15.35        0.795         0.795         0.376      0.589       1.00       0.70
-c     fs_bcs  3.10      15.95        0.794         0.794         0.480      0.627       1.00       0.70
-d     tt      1.92      15.54        0.911         0.911         0.500      0.638       1.00       0.70
-d     ss_wcs  1.92      14.74        0.917         0.917         0.406      0.599       1.00       0.70
-d     ff_bcs  1.92      17.31        0.900         0.900         0.585      0.675       1.00       0.70
-d     sf_wcs  1.92      15.08        0.914         0.914         0.453      0.619       1.00       0.70
-d     fs_bcs  1.92      16.24        0.908         0.908         0.543      0.657       1.00       0.70
-e     tt      2.33      15.54        1.002         1.002         0.515      0.641       1.00       0.70
-e     ss_wcs  2.33      14.39        1.012         1.012         0.410      0.602       1.00       0.70
-e     ff_bcs  2.33      18.53        0.981         0.981         0.606      0.678       1.00       0.70
-e     sf_wcs  2.33      14.83        1.007         1.007         0.463      0.622       1.00       0.70
-e     fs_bcs  2.33      16.68        0.996         0.996         0.562      0.659       1.00       0.70
-f     tt      3.28      15.55        1.007         1.007         0.431      0.632       1.00       0.70
-f     ss_wcs  3.28      14.36        1.011         1.011         0.298      0.593       1.00       0.70
-f     ff_bcs  3.28      18.50        1.002         1.002         0.548      0.668       1.00       0.70
-f     sf_wcs  3.28      14.82        1.009         1.009         0.365      0.613       1.00       0.70
-f     fs_bcs  3.28      16.68        1.006         1.006         0.491      0.650       1.00       0.70
-====  ======  ========  ===========  ============  ============  =========  ==========  =========  ========
+======  ============================  ===========
+Corner  gm_doublet.deviation_pct (%)  g0_ns (nS)
+======  ============================  ===========
+tt      0.05                          15.80
+ss_wcs  0.74                          14.74
+ff_bcs  2.04                          18.63
+sf_wcs  0.35                          15.08
+fs_bcs  0.63                          16.93
+======  ============================  ===========
 
-G_m(0) of the chosen doublet at a fixed tail current spreads from 14.39 nS (ss_wcs) to 18.53 nS (ff_bcs), and the column's gain G_m / i_dis follows this spread.
-
-Degeneration ratio and asymmetry
---------------------------------
-
-The worst deviation over the five corners, in percent, is given below for the chosen doublet at other values of L and A.
-
-====  =============  ============  ============  ============
-L     A = 2.5        A = 3         A = 3.2       A = 3.5
-====  =============  ============  ============  ============
-0.5   10.6 (ff_bcs)  4.3 (ff_bcs)  1.8 (ff_bcs)  5.0 (ss_wcs)
-0.75  10.8 (ff_bcs)  4.4 (ff_bcs)  1.9 (ff_bcs)  5.0 (ss_wcs)
-1     10.7 (ff_bcs)  4.3 (ff_bcs)  1.8 (ff_bcs)  4.9 (ss_wcs)
-2.5   10.0 (ff_bcs)  3.7 (ff_bcs)  1.2 (ff_bcs)  4.8 (ss_wcs)
-====  =============  ============  ============  ============
-
-The tail current per pair (nA) that gives G_m(0) = 15.54 nS at tt at each point is the following.
-
-====  =======  =====  =======  =======
-L     A = 2.5  A = 3  A = 3.2  A = 3.5
-====  =======  =====  =======  =======
-0.5   1.921    2.220  2.357    2.580
-0.75  1.903    2.198  2.333    2.553
-1     1.900    2.194  2.329    2.548
-2.5   1.921    2.219  2.356    2.578
-====  =======  =====  =======  =======
-
-A sets the flatness. Below A = 3.2 G_m drops towards the ends at ff_bcs, and above it G_m rises towards the ends at ss_wcs. A = 3.2 puts G_m(±100 mV) / G_m(0) at 1.002 at tt, between 0.981 (ff_bcs) and 1.012 (ss_wcs). Over L = 0.5 to 2.5, L moves the worst deviation by at most 0.8 points and the tail current for the target by about 1%. L = 0.75 is kept, because L = 2.5 gains only 0.7 points at A = 3.2 for diodes three times as long (3.75 um).
-
-Cutting L to 1 changes the worst deviation from 1.9% to 1.8% and the tail current for the target by 0.2%. tests/test_sizing.py simulates the cut at ff_bcs and checks that G_m(0) and the flatness both move, by more than 0.1% and 0.01 points, and by less than 2% and 1 point. The degeneration_one fault therefore cannot fail gm_flatness, the row is kept as it is, and the fault stays on the pending list as a miss.
-
-G_m equation
-------------
-
-In weak inversion and saturation a device with its body at vss carries
-
-.. math::
-
-   I = I_S \exp\left(\frac{V_G}{n U_T} - \frac{V_S}{U_T}\right).
-
-A diode-connected device has V_G equal to its drain voltage. Eliminating the two inner nodes of a leg from its three equations gives
-
-.. math::
-
-   I_{leg} \propto W L^{-(n + n^2)/(1 + n + n^2)} \exp\left(\frac{V_G - n^3 V_{ta}}{n_{eff} U_T}\right),
-   \qquad n_{eff} = n (1 + n + n^2),
-
-where V_ta is the tail node voltage. Both legs of a pair carry the same L, so the L term cancels in their ratio, which is the width ratio A. Each pair then gives I_dp - I_dn = I_t tanh((v ± V_o) / (2 n_eff U_T)) with V_o = n_eff U_T ln A, and the row has
-
-.. math::
-
-   G_m(v) = \frac{I_t}{2 n_{eff} U_T} \left[\operatorname{sech}^2\frac{v + V_o}{2 n_{eff} U_T}
-   + \operatorname{sech}^2\frac{v - V_o}{2 n_{eff} U_T}\right],
-   \qquad G_m(0) = \frac{I_t}{n_{eff} U_T} \frac{4A}{(1 + A)^2}.
-
-Neither G_m nor its flatness depends on L in this equation. The small dependence found in simulation comes from the body effect, which makes n differ between the devices of the stack, and from the diodes' drain voltage. Each diode runs at V_DS = V_GS, about 63 mV at tt (half of V(a1s) - V(ta) in the study), which is only 2.4 U_T. The drain term then steepens the diode's own characteristic, so its slope factor n_d is lower than the pair device's n. sizing.leg_slope uses n_eff = n (1 + n_d + n_d^2), which is the ideal result when n_d = n, and the equation takes the simulated leg current ratio for A.
-
-The figures below are printed by ``python3 -m pleqo.sizing``. The slope factors are taken from the subthreshold slope of a single sg13_lv_nmos at the narrow leg's current, with the pair device at the pair source voltage and the diode-connected device at the middle of the stack.
-
-===========================================================  ===========
-Quantity                                                     tt
-===========================================================  ===========
-n of the tail device at the tail current                     1.220
-n of a pair device at its source voltage                     1.181
-n_d of a diode-connected device in the stack                 1.044
-Leg current ratio at zero weight                             4.11
-n_eff U_T                                                    95.7 mV
-V_o                                                          135.3 mV
-G_m(0), equation with n of the tail and the drawn A          14.46 nS
-G_m(0), equation with n, n_d and the leg current ratio       15.32 nS
-G_m(0), simulated                                            15.52 nS
-G_m(+100 mV) / G_m(0), equation                              0.999
-G_m(+100 mV) / G_m(0), simulated                             1.002
-===========================================================  ===========
-
-The equation with the stack's own figures is 1.3% below the simulation, and tests/test_sizing.py holds it within 10%. With the tail device's n and the drawn A it is 6.8% low.
-
-Sizing
-------
-
-The row G_m follows from the output span, the integration capacitor, the count period and the full scale of eight rows,
-
-.. math::
-
-   G_m = \frac{500\ \mathrm{mV} \times 634\ \mathrm{fF}}{408\ \mathrm{V\,counts} \times 50\ \mathrm{ns}} = 15.54\ \mathrm{nS}.
-
-The tail current per pair is the simulated value that meets this target at tt. The equation with the tail device's n (sizing.tail_for_gm) serves only as the first guess of the study.
-
-Input offset is referred to the weight. A threshold shift of the pair device enters a leg's offset directly, and a shift in the k-th diode below it enters n_d^k times. A pair adds the offsets of its two legs and the row averages its two pairs, so
-
-.. math::
-
-   \sigma_{leg}^2 = \frac{A_{VT}^2}{a} \left(1 + \frac{n_d^2 + n_d^4}{L}\right), \qquad
-   \sigma_{row} = \sqrt{\frac{\sigma_{narrow}^2 + \sigma_{wide}^2}{2}},
-
-with A_VT = 3.9 mV um per device and a the gate area of the leg's pair device (7.2 um² in a narrow leg). The tail error is σ(ΔI/I) = σ(ΔV_T) / (n U_T) per tail, and the row's G_m takes half its current from each tail. The figures below are printed by ``python3 -m pleqo.sizing``, except the 200-row Monte Carlo, which is printed by ``python3 -m pleqo.sizing --samples 200``. The Monte Carlo places the rows in one deck on mos_tt_mismatch with seed 12 and takes each row's offset as I_diff(0) / G_m(0).
-
-===============================================  ============  ===========
-Quantity                                         Value         Budget
-===============================================  ============  ===========
-Offset σ, equation                               2.37 mV       2.5 mV
-Offset σ, Monte Carlo of 40 rows                 2.46 mV       2.5 mV
-Offset σ, Monte Carlo of 200 rows                2.15 mV       2.5 mV
-+FS error from the offsets of 8 rows             0.42% of FS
-Tail σ(ΔI/I), one tail                           2.76%
-Tail σ(ΔI/I), row                                1.95%         2%
-+FS error from the tails of 8 rows               0.35% of FS
-===============================================  ============  ===========
-
-The +FS errors assume independent rows at full input (d = 255), so every millivolt of row offset σ gives sqrt(8) × 255 × 1 mV / 408 V·counts = 0.177% of FS. The tail budget is met only because each row averages two tails.
-
-The time constant of a node driven by a weak-inversion device is τ = C n U_T / I (Section 2.3.1 of "Digitally Interfaced Analog Correlation Filter System for Object Tracking Applications"). The gate capacitance is taken as 1.57 fF/um² of gate area. The source node of a leg carries the gate of its first diode, and the drain node carries the two steering devices. Junctions are left to extraction, so the drain figure is a lower bound.
-
-====================================  =========
-Node at zero weight, tt               τ
-====================================  =========
-Source node of a narrow leg           568 ns
-Source node of a wide leg             442 ns
-Drain, steering gates only            5.4 ns
-====================================  =========
-
-The slowest source node settles with τ = 0.57 us (``python3 -m pleqo.sizing``), longer than the 0.8 us reset phase. Because the tails are never switched, the source nodes do not move between pulses, and only the drains, with τ of a few ns, see the steering edges.
-
-Layout
-------
-
-gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tails at the bottom, the narrow legs (b1 and a2) in the middle and the wide legs (a1 and b2) at the top. A leg is one stack of series gates on shared diffusion (pair device, first diode, second diode), and a wide unit is two such stacks folded about a shared tail column. Each quad places its devices A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. The PMOS steering switches and the inverter sit beside the narrow quad in their own ntap ring. Column nets run on Metal2 tracks across each row, gate nets on Metal2 tracks in the row's contact channel, and Metal3 trunks join the tracks and carry the ports to the cell's edges.
-
-The dp and dn stacks are thus matched as units, and the centroids of A and B coincide for every gate of the stack (tests/test_primitives.py and tests/test_gm_cell.py). The layout check of the built GDS is not built yet.
-
-Extracted results
------------------
-
-The figures below come from ``signoff run signoff/column8.toml`` on the build of this revision, with RC extraction of gm_cell. DRC and LVS passed. The gm testbench (benches/gm.sp) trims an ideal vbn so that each tail carries tail_current at zero weight and sweeps w from -150 to +150 mV. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row.
-
-======  =====================  ================
-Corner  gm.deviation_pct (%)   idle.loss_pct (%)
-======  =====================  ================
-tt      0.05                   0.11
-ss_wcs  0.74                   0.11
-ff_bcs  2.04                   0.08
-sf_wcs  0.35                   0.12
-fs_bcs  0.63                   0.09
-======  =====================  ================
-
-==============================  ================
-Figure                          Value
-==============================  ================
-Cell width, height              28.03 um, 36.24 um
-gm_cell.area_um2                1015.8
-gm_cell.wiring_fF               198.5
-G_m(0) at tt, extracted         15.80 nS
-==============================  ================
-
-G_m(0) at tt is printed by the gm testbench as g0_ns.
+The doublet is flatter, but it has 112 devices against 56, two tails per row and a G_m(0) that spreads from 14.74 nS to 18.63 nS over the corners at a fixed tail current.

@@ -1,6 +1,6 @@
 # Pleqo
 
-Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a degenerated differential pair in sub-threshold whose drain currents are steered onto the column by a pulse-width-coded input. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell is built so far.
+Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a differential pair in sub-threshold with voltage-controlled degeneration, whose drain currents are steered onto the column by a pulse-width-coded input while its tail conducts all the time. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell is built so far. The row built first, a doublet of diode-degenerated pairs, is kept as gm_doublet for comparison and is not used by the column.
 
 ## Requirements
 
@@ -24,9 +24,11 @@ The library is also run directly:
 
 | Command | Result |
 | --- | --- |
-| `python3 -m pleqo build --out build` | build/gds/gm_cell.gds, build/spice/gm_cell.spice and build/cdl/gm_cell.cdl |
-| `python3 -m pleqo.study` | G_m flatness of the transconductor forms at the five process corners, simulated in ngspice and printed as RST tables |
-| `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, slope factors, the G_m equation against simulation, time constants, offset and tail mismatch |
+| `python3 -m pleqo build --out build` | build/gds/CELL.gds, build/spice/CELL.spice and build/cdl/CELL.cdl for gm_cell and gm_doublet |
+| `python3 -m pleqo.study` | The study of the voltage-controlled degeneration: both arrangements, sweeps of L over length pairs at the five process corners, Monte Carlo of offset and gain, the chosen sizes, vc tolerance and the split of gate area, printed as RST tables |
+| `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
+| `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo |
+| `python3 -m pleqo.doublet` | The same figures for gm_doublet |
 
 The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1 and ntap1 written as wires. The CDL netlist is for the kit's KLayout LVS deck, which extracts every ptap1 and ntap1 as a device.
 
@@ -34,11 +36,11 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 
 | Path | Contents |
 | --- | --- |
-| pleqo/ | The library: kit access, circuits and netlists, sizing, drawing helpers, the linearization study |
+| pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, the doublet, drawing helpers, the linearization study |
 | pleqo/primitives/ | Common-centroid quad, device stacks, guard rings |
-| pleqo/cells/ | gm_cell and, later, the other cells of the column |
+| pleqo/cells/ | gm_cell, gm_doublet, the steering island they share and, later, the other cells of the column |
 | benches/ | Testbenches run by signoff |
-| tests/ | Unit tests, with hand-written expected netlists in tests/cases |
+| tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design documents and the design review table |
 | .ci/run | CI entry point, which installs requirements.txt, runs `make test` and prints signoff/pending |
