@@ -247,17 +247,7 @@ def offset_monte_carlo(row=None, samples=40, seed=spice.SEED, folder=None, diode
         lines += [f"vdp{k} dp{k} 0 {row.vsum}", f"vdn{k} dn{k} 0 {row.vsum}",
                   f"ita{k} ta{k} 0 {row.tail_current:.6g}", f"itb{k} tb{k} 0 {row.tail_current:.6g}",
                   f"x{k} wp wn dp{k} dn{k} ta{k} tb{k} 0 gm_row"]
-    lines += [".control", "op"]
-    lines += [f"let idiff{k} = i(vdn{k}) - i(vdp{k})" for k in range(samples)]
-    lines += [f"print idiff{k}" for k in range(samples)]
-    lines.append("ac lin 1 1 1")
-    lines += [f"let gm{k} = real(i(vdn{k}) - i(vdp{k}))" for k in range(samples)]
-    lines += [f"print gm{k}" for k in range(samples)]
-    lines += [".endc", ".end"]
-
-    names = [f"idiff{k}" for k in range(samples)] + [f"gm{k}" for k in range(samples)]
-    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="offset_mc"), names)
-    return [found[f"idiff{k}"] / found[f"gm{k}"] for k in range(samples)]
+    return [offset for offset, _ in rows.run_samples(lines, samples, folder, "offset_mc")]
 
 
 def summary(folder=None, samples=40):

@@ -248,7 +248,13 @@ def monte_carlo(row, samples=40, seed=spice.SEED, folder=None, tails=True):
                 nodes.append(f"{tail}{k}")
             nodes = " ".join(nodes)
         lines.append(f"x{k} wp wn vc dp{k} dn{k} {nodes} 0 gm_row")
-    lines += [".control", "op"]
+    return run_samples(lines, samples, folder, "row_mc")
+
+
+def run_samples(lines, samples, folder=None, name="row_mc"):
+    """Runs a deck of samples rows whose drain sources are vdp{k} and vdn{k}, and returns each row's
+    (input offset, G_m(0)), the offset from I_diff(0) / G_m(0)."""
+    lines = list(lines) + [".control", "op"]
     lines += [f"let idiff{k} = i(vdn{k}) - i(vdp{k})" for k in range(samples)]
     lines += [f"print idiff{k}" for k in range(samples)]
     lines.append("ac lin 1 1 1")
@@ -257,5 +263,5 @@ def monte_carlo(row, samples=40, seed=spice.SEED, folder=None, tails=True):
     lines += [".endc", ".end"]
 
     names = [f"idiff{k}" for k in range(samples)] + [f"gm{k}" for k in range(samples)]
-    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="row_mc"), names)
+    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name=name), names)
     return [(found[f"idiff{k}"] / found[f"gm{k}"], found[f"gm{k}"]) for k in range(samples)]

@@ -21,18 +21,6 @@ ISLAND_GAP = 0.7
 NWELL_SPACE = 0.6
 
 
-@dataclass
-class GmCell:
-    layout: object
-    cell: object
-    circuit: Circuit
-    width: float
-    height: float
-    quads: dict
-    rings: dict
-    trunks: list
-
-
 def quad_specs(row, name="gm_cell"):
     """The tail, degeneration and pair quads, bottom to top."""
     if row.units != 2 or row.tail_units != 4:
@@ -132,7 +120,7 @@ def build(layout, row=None, name="gm_cell"):
             draw.hwire(cell, "Metal2", trunk.extension[2], trunk.extension[3], trunk.extension[1])
     steering.draw_trunks(cell, trunks, tracks)
     steering.ports(cell, trunks, ring, island, plan["height"], PORTS)
-    return GmCell(layout, cell, circuit, plan["width"], plan["height"], quads,
+    return steering.RowCell(layout, cell, circuit, plan["width"], plan["height"], quads,
                   {"ptap": ring, "ntap": island["ring"]}, trunks)
 
 

@@ -1,5 +1,3 @@
-from dataclasses import dataclass
-
 from .. import doublet, draw
 from ..circuit import Circuit
 from ..primitives import guard, quad
@@ -8,18 +6,6 @@ from . import steering
 PORTS = ["vdd", "vss", "wp", "wn", "vbn", "pwm", "sum_p", "sum_n", "dump"]
 
 QUAD_GAP = 0.2
-
-
-@dataclass
-class GmCell:
-    layout: object
-    cell: object
-    circuit: Circuit
-    width: float
-    height: float
-    quads: dict
-    rings: dict
-    trunks: list
 
 
 def leg_units(row):
@@ -88,7 +74,7 @@ def build(layout, row=None, name="gm_doublet"):
     trunks = _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, height)
     steering.draw_trunks(cell, trunks, tracks)
     steering.ports(cell, trunks, ring, island, height, PORTS)
-    return GmCell(layout, cell, circuit, width, height, {"wide": wide, "narrow": narrow, "tail": tail},
+    return steering.RowCell(layout, cell, circuit, width, height, {"wide": wide, "narrow": narrow, "tail": tail},
                   {"ptap": ring, "ntap": island["ring"]}, trunks)
 
 

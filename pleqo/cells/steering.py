@@ -11,6 +11,18 @@ NWELL_OVER = 0.24
 
 
 @dataclass
+class RowCell:
+    layout: object
+    cell: object
+    circuit: object
+    width: float
+    height: float
+    quads: dict
+    rings: dict
+    trunks: list
+
+
+@dataclass
 class Trunk:
     net: str
     x: float
