@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column8 plan was reviewed in two rounds. Round 1 took place before design work began, and Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
+The findings on the column8 plan come in two rounds. Round 1 dates from before design work began, and Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
 
 Round 1
 -------

@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import math
 import os
 import statistics
@@ -8,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 from . import doublet, rows, sizing, spice
+from .cells import gm_cell
 from .report import table
 from .rows import Form
 
@@ -115,7 +115,6 @@ def report(candidates, results):
     current_table = table(header, current_rows)
 
     return "\n\n".join([forms_table, summary_table, grid_table, current_table]) + "\n"
-
 
 
 # voltage-controlled degeneration
@@ -267,11 +266,6 @@ def mismatch(row, folder=None, samples=SAMPLES):
 
 def outline(row):
     """Cell outline (width, height) in um from gm_cell, which sizes the cell without drawing it."""
-    if importlib.util.find_spec(".cells.gm_cell", __package__) is None:
-        raise StudyError("pleqo.cells.gm_cell is missing, so no candidate can be fitted to the cell")
-    from .cells import gm_cell
-    if not hasattr(gm_cell, "outline"):
-        raise StudyError("pleqo.cells.gm_cell has no outline(row), so no candidate can be fitted to the cell")
     width, height = gm_cell.outline(row)
     return float(width), float(height)
 
@@ -464,17 +458,31 @@ def sweep_table(study):
     return table(header, lines)
 
 
+def corner_line(point, corner):
+    result = point.corners[corner]
+    gm = result["gm"]
+    return [corner, f"{result['tail'] * 1e9:.3f}", f"{gm[0.0] * 1e9:.2f}", f"{gm[0.1] / gm[0.0]:.3f}",
+            f"{gm[-0.1] / gm[0.0]:.3f}", f"{result['tail_node']:.3f}", f"{result['source']:.3f}"]
+
+
+CORNER_HEADER = ["Corner", "I_t (nA)", "G_m(0) (nS)", "G(+100)/G(0)", "G(-100)/G(0)", "V(ta) (V)"]
+
+
 def corner_table(study):
     point = study["best"][study["chosen"].key]
+    lines = [corner_line(point, corner) for corner in CORNERS]
+    return table(CORNER_HEADER + [f"V({rows.source_node(point.row)}) (V)"], lines)
+
+
+def sweep_corner_table(study):
+    """Every point of the L sweep at the chosen lengths and width, both arrangements, at every corner."""
+    row = study["chosen"].row
     lines = []
-    for corner in CORNERS:
-        result = point.corners[corner]
-        gm = result["gm"]
-        lines.append([corner, f"{result['tail'] * 1e9:.3f}", f"{gm[0.0] * 1e9:.2f}", f"{gm[0.1] / gm[0.0]:.3f}",
-                      f"{gm[-0.1] / gm[0.0]:.3f}", f"{result['tail_node']:.3f}", f"{result['source']:.3f}"])
-    source = rows.source_node(point.row)
-    return table(["Corner", "I_t (nA)", "G_m(0) (nS)", "G(+100)/G(0)", "G(-100)/G(0)", "V(ta) (V)",
-                  f"V({source}) (V)"], lines)
+    for arrangement in ARRANGEMENTS:
+        points = study["sweeps"][group_key(arrangement, row.pair_length, row.degeneration_length, row.pair_width)]
+        for point in points:
+            lines += [[arrangement, f"{point.row.ratio:.2f}"] + corner_line(point, corner) for corner in CORNERS]
+    return table(["Arrangement", "L"] + CORNER_HEADER + ["V(source) (V)"], lines)
 
 
 def vc_table(study):
@@ -533,6 +541,9 @@ def degeneration_report(study):
         parts.append(section(f"L sweep at pair {row.pair_length:g} um, degeneration {row.degeneration_length:g} um, "
                              f"pair width {row.pair_width:g} um", sweep_table(study)))
         parts.append(section(f"Chosen row {study['chosen'].key} at the five corners", corner_table(study)))
+        parts.append(section(f"Every corner of the L sweep at pair {row.pair_length:g} um, degeneration "
+                             f"{row.degeneration_length:g} um, pair width {row.pair_width:g} um",
+                             sweep_corner_table(study)))
     if "vc" in study:
         parts.append(section("vc against the weight common mode", vc_table(study)))
     if "splits" in study:

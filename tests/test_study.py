@@ -161,11 +161,10 @@ def test_split_keeps_total_area(arrangement):
             assert row.degeneration_area / row.pair_area == pytest.approx(share, rel=0.03)
 
 
-def test_missing_outline_fails(monkeypatch):
-    monkeypatch.setattr(study.importlib.util, "find_spec", lambda name, package=None: None)
+def test_outline_is_the_cells(monkeypatch):
+    monkeypatch.setattr(study.gm_cell, "outline", lambda row: (31.0, 20.0))
 
-    with pytest.raises(StudyError, match="gm_cell"):
-        study.outline(sizing.Row())
+    assert study.outline(sizing.Row()) == (31.0, 20.0)
 
 
 def test_report_on_made_up_study():
