@@ -1,12 +1,13 @@
-import argparse
 import math
 import statistics
+import sys
 from dataclasses import dataclass
 
-from . import rows, spice
+from . import rows, spice, tech
 from .report import table
 from .sizing import (AVT_NMOS, WEIGHT, flatness, gain_error, gate_capacitance, gm_target, offset_error,
-                     thermal_voltage, time_constant)
+                     parse_options, thermal_voltage, time_constant)
+
 
 @dataclass(frozen=True)
 class Doublet:
@@ -295,15 +296,15 @@ def summary(folder=None, samples=40):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pleqo.doublet",
-                                     description="sizing figures of the doublet row at tt and the runs that check them")
-    parser.add_argument("--samples", type=int, default=40, help="Monte Carlo rows (40 by default)")
-    parser.add_argument("--folder", help="parent of the ngspice run folders (a temporary folder by default)")
-    args = parser.parse_args(argv)
-
-    figures = summary(args.folder, args.samples)
+    parser, args = parse_options("python3 -m pleqo.doublet",
+                                 "sizing figures of the doublet row at tt and the runs that check them", argv)
+    try:
+        figures = summary(args.folder, args.samples)
+    except (spice.SpiceError, tech.KitError) as error:
+        parser.exit(1, f"{parser.prog}: {error}\n")
     print(table(["Quantity", "Value"], [list(row) for row in figures]))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

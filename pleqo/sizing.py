@@ -499,14 +499,20 @@ def summary(folder=None, samples=40, row=None):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pleqo.sizing",
-                                     description="sizing figures of the degenerated row at tt, by equation and by simulation")
+def parse_options(prog, description, argv=None):
+    """--samples and --folder of the sizing commands, checked before any simulation starts."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--samples", type=int, default=40, help="Monte Carlo rows (40 by default, at least 2)")
     parser.add_argument("--folder", help="parent of the ngspice run folders (a temporary folder by default)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.exit(2, f"{parser.prog}: --samples must be at least 2 for a sigma, not {args.samples}\n")
+    return parser, args
+
+
+def main(argv=None):
+    parser, args = parse_options("python3 -m pleqo.sizing",
+                                 "sizing figures of the degenerated row at tt, by equation and by simulation", argv)
 
     try:
         figures = summary(args.folder, args.samples)

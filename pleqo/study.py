@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -218,15 +217,11 @@ def length_sweep(arrangement, pair_length, degeneration_length, pair_width):
                    for ratio in DRAWN]
 
 
-def first_guess(row):
-    """Tail current from G_m(0) = I_t / (2 n U_T (L + 1)) with the drawn L."""
-    return sizing.gm_target() * 2 * sizing.SLOPE_FACTOR * sizing.thermal_voltage() * (row.ratio + 1)
-
-
 def measure_group(group, folder=None):
     """Calibrates every row of a sweep at tt and measures it at the five corners, one deck per corner."""
     target = sizing.gm_target()
-    entries = rows.calibrate([(form, first_guess(form.row)) for form in group], target, folder)
+    entries = rows.calibrate([(form, sizing.tail_for_gm(target, form.row.ratio, sizing.SLOPE_FACTOR))
+                               for form in group], target, folder)
     found = {corner: rows.measure(entries, corner, folder) for corner in CORNERS}
 
     points = []
@@ -244,24 +239,13 @@ def flattest(points):
     return min(points, key=lambda point: (point.worst()[1], point.row.ratio))
 
 
-def sigma(values):
-    return statistics.stdev(values)
-
-
-def relative_sigma(values):
-    return statistics.stdev(values) / statistics.mean(values)
-
-
 def mismatch(row, folder=None, samples=SAMPLES):
     """Offset and G_m(0) sigmas with ideal tails and with the row's own tail devices."""
     ideal = rows.monte_carlo(row, samples, spice.SEED, folder, tails=False)
     own = rows.monte_carlo(row, samples, spice.SEED, folder, tails=True)
-    return Mismatch(
-        offset=sigma([offset for offset, _ in own]),
-        ideal_offset=sigma([offset for offset, _ in ideal]),
-        ideal_gain=relative_sigma([gm for _, gm in ideal]),
-        gain=relative_sigma([gm for _, gm in own]),
-    )
+    offset, gain = sizing.spread(own)
+    ideal_offset, ideal_gain = sizing.spread(ideal)
+    return Mismatch(offset=offset, ideal_offset=ideal_offset, ideal_gain=ideal_gain, gain=gain)
 
 
 def outline(row):
@@ -382,7 +366,6 @@ def run_degeneration(study, folder=None, workers=WORKERS):
     study["best"] = best
     study["mismatch"] = dict(zip(best, found))
 
-    # every candidate is fitted before choose() sees them, so a missing outline stops the study here
     study["outline"] = {group: outline(point.row) for group, point in best.items()}
     candidates = [record(group, point, study["mismatch"][group], study["outline"][group])
                   for group, point in best.items()]
