@@ -20,7 +20,8 @@ vpwm pwm 0 pwl(0 {vdd} 100n {vdd} 101n 0 800n 0 801n {vdd} 1600n {vdd} 1601n 0 2
 
 xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
 
-.options klu
+* the default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell
+* when only the order of its devices changed
 
 .control
 * trim vbn to tail_current with the row steered to the sums

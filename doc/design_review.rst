@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings on the column8 plan come in two rounds. Round 1 dates from before design work began, and Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
+The findings on the column8 plan come in two rounds. Round 1 dates from before design work began, and Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. The figures of a failing case are those of the plan, unless a command of this project is named with them. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
 
 Round 1
 -------
@@ -29,7 +29,7 @@ Round 1
      - L was defined as the bridge device over the pair device, so cutting it to 1 improved flatness and the fault could not fail.
      - critical
      - L is the beta of the pair device over the beta of its degeneration device, as in Section 2.3 of "Digitally Interfaced Analog Correlation Filter System for Object Tracking Applications". The doublet's flatness did not depend on L, so the row changed to the voltage-controlled degeneration, in which L sets the flatness.
-     - The degeneration_one fault is a [[fault]] of signoff/column8.toml that cuts L to 1 and fails spec:gm_flatness (50.7% to 54.5% deviation on the extracted gm_cell), and tests/test_sizing.py checks that L = 1 breaks the flatness of the schematic row.
+     - The degeneration_one fault is a [[fault]] of signoff/column8.toml that cuts L to 1 and fails spec:gm_flatness (50.7% to 54.5% deviation on the extracted gm_cell in ``signoff run signoff/column8.toml``). tests/test_faults.py checks that the fault's patch applies and sets L to 1, and tests/test_sizing.py that the schematic row with L = 1 and the same tail current exceeds the 15% flatness limit at tt.
    * - R4
      - Gating the tail alone lost the charge of the tail drain and the source node at every pulse, so small codes read short.
      - major
@@ -38,10 +38,10 @@ Round 1
    * - R5
      - A 140 um² mirror device gives τ = 2.3 us at 6.2 nA, so the -FS vector trips with charge still missing.
      - major
-     - A settle phase of 64 T_u runs before discharge, and the sizing code holds the residue at 0.2% of FS.
+     - A settle phase of 64 T_u runs before discharge, and the plan's sizing holds the residue at 0.2% of FS.
      - Not built yet. The -FS vector is held by column8:spec:rms_error and the residue test by pleqo:cells:subtractor.
    * - R6
-     - No linearization candidate reached a G_m ratio of 0.85 at tt (the two-diode legs gave 0.79).
+     - No linearization candidate of the plan reached a G_m ratio of 0.85 at tt. The two-diode legs give 0.796 (form c of ``python3 -m pleqo.study doublet``).
      - major
      - The row uses the voltage-controlled degeneration, with both degeneration gates at vc. The doublet of two diode-degenerated pairs, which was built first, is kept as gm_doublet for comparison.
      - The gm testbench (spec:gm_flatness) in signoff/column8.toml, at the five corners on the extracted gm_cell. gm_doublet has its own flatness row (doublet_flatness).
@@ -59,7 +59,7 @@ Round 1
      - The pair-offset factor used half the span as FS, and the fold shot noise was given as 0.7% of FS instead of about 0.1%.
      - minor
      - Both figures are corrected in the budget table.
-     - The budget tests in tests/test_sizing.py.
+     - test_offset_error_per_volt in tests/test_sizing.py holds the pair-offset factor at 0.177% of FS per mV, with FS = 408 V counts. No test computes the fold shot noise, and the fold is held by pleqo:cells:subtractor.
 
 Second review
 -------------
@@ -77,14 +77,14 @@ These cases come from a later reading of the plan.
      - The reset phase is too short to settle the rows after they have idled, and benches that run a single conversion hide it.
      - Fixed in the plan and in gm_cell by a tail that is never switched.
 
-The case was found on the doublet row, which was then drawn as gm_cell. With its tail switched on by rst or pwm, a schematic run at tt gave 0.27 fC for a 16 T_u pulse at full weight after 320 T_u of idle and 16 T_u of reset, against 2.05 fC from a settled row. The doublet's source nodes carry about 0.1 pF of diode gates per tail, so reset would have to last several hundred T_u. The tail is therefore never switched. Each row draws its tail current all the time, and the drain steering alone follows pwm. The standing tail current is part of the quiescent row.
+The case was found on the doublet row, which was then drawn as gm_cell. In a schematic run of that row at tt with its tail switched on by rst or pwm, a 16 T_u pulse at full weight after 320 T_u of idle and 16 T_u of reset carried far less charge than the same pulse from a settled row, because the source nodes had not settled within the reset. The tail is therefore never switched. Each row draws its tail current all the time, and the drain steering alone follows pwm. The standing tail current is part of the quiescent row. No row of this project has a switched tail, so no command or testbench of the project repeats that run.
 
 benches/idle.sp gives the same pulse once from a settled row and once after 320 T_u of idle, and reports the difference as idle.loss_pct. The figure has its own row, idle_loss, which is a [[spec]] of signoff/column8.toml with a limit of 1%. The dot, swing and mismatch testbenches of the column must still run a complete conversion before each measured one, and that rule stands in the pending row pleqo:cells:column8.
 
 Round 2
 -------
 
-In the changed plan the row uses the voltage-controlled degeneration of Section 2.3 of the dissertation (R3 and R6) and the tail conducts all the time (second review, case 1). The tail, offset and row-gain budgets moved with it. The cases of this round were worked by hand and with short schematic runs of one row.
+In the changed plan the row uses the voltage-controlled degeneration of Section 2.3 of the dissertation (R3 and R6) and the tail conducts all the time (second review, case 1). The tail, offset and row-gain budgets moved with it.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
    * - V1
      - With every mismatch term at its budget, the root sum square on the +FS vector exceeded the plan's 1.5% of FS and the 2% mismatch row. The fold sources and the mirror, which integrate over the whole 320 T_u window, were the largest terms, and the reference shared by all eight tails had no line. With sum_n on the mirror's diode side, out received I_n - I_p and +FS read as -FS.
      - critical
-     - sum_p is placed on the mirror's diode side. The fold sources are chopped at T_u 160, which cancels their constant mismatch, and the mirror is sized for σ(ΔI/I) ≤ 0.7% per device. The shared tail reference gets its own line (σ ≤ 0.5%), and the sizing code prints the root sum square.
+     - sum_p is placed on the mirror's diode side. The fold sources are chopped at T_u 160, which cancels their constant mismatch, and the mirror is sized for σ(ΔI/I) ≤ 0.7% per device. The shared tail reference gets its own line (σ ≤ 0.5%), and the plan's sizing gives the root sum square.
      - Not built yet, held by pleqo:cells:subtractor and column8:spec:mismatch.
    * - V2
      - All eight pwm lines and ped rise together on the +FS vector, and each edge couples onto vbn, a high-impedance node shared by every tail. In the plan's schematic runs a 1.2 V step coupled onto vbn through 1 fF cost about 1.45% of FS at out. The dis and ped edges disturb the i_dis and i_ped lines in the same way. The gm and idle testbenches drive vbn from an ideal source and cannot show it.
@@ -109,7 +109,7 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
      - A threshold shift of a degeneration device gives a larger input offset than the same shift of the pair device, so with equal lengths the degeneration devices dominate the offset. Widening the pair alone left the offset over the 4 mV budget (4.1 mV with pair devices of 9.6 um / 3 um in the plan's 40-sample Monte Carlo at tt).
      - major
      - Each degeneration device gets more gate area than its pair device, about L times as much, with a longer gate. A longer device of the kit is relatively stronger than W/L predicts, so the drawn ratio of the flattest curve is found again for each pair of lengths.
-     - The 40-sample Monte Carlo of input offset and G_m(0) at the chosen sizes and the area-split table of ``python3 -m pleqo.study``, and the offset and row-gain sigma equations of ``python3 -m pleqo.sizing``, compared with that Monte Carlo in tests/test_sizing.py. The mismatch row is held by column8:spec:mismatch.
+     - The 40-sample Monte Carlo of input offset and G_m(0) at the chosen sizes and the area-split table of ``python3 -m pleqo.study``, and the offset and row-gain sigma equations of ``python3 -m pleqo.sizing``. tests/test_sizing.py runs a Monte Carlo of 40 rows of the chosen sizes (seed 12) and holds the offset σ equation with an ideal tail and the row-gain σ equation within a factor of 1.5 of it. The mismatch row is held by column8:spec:mismatch.
    * - V4
      - At ff_bcs with the tail 5% high the +FS count passes 256, and out ends where the PMOS cascode has almost no headroom. At ss_wcs with the tail 5% low the span approaches the 400 mV minimum. The large-signal current at 100 mV lies above G_m × 100 mV, and the spreads of G_m, C_int and the tail left almost no margin under the ratio of 1.5 that the 0.3 V to 0.9 V out range allows.
      - major

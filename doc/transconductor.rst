@@ -146,20 +146,20 @@ vc sets the effective ratio as L exp((vcm - vc) / n U_T). vc must therefore come
 Linearization study
 -------------------
 
-``python3 -m pleqo.study`` simulates both arrangements in schematic with ideal tails at the five process corners of cornerMOSlv (27 °C). The drains are held at 1.0 V, the weight common mode and vc are 0.7 V, and G_m is the small-signal AC transconductance at the DC weights -100 mV, 0 and +100 mV. For each arrangement, pair length, degeneration length and pair width (3 um and 4 um per unit), the drawn L is swept from 1.0 to 3.0 in steps of 0.05. The tail current of every point is set at tt so that G_m(0) is the 15.54 nS target and then held at every corner. The flattest L of each sweep becomes a candidate, and each candidate gets two 40-row Monte Carlo runs on mos_tt_mismatch with seed 12, one with an ideal tail and one with the row's own tail devices at the nominal vbn. The cell outline comes from ``gm_cell.outline``. A whole run took about 2.5 minutes on three ngspice workers.
+``python3 -m pleqo.study`` simulates both arrangements in schematic with ideal tails at the five process corners of cornerMOSlv (27 °C). The drains are held at 1.0 V, the weight common mode and vc are 0.7 V, and G_m is the small-signal AC transconductance at the DC weights -100 mV, 0 and +100 mV. For each arrangement, pair length, degeneration length and pair width (3 um and 4 um per unit), the drawn L is swept from 1.0 to 3.0 in steps of 0.05. The tail current of every point is set at tt so that G_m(0) is the 15.54 nS target and then held at every corner. The flattest L of each sweep becomes a candidate, and each candidate gets two 40-row Monte Carlo runs on mos_tt_mismatch with seed 12, one with an ideal tail and one with the row's own tail devices at the nominal vbn. The cell outline comes from ``gm_cell.outline``, which is the box that build draws and signoff measures. A whole run took about 2.5 minutes on three ngspice workers.
 
 The candidate with the largest worst-corner margin on gm_flatness is chosen among those that meet the row budgets: input offset σ ≤ 4 mV, row gain σ ≤ 3% with the tail, and a cell of at most 30 um × 40 um. The two Monte Carlo runs are separate draws of 40 rows, which fix σ only to about 11%, so the offset budget is held against the larger of the two. The table below gives selected candidates of the run. Offsets are given as with own tails / with ideal tails.
 
 ===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
 Candidate    Pair (um)    Degen. (um)  L     Worst dev. (%)   Offset σ (mV)   Gain σ  Cell (um)     Budgets
 ===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
-s_2_3_w4     4 / 2        3 / 3        2.00  1.5 (ff_bcs)     3.90 / 4.43     2.83 %  26.2 × 37.7   offset
-s_3_4p5_w3   3 / 3        2.25 / 4.5   2.00  1.3 (ss_wcs)     3.59 / 4.07     2.73 %  28.0 × 34.2   offset
-s_3_4p5_w4   4 / 3        3 / 4.5      2.00  1.6 (ff_bcs)     3.17 / 3.61     2.54 %  28.0 × 37.7   met, chosen
-s_3_5p61_w4  4 / 3        3.18 / 5.61  2.35  3.7 (ss_wcs)     2.78 / 3.16     2.46 %  28.6 × 38.1   met
-s_4_6_w4     4 / 4        3 / 6        2.00  1.4 (ff_bcs)     2.73 / 3.10     2.38 %  32.0 × 37.7   width
-b_2_4_w3     3 / 2        1.46 / 4     2.05  1.2 (tt)         3.47 / 1.75     3.99 %  26.2 × 31.2   gain
-b_3_5p61_w3  3 / 3        1.44 / 5.61  1.95  1.3 (tt)         3.28 / 1.43     3.47 %  28.6 × 31.1   gain
+s_2_3_w4     4 / 2        3 / 3        2.00  1.5 (ff_bcs)     3.90 / 4.43     2.83 %  26.5 × 38.0   offset
+s_3_4p5_w3   3 / 3        2.25 / 4.5   2.00  1.3 (ss_wcs)     3.59 / 4.07     2.73 %  28.3 × 34.5   offset
+s_3_4p5_w4   4 / 3        3 / 4.5      2.00  1.6 (ff_bcs)     3.17 / 3.61     2.54 %  28.3 × 38.0   met, chosen
+s_3_5p61_w4  4 / 3        3.18 / 5.61  2.35  3.7 (ss_wcs)     2.78 / 3.16     2.46 %  29.0 × 38.4   met
+s_4_6_w4     4 / 4        3 / 6        2.00  1.4 (ff_bcs)     2.73 / 3.10     2.38 %  32.3 × 38.0   width
+b_2_4_w3     3 / 2        1.46 / 4     2.05  1.2 (tt)         3.47 / 1.75     3.99 %  26.5 × 31.5   gain
+b_3_5p61_w3  3 / 3        1.44 / 5.61  1.95  1.3 (tt)         3.28 / 1.43     3.47 %  29.0 × 31.5   gain
 ===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
 
 The corners spread least where the degeneration device is about 1.5 times as long as the pair device and the drawn L is near 2. There G_m(±100 mV) / G_m(0) of the chosen row moves by less than 0.02 over the five corners. Every series candidate on this ridge keeps the worst corner within 1.6%, against 3.7% and 3.8% for the plan's lengths of 3 um and 5.61 um, and the choice between them is made by the mismatch budgets and the outline. The bridge arrangement is as flat, and without tail mismatch its offset is only 1.1 mV to 1.8 mV, because the bridge carries no current at zero weight. Its two tails, however, add their mismatch to the offset, and the bridge's mismatch moves the gain. Every bridge candidate misses the gain budget or the width. The chosen row is s_3_4p5_w4.
@@ -194,7 +194,7 @@ sf_wcs  3.317     15.67        1.004              0.571      0.605
 fs_bcs  3.317     15.49        1.013              0.604      0.639
 ======  ========  ===========  =================  =========  =========
 
-G_m(0) at a fixed tail current spreads by only -0.6% to +1.7% about tt, against -7% to +19% for the doublet. The tail node stays at 0.554 V or more, which leaves room for the tail device.
+G_m(0) at a fixed tail current spreads by only -0.6% to +1.7% about tt, against -7% to +19% for the chosen doublet (form e of ``python3 -m pleqo.study doublet``). The tail node stays at 0.554 V or more, which leaves room for the tail device.
 
 Gate area
 ---------
@@ -204,11 +204,11 @@ A threshold shift of a degeneration device moves the input by L_eff times as muc
 =========  ===========  ============  ====  ==============  ==============  ======  ============
 A_d / A_p  Pair (um)    Degen. (um)   L     Worst dev. (%)  Offset σ (mV)   Gain σ  Cell (um)
 =========  ===========  ============  ====  ==============  ==============  ======  ============
-0.5        5.67 / 3     3.91 / 2.17   1.05  8.3 (ff_bcs)    3.77 / 4.25     2.60 %  28.0 × 42.9
-1.1        4.05 / 3     3.04 / 4.39   1.95  0.8 (ff_bcs)    3.16 / 3.59     2.54 %  28.0 × 37.9
-1.5        3.4 / 3      2.69 / 5.69   2.40  3.7 (ff_bcs)    3.01 / 3.42     2.56 %  28.9 × 35.9
-2          2.83 / 3     2.37 / 7.16   2.85  6.4 (ss_wcs)    2.91 / 3.31     2.60 %  34.8 × 34.1
-3          2.12 / 3     2.12 / 9      3.00  18.4 (ss_wcs)   2.58 / 2.89     2.65 %  42.2 × 32.2
+0.5        5.67 / 3     3.91 / 2.17   1.05  8.3 (ff_bcs)    3.77 / 4.25     2.60 %  28.3 × 43.2
+1.1        4.05 / 3     3.04 / 4.39   1.95  0.8 (ff_bcs)    3.16 / 3.59     2.54 %  28.3 × 38.2
+1.5        3.4 / 3      2.69 / 5.69   2.40  3.7 (ff_bcs)    3.01 / 3.42     2.56 %  29.3 × 36.2
+2          2.83 / 3     2.37 / 7.16   2.85  6.4 (ss_wcs)    2.91 / 3.31     2.60 %  35.2 × 34.4
+3          2.12 / 3     2.12 / 9      3.00  18.4 (ss_wcs)   2.58 / 2.89     2.65 %  42.5 × 32.5
 =========  ===========  ============  ====  ==============  ==============  ======  ============
 
 Moving area into the degeneration device lowers the offset, as expected, but the flattest curve sits near a share of 1.1, and at a share of 2 the longer degeneration device moves the flattest L to 2.85 and the worst corner to 6.4%, in a cell too wide for the row. The chosen row has a drawn share of 1.125.
@@ -262,7 +262,7 @@ Row gain σ with the tail devices              2.72%         2.54%
 +FS error from the row gain, 8 rows           0.48% of FS   0.45% of FS
 ============================================  ============  ================
 
-The equation's G_m(0) is 3.5% above the simulation and its ratio at ±100 mV 1.3% below. tests/test_sizing.py holds both within 10%, and the σ figures within a factor of 1.5 of the Monte Carlo. The simulated σ figures come from 40 rows with seed 12. A one-off run of 1000 rows (seeds 12 to 16), which is not part of the repository, gave an offset σ of about 3.0 mV and a G_m(0) σ of about 1.7%, so this seed-12 set sits high.
+The equation's G_m(0) is 3.5% above the simulation and its ratio at ±100 mV 1.3% below. tests/test_sizing.py holds the equation's G_m(0) and its ratio at +100 mV within 10% of the simulation. It also runs its own Monte Carlo of 40 rows with seed 12 and holds the offset σ with an ideal tail and the row gain σ with the tail devices within a factor of 1.5 of it. The simulated σ figures of the table come from 40 rows with seed 12. ``python3 -m pleqo.sizing --samples 1000`` gives an offset σ of 2.99 mV and a G_m(0) σ of 1.70% with an ideal tail, so the 40-row set sits high.
 
 The input offset is σ² = 2 (σ_p² + L_eff² σ_d²), with σ = A_VT / sqrt(a) for the gate area a of all units of a device and A_VT = 3.9 mV um. The relative G_m(0) σ is L / ((1 + L) sqrt 2) sqrt(σ_p² + σ_d²) / (n U_T), and the tail adds σ(ΔI/I) = A_VT / sqrt(a_t) / (n_t U_T) in root sum square. Every millivolt of row offset σ costs 0.177% of FS on the +FS vector, and every percent of row gain σ 0.177% of FS.
 
@@ -271,23 +271,23 @@ The time constants use τ = C n U_T / I (Section 2.3.1 of the dissertation) with
 Layout
 ------
 
-gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tail at the bottom, the degeneration devices in the middle and the pair devices at the top. Each quad places its two devices in the order A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. The tail quad holds the four tail units. The PMOS steering switches and the inverter sit beside the pair quad in their own ntap ring, with the inverter NMOS below that ring.
+gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tail at the bottom, the degeneration devices in the middle and the pair devices at the top. Each quad places its two devices in the order A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. The tail quad holds the four tail units. The PMOS steering switches and the inverter sit beside the pair quad in their own ntap ring, with the inverter NMOS below that ring. The cell outline starts at the origin, spans whole steps of the 0.1 um placement grid and lies 0.15 um outside the ptap ring on every side. pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the implant, and nothing is drawn outside the outline.
 
-Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tracks in the row's contact channel. Metal3 trunks on the left join the tracks of each net across the quads and carry wp, wn, vc and vbn to the bottom edge. The island's dp and dn columns reach the lower row of the pair quad through Metal3 trunks and Metal2 extensions of its dp and dn tracks, and sum_p, sum_n and dump leave at the top edge. The cell has 56 devices, of which 36 are dummy units.
+Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tracks in the row's contact channel. Metal3 trunks on the left join the tracks of each net across the quads and carry wp, wn, vc and vbn to the bottom edge. The island's dp and dn columns reach the lower row of the pair quad through Metal3 trunks and Metal2 extensions of its dp and dn tracks, and sum_p, sum_n and dump leave at the top edge. The cell has 54 transistors, of which 36 are dummy units, and the LVS of the sign-off run below matches all 54.
 
 Extracted results
 -----------------
 
-The figures below come from ``signoff run signoff/column8.toml`` on the build of this revision, with RC extraction of gm_cell. DRC and LVS passed. The gm testbench (benches/gm.sp) trims an ideal vbn so that the tail carries tail_current at zero weight and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with KLU and a 100 ns step.
+The figures below come from ``signoff run signoff/column8.toml`` on the build of the revision that added the cell halo, with RC extraction of both cells. DRC and LVS passed. The gm testbench (benches/gm.sp) trims an ideal vbn so that the tail carries tail_current at zero weight and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with a 100 ns step and the default solver.
 
 ======  ====================  ===========  =========  =================
 Corner  gm.deviation_pct (%)  g0_ns (nS)   vbn (mV)   idle.loss_pct (%)
 ======  ====================  ===========  =========  =================
-tt      0.71                  15.49        33.2       0.017
-ss_wcs  0.65                  15.80        71.0       0.028
-ff_bcs  1.24                  15.26        -2.7       0.012
+tt      0.71                  15.49        33.2       0.074
+ss_wcs  0.65                  15.80        71.0       0.083
+ff_bcs  1.24                  15.26        -2.7       0.073
 sf_wcs  0.02                  15.57        51.9       0.072
-fs_bcs  0.98                  15.47        15.4       0.018
+fs_bcs  0.98                  15.47        15.4       0.076
 ======  ====================  ===========  =========  =================
 
 ==================================  ===================================================
@@ -295,15 +295,17 @@ Figure                              Value
 ==================================  ===================================================
 Worst-corner flatness               1.24% at ff_bcs, a margin of 13.8 points on the 15% row
 G_m(0) over the corners             15.26 nS to 15.80 nS, -1.5% to +2.0% about tt
-Cell width, height                  28.06 um, 37.76 um
-gm_cell.area_um2                    1059.5
-gm_cell.wiring_fF                   130.5
+Cell width, height                  28.30 um, 38.00 um
+gm_cell.area_um2                    1075.4
+gm_cell.wiring_fF                   130.6
 degeneration_one fault              50.7% to 54.5% deviation, caught by spec:gm_flatness
 ==================================  ===================================================
 
-vbn is the trimmed tail gate voltage of each run. At ff_bcs the tail needs a gate voltage below 0 V to carry only 3.32 nA, so the bias cell must hold the tails above the leakage floor with longer tail devices or a cascode. The idle loss of about 0.1% or less is near the resolution of the integrated charge. One-off runs of the same deck at tt gave 0.017% with KLU at 100 ns, 0.023% with KLU at 10 ns and 0.074% with the default solver at 100 ns.
+vbn is the trimmed tail gate voltage of each run. At ff_bcs the tail needs a gate voltage below 0 V to carry only 3.32 nA, so the bias cell must hold the tails above the leakage floor with longer tail devices or a cascode. The row's currents are a few nanoamperes, so signoff/column8.toml sets abstol to 1 fA for every simulation.
 
-Two effects are not covered by these rows. At the default abstol of 1 pA, KLU stopped the operating point of the extracted cell with the tail 4% off its trimmed current, so signoff/column8.toml sets abstol to 1 fA for every simulation. At zero weight a 16 T_u pulse of the extracted cell at tt delivered 0.13 fC of differential charge from unequal coupling of pwm and pwm_b onto dp and dn. That charge does not depend on the weight, and the charge-per-code testbench (pleqo:benches:charge_per_code) is to measure it.
+The settled pulse of the idle testbench carries 1.40 fC at tt (first_fc of the same run), against 15.5 nS × 0.1 V × 0.8 us = 1.24 fC from G_m(0) alone. The difference is the large-signal current at +100 mV, which lies above G_m(0) × 100 mV (1.59 nA at the start of the run's transient), and the charge of the pwm edges described below. The idle loss of about 0.1% or less is near the resolution of the integrated charge. With KLU in place of the default solver, a copy of the deck gave 0.017% at tt on the extracted cell before the halo was added, and did not finish in 10 minutes on the extracted cell after it, whose devices differ only in order and position. The testbench therefore uses the default solver, which took about 2 s.
+
+One effect is not covered by these rows. A run of the idle testbench at tt with both weights at the common mode, which signoff/column8.toml does not make either, gives 0.13 fC of differential charge for the settled 16 T_u pulse, from unequal coupling of pwm and pwm_b onto dp and dn. That charge does not depend on the weight, and the charge-per-code testbench (pleqo:benches:charge_per_code) is to measure it.
 
 Doublet
 -------
@@ -318,7 +320,7 @@ The doublet's G_m is
    + \operatorname{sech}^2\frac{v - V_o}{2 n_{eff} U_T}\right],
    \qquad V_o = n_{eff} U_T \ln A, \quad n_{eff} = n (1 + n_d + n_d^2).
 
-Both legs of a pair carry the same L, so L cancels from V_o, and neither G_m nor its flatness depends on L. Over L = 0.5 to 2.5 the worst deviation moved by at most 0.8 points, and the degeneration fault could not fail on this form. ``python3 -m pleqo.study doublet`` prints its study and ``python3 -m pleqo.doublet`` its sizing figures.
+Both legs of a pair carry the same L, so L cancels from V_o, and neither G_m nor its flatness depends on L. ``python3 -m pleqo.study doublet`` prints the study of the doublet's forms and ``python3 -m pleqo.doublet`` its sizing figures. In the study, the worst deviation at each asymmetry moves by at most 0.8 points over L = 0.5 to 2.5, so the degeneration fault could not fail on this form. The worst deviation of each form over the five corners is given below.
 
 ====  =============================  ===================  ======
 Form  Description                    Worst deviation (%)  Corner
@@ -343,4 +345,4 @@ sf_wcs  0.35                          15.08
 fs_bcs  0.63                          16.93
 ======  ============================  ===========
 
-The doublet is flatter, but it has 112 devices against 56, two tails per row and a G_m(0) that spreads from 14.74 nS to 18.63 nS over the corners at a fixed tail current.
+The doublet is flatter, but it has 110 transistors against 54 (both counts from the LVS of the same run), two tails per row and a G_m(0) that spreads from 14.74 nS to 18.63 nS over the corners at a fixed tail current.

@@ -1,34 +1,114 @@
-import argparse
 import os
+import shutil
 import sys
+import tempfile
 
-from . import pdk
+from . import cli, pdk, tech
 from .cells import gm_cell, gm_doublet
 
 CELLS = {"gm_cell": gm_cell.build, "gm_doublet": gm_doublet.build}
+VIEWS = ("gds", "spice", "cdl")
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def _write(built, view, path):
+    if view == "gds":
+        built.cell.write(path)
+        return
+    text = built.circuit.spice() if view == "spice" else built.circuit.cdl()
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def _make_folders(path, made):
+    """os.makedirs that notes every folder it makes, outermost first."""
+    missing = []
+    while not os.path.isdir(path):
+        missing.append(path)
+        path = os.path.dirname(path)
+    for folder in reversed(missing):
+        os.mkdir(folder)
+        made.append(folder)
+
+
+def _install(staged, out, paths):
+    """Moves every staged view into out, or puts the old views back when one move fails."""
+    made, moved = [], []
+    try:
+        for relative in paths:
+            target = os.path.join(out, relative)
+            _make_folders(os.path.dirname(target), made)
+            old = os.path.join(staged, "old", relative)
+            had = os.path.lexists(target)
+            if had:
+                _make_folders(os.path.dirname(old), [])
+                os.replace(target, old)
+            moved.append((relative, had))
+            os.replace(os.path.join(staged, "new", relative), target)
+    except OSError:
+        for relative, had in reversed(moved):
+            target = os.path.join(out, relative)
+            if not os.path.lexists(os.path.join(staged, "new", relative)):
+                os.remove(target)
+            if had:
+                os.replace(os.path.join(staged, "old", relative), target)
+        for folder in reversed(made):
+            os.rmdir(folder)
+        raise
 
 
 def build(out):
-    for folder in ("gds", "spice", "cdl"):
-        os.makedirs(os.path.join(out, folder), exist_ok=True)
-    for name, builder in CELLS.items():
-        built = builder(pdk.new_layout())
-        built.cell.write(os.path.join(out, "gds", f"{name}.gds"))
-        with open(os.path.join(out, "spice", f"{name}.spice"), "w") as handle:
-            handle.write(built.circuit.spice())
-        with open(os.path.join(out, "cdl", f"{name}.cdl"), "w") as handle:
-            handle.write(built.circuit.cdl())
-        print(f"{name} {built.width:.2f} um x {built.height:.2f} um, {len(built.circuit.devices)} devices")
+    """Draws every cell and writes its views into out, all of them or none."""
+    out = os.path.abspath(out)
+    paths = [os.path.join(view, f"{name}.{view}") for name in CELLS for view in VIEWS]
+    if os.path.lexists(out) and not os.path.isdir(out):
+        raise BuildError(f"{out} is not a folder")
+    for relative in paths:
+        target = os.path.join(out, relative)
+        if os.path.lexists(target) and not os.path.isfile(target):
+            raise BuildError(f"{target} is in the way and is not a file")
+        if os.path.lexists(os.path.dirname(target)) and not os.path.isdir(os.path.dirname(target)):
+            raise BuildError(f"{os.path.dirname(target)} is not a folder")
+
+    pdk.library()
+    cells = {name: builder(pdk.new_layout()) for name, builder in CELLS.items()}
+
+    # staged beside the target, so that every move stays on one file system
+    parent = os.path.dirname(out)
+    while not os.path.isdir(parent):
+        parent = os.path.dirname(parent)
+    staged = tempfile.mkdtemp(prefix=f".{os.path.basename(out)}.", dir=parent)
+    try:
+        for name, built in cells.items():
+            for view in VIEWS:
+                path = os.path.join(staged, "new", view, f"{name}.{view}")
+                _make_folders(os.path.dirname(path), [])
+                _write(built, view, path)
+        _install(staged, out, paths)
+    finally:
+        shutil.rmtree(staged, ignore_errors=True)
+    return cells
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pleqo")
+    parser = cli.Parser(prog="python3 -m pleqo", description="Pleqo cell generator for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="write the GDS and netlists of every cell")
-    command.add_argument("--out", default="build")
+    command.add_argument("--out", required=True,
+                         help="folder that receives gds/, spice/ and cdl/; views already there are replaced")
     args = parser.parse_args(argv)
-    if args.command == "build":
-        build(args.out)
+
+    cli.check_folder(parser, "--out", args.out)
+    try:
+        cells = build(args.out)
+    except (BuildError, tech.KitError, pdk.PCellError, OSError) as error:
+        cli.stop(parser, error)
+    for name, built in cells.items():
+        box = built.cell.dbbox()
+        print(f"{name} {box.width():.2f} um x {box.height():.2f} um, {len(built.circuit.devices)} devices")
     return 0
 
 

@@ -1,10 +1,10 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
+from . import cli
 from .sizing import WEIGHT
 
 GM_COLUMNS = ("w", "isum_p", "isum_n")
@@ -44,10 +44,12 @@ class Flatness:
 def read_columns(path, names):
     """Named columns of a wrdata file written with wr_vecnames, every row complete and finite."""
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path} is not a text file (byte {error.start})") from None
 
     numbered = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not numbered:
@@ -116,8 +118,7 @@ def gm_file(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pleqo.measure",
-                                     description="figures of a testbench from the data it wrote")
+    parser = cli.Parser(prog="python3 -m pleqo.measure", description="figures of a testbench from the data it wrote")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("gm", help="G_m flatness from the gm testbench sweep")
     command.add_argument("sweep", help="wrdata file with the columns w, isum_p and isum_n")
@@ -126,8 +127,7 @@ def main(argv=None):
     try:
         result = gm_file(args.sweep)
     except MeasureError as error:
-        print(f"measure {args.command}: {error}", file=sys.stderr)
-        return 1
+        parser.exit(1, f"{parser.prog} {args.command}: {error}\n")
 
     print(f"deviation_pct = {result.deviation_pct:.4f}")
     print(f"g0_ns = {result.g_zero * 1e9:.4f}")

@@ -1,10 +1,9 @@
-import argparse
 import math
 import statistics
 import sys
 from dataclasses import dataclass
 
-from . import rows, spice, tech
+from . import cli, rows, spice, tech
 from .report import table
 
 BOLTZMANN = 1.380649e-23
@@ -501,12 +500,14 @@ def summary(folder=None, samples=40, row=None):
 
 def parse_options(prog, description, argv=None):
     """--samples and --folder of the sizing commands, checked before any simulation starts."""
-    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser = cli.Parser(prog=prog, description=description)
     parser.add_argument("--samples", type=int, default=40, help="Monte Carlo rows (40 by default, at least 2)")
     parser.add_argument("--folder", help="parent of the ngspice run folders (a temporary folder by default)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.exit(2, f"{parser.prog}: --samples must be at least 2 for a sigma, not {args.samples}\n")
+    cli.check_folder(parser, "--folder", args.folder)
+    cli.check_simulator(parser)
     return parser, args
 
 
@@ -516,8 +517,8 @@ def main(argv=None):
 
     try:
         figures = summary(args.folder, args.samples)
-    except (spice.SpiceError, tech.KitError) as error:
-        parser.exit(1, f"{parser.prog}: {error}\n")
+    except (spice.SpiceError, tech.KitError, OSError) as error:
+        cli.stop(parser, error)
     print(table(["Quantity", "Equation", "Simulation"], [list(line) for line in figures]))
     print(f"Simulations run at tt with an ideal tail of the row's current where no tail devices are named. "
           f"Simulated sigmas come from {args.samples} rows on mos_tt_mismatch with seed {spice.SEED}, and "

@@ -44,15 +44,22 @@ def environment():
     return env
 
 
+def ready():
+    """Raises unless the kit's .spiceinit and ngspice are found."""
+    spiceinit()
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+
+
 def run(deck, folder=None, name="deck", keep=False):
     """Runs one deck with ngspice -b in a fresh run folder under folder and returns its stdout."""
-    if folder is not None:
-        os.makedirs(folder, exist_ok=True)
-    run_folder = tempfile.mkdtemp(prefix=f"{name}_", dir=folder)
-
     # the kit's .spiceinit loads the OSDI models and must sit beside the deck
     with open(spiceinit()) as handle:
         init = handle.read()
+
+    if folder is not None:
+        os.makedirs(folder, exist_ok=True)
+    run_folder = tempfile.mkdtemp(prefix=f"{name}_", dir=folder)
     with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
         handle.write(init + "\nset num_threads=1\n")
     deck_path = os.path.join(run_folder, name + ".cir")

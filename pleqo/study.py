@@ -1,11 +1,10 @@
-import argparse
 import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
-from . import doublet, rows, sizing, spice
+from . import cli, doublet, rows, sizing, spice, tech
 from .cells import gm_cell
 from .report import table
 from .rows import Form
@@ -539,9 +538,8 @@ def degeneration_report(study):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pleqo.study",
-                                     description="G_m flatness, mismatch and fit of the row's sizes at the five "
-                                                 "process corners")
+    parser = cli.Parser(prog="python3 -m pleqo.study",
+                        description="G_m flatness, mismatch and fit of the row's sizes at the five process corners")
     parser.add_argument("study", nargs="?", choices=("degeneration", "doublet"), default="degeneration",
                         help="the voltage-controlled degeneration (default) or the doublet forms")
     parser.add_argument("--out", help="write the RST tables to this file as well")
@@ -549,29 +547,39 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"parallel ngspice runs ({WORKERS} by default)")
     args = parser.parse_args(argv)
     if args.workers < 1:
-        parser.error("--workers must be at least 1")
+        parser.exit(2, f"{parser.prog}: --workers must be at least 1, not {args.workers}\n")
+    cli.check_file(parser, "--out", args.out)
+    cli.check_folder(parser, "--folder", args.folder)
+    cli.check_simulator(parser)
 
     failure = None
     if args.study == "doublet":
-        candidates, results = run_study(args.folder, workers=args.workers)
+        try:
+            candidates, results = run_study(args.folder, workers=args.workers)
+        except (spice.SpiceError, tech.KitError, OSError) as error:
+            cli.stop(parser, error)
         text = report(candidates, results)
     else:
         study = {}
         try:
             run_degeneration(study, args.folder, args.workers)
-        except StudyError as error:
-            failure = error
+        except (StudyError, spice.SpiceError, tech.KitError, OSError) as error:
+            failure = cli.reason(error)
         text = degeneration_report(study)
         if failure is not None:
             text += ("\n" if text else "") + f"The study stopped: {failure}\n"
-            print(f"study stopped: {failure}", file=sys.stderr)
 
     sys.stdout.write(text)
     if args.out:
-        os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-        with open(args.out, "w") as handle:
-            handle.write(text)
-    return 1 if failure is not None else 0
+        try:
+            os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+            with open(args.out, "w") as handle:
+                handle.write(text)
+        except OSError as error:
+            cli.stop(parser, error)
+    if failure is not None:
+        parser.exit(1, f"{parser.prog}: the study stopped: {failure}\n")
+    return 0
 
 
 if __name__ == "__main__":

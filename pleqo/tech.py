@@ -7,6 +7,8 @@ KIT = "ihp-sg13g2"
 
 GRID = 0.005
 DBU = 0.001
+# cell outlines, so that rows abut at round pitches
+PLACEMENT_GRID = 0.1
 
 
 class KitError(RuntimeError):
@@ -70,6 +72,6 @@ def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
 
-def snap_up(value):
-    steps = -(-round(value / GRID, 6) // 1)
-    return round(steps * GRID, 6)
+def snap_up(value, grid=GRID):
+    steps = -(-round(value / grid, 6) // 1)
+    return round(steps * grid, 6)

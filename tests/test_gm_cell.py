@@ -1,9 +1,13 @@
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
-from pleqo import draw, pdk, sizing
+from pleqo import draw, pdk, sizing, tech
 from pleqo.cells import gm_cell
 from pleqo.primitives import guard, quad
 
@@ -21,7 +25,52 @@ def test_size_within_cell_limits(built):
 
 def test_outline_matches_drawing(built):
     assert gm_cell.outline(sizing.design()) == pytest.approx((built.width, built.height))
-    assert (built.width, built.height) == pytest.approx(tuple(built.rings["ptap"].outer[2:]))
+    ring = built.rings["ptap"].outer
+    assert (built.width, built.height) == pytest.approx((ring[2] - ring[0] + 2 * guard.HALO,
+                                                         ring[3] - ring[1] + 2 * guard.HALO))
+
+
+def test_drawn_box_is_the_outline_on_the_placement_grid(built):
+    box = built.cell.dbbox()
+
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((0, 0, built.width, built.height))
+    for size in (built.width, built.height):
+        assert size / tech.PLACEMENT_GRID == pytest.approx(round(size / tech.PLACEMENT_GRID), abs=1e-6)
+    ring = draw.region(built.cell, "Activ").bbox().to_dtype(tech.DBU)
+    assert (ring.left, ring.bottom, built.width - ring.right, built.height - ring.top) == \
+        pytest.approx((guard.HALO,) * 4)
+
+
+def abutted_drc(built, folder, overlap=0.0):
+    """Rule names that the kit's KLayout DRC reports on four gm_cells placed edge to edge, less overlap."""
+    layout = built.layout
+    top = layout.create_cell(f"abutted_{len(list(layout.each_cell()))}")
+    step_x, step_y = built.width - overlap, built.height - overlap
+    for x, y in [(0, 0), (step_x, 0), (0, step_y), (step_x, step_y)]:
+        top.insert(db.DCellInstArray(built.cell.cell_index(), db.DTrans(x, y)))
+    gds = folder / "abutted.gds"
+    top.write(str(gds))
+
+    deck = Path(tech.klayout_dir(), "tech", "drc", "run_drc.py")
+    tables = [f"--table={name}" for name in ("activ", "cont", "metal1", "metaln", "psd", "nwell", "nbulay")]
+    done = subprocess.run([sys.executable, str(deck), f"--path={gds}", f"--topcell={top.name}",
+                           f"--run_dir={folder / 'drc'}", "--mp=1", "--no_density", "--disable_extra_rules",
+                           *tables], capture_output=True, text=True)
+    reports = list((folder / "drc").glob("*.lyrdb"))
+    assert len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    report = rdb.ReportDatabase("")
+    report.load(str(reports[0]))
+    failed = {category.name() for category in report.each_category() if category.num_items()}
+    assert (done.returncode == 0) == (not failed), done.stderr[-2000:]
+    return failed
+
+
+def test_rows_abut_on_their_outlines(built, tmp_path):
+    assert abutted_drc(built, tmp_path) == set()
+
+
+def test_rings_abutted_without_the_halo_break_the_rules(built, tmp_path):
+    assert {"Cnt.b", "M1.b"} <= abutted_drc(built, tmp_path, overlap=2 * guard.HALO)
 
 
 def test_every_port_labelled_on_metal(built):

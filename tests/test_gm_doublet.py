@@ -1,4 +1,6 @@
-from pleqo import draw, pdk
+import pytest
+
+from pleqo import draw, pdk, tech
 from pleqo.cells import gm_doublet
 from pleqo.primitives import guard, quad
 
@@ -13,6 +15,15 @@ def test_size_within_cell_limits():
     assert cell.height <= 40.0
     box = cell.cell.dbbox()
     assert box.width() <= 30.0 and box.height() <= 40.0
+
+
+def test_drawn_box_is_the_outline_on_the_placement_grid():
+    cell = built()
+    box = cell.cell.dbbox()
+
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((0, 0, cell.width, cell.height))
+    for size in (cell.width, cell.height):
+        assert size / tech.PLACEMENT_GRID == pytest.approx(round(size / tech.PLACEMENT_GRID), abs=1e-6)
 
 
 def test_every_port_labelled_on_metal():

@@ -298,7 +298,7 @@ def idle_timing():
 
 def test_idle_solver_and_step():
     netlist, tran, _, _ = idle_timing()
-    assert ".options klu" in [line.lower() for line in netlist]
+    assert not any("klu" in line.lower() for line in netlist if not line.startswith("*"))
     assert len(tran) == 4 and tran[2] == 0
     assert tran[3] == pytest.approx(100e-9)
 

@@ -55,3 +55,24 @@ def test_guard_ring_cut_is_open():
 def test_guard_ring_rejects_empty_box():
     with pytest.raises(ValueError):
         guard.build(pdk.new_layout(), "ring", "ptap1", (0, 0, 0, 5), "vss", "sub")
+
+
+def test_ring_halo_only_around_ptap():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("top")
+    ring = guard.build(layout, "nring", "ntap1", (1.0, 1.0, 6.0, 6.0), "vdd", "nw")
+    with pytest.raises(ValueError, match="ptap1"):
+        guard.halo(cell, ring)
+
+
+@pytest.mark.parametrize("inner, outer", [
+    ((0.8, 0.8, 27.2, 36.9), (28.0, 37.7)),
+    ((0.8, 0.8, 27.17, 35.38), (28.0, 36.2)),
+    ((0.8, 0.8, 27.201, 36.9), (28.1, 37.7)),
+])
+def test_ring_fit_puts_ring_and_halo_on_the_grid(inner, outer):
+    x1, y1, x2, y2 = guard.fit(inner, "ptap1")
+
+    assert (x1, y1) == inner[:2]
+    assert (x2 + 0.8, y2 + 0.8) == pytest.approx(outer)
+    assert [round((size + 2 * guard.HALO) / tech.PLACEMENT_GRID, 6) % 1 for size in outer] == [0, 0]

@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from .. import draw, sizing
 from ..circuit import Circuit
 from ..primitives import guard, quad
@@ -69,14 +71,16 @@ def floorplan(row, name="gm_cell"):
     nwell_bottom = nwell_top - island["nwell_h"]
     right = max(FRAME_X + max(w for w, _ in sizes.values()) - 0.4,
                 island_x + island["pwm_x"] + 0.5)
-    inner = (ring_width, ring_width, right, top)
+    inner = guard.fit((ring_width, ring_width, right, top), "ptap1")
+    ring_top = inner[3] + ring_width
     return dict(specs=specs, sizes=sizes, origins=origins, inner=inner, island_x=island_x,
-                nwell_top=nwell_top, nwell_bottom=nwell_bottom,
-                width=right + ring_width, height=top + ring_width)
+                nwell_top=nwell_top, nwell_bottom=nwell_bottom, ring_top=ring_top,
+                width=round(inner[2] + ring_width + 2 * guard.HALO, 6),
+                height=round(ring_top + 2 * guard.HALO, 6))
 
 
 def outline(row):
-    """(width, height) in um of the gm_cell that build draws for row."""
+    """(width, height) in um of the gm_cell that build draws for row: its ring with the halo."""
     plan = floorplan(row)
     return plan["width"], plan["height"]
 
@@ -113,13 +117,18 @@ def build(layout, row=None, name="gm_cell"):
                              inverter_y, vss_y, plan["inner"][2])
     tracks.extend(island["tracks"])
 
-    trunks = _plan_trunks(tracks, island, quads["pair"], y_pair, plan["height"])
+    edges = (-guard.HALO, plan["ring_top"] + guard.HALO)
+    trunks = _plan_trunks(tracks, island, quads["pair"], y_pair, edges)
     for trunk in trunks:
         if trunk.net in ("dp", "dn") and trunk.landings:
             tracks.append(trunk.extension)
             draw.hwire(cell, "Metal2", trunk.extension[2], trunk.extension[3], trunk.extension[1])
     steering.draw_trunks(cell, trunks, tracks)
-    steering.ports(cell, trunks, ring, island, plan["height"], PORTS)
+    steering.ports(cell, trunks, ring, island, edges, PORTS)
+
+    # outline from the origin, halo and ports on its edges
+    guard.halo(cell, ring)
+    cell.transform(db.DTrans(guard.HALO, guard.HALO))
     return steering.RowCell(layout, cell, circuit, plan["width"], plan["height"], quads,
                   {"ptap": ring, "ntap": island["ring"]}, trunks)
 
@@ -129,15 +138,16 @@ class IslandTrunk(steering.Trunk):
     extension: tuple = ()
 
 
-def _plan_trunks(tracks, island, pair, y_pair, height):
+def _plan_trunks(tracks, island, pair, y_pair, edges):
     """Metal3 trunks: one per quad net on the left, the island's columns, pwm and pwm_b."""
+    bottom, top = edges
     trunks = []
     x = TRUNK_X
     for net in TRUNK_ORDER:
         ys = [y for name, y, _, _ in tracks if name == net]
         if not ys:
             continue
-        y1 = 0.0 if net in BOTTOM_PORTS else min(ys) - END
+        y1 = bottom if net in BOTTOM_PORTS else min(ys) - END
         trunks.append(steering.Trunk(net, x, y1, max(ys) + END))
         x += TRUNK_PITCH
 
@@ -153,12 +163,12 @@ def _plan_trunks(tracks, island, pair, y_pair, height):
     cols = island["cols"]
     for net in ("sum_p", "dump", "sum_n"):
         cx, cy = cols[net]
-        trunks.append(steering.Trunk(net, cx, cy - 0.15, height, (cy,)))
+        trunks.append(steering.Trunk(net, cx, cy - 0.15, top, (cy,)))
     for net in ("dp", "dn"):
         cx, cy = cols[net]
         extension = (net, lower[net], right - 0.2, cx + 0.2)
         trunks.append(IslandTrunk(net, cx, lower[net] - END, cy + 0.15, (cy,), extension))
     bx, by = cols["inv_pwm_b"]
     trunks.append(steering.Trunk("pwm_b", bx, by + 0.3, island["y_pwm_b"] + 0.2, (by + 0.45,)))
-    trunks.append(steering.Trunk("pwm", island["x_right"], 0.0, island["y_pwm_b"] + 0.7))
+    trunks.append(steering.Trunk("pwm", island["x_right"], bottom, island["y_pwm_b"] + 0.7))
     return trunks

@@ -1,3 +1,5 @@
+import klayout.db as db
+
 from .. import doublet, draw
 from ..circuit import Circuit
 from ..primitives import guard, quad
@@ -51,7 +53,7 @@ def build(layout, row=None, name="gm_doublet"):
     y_narrow = y_tail + tail.height + QUAD_GAP
     y_wide = y_narrow + narrow.height + QUAD_GAP
     content_width = max(wide.width, tail.width, narrow.width)
-    inner = (ring_width, ring_width, frame_x + content_width - 0.4, y_wide + wide.height + 0.3)
+    inner = guard.fit((ring_width, ring_width, frame_x + content_width - 0.4, y_wide + wide.height + 0.3), "ptap1")
 
     placements = {"tail": (tail, y_tail), "narrow": (narrow, y_narrow), "wide": (wide, y_wide)}
     tracks = []
@@ -69,19 +71,22 @@ def build(layout, row=None, name="gm_doublet"):
     island = steering.island(layout, cell, circuit, row, name, frame_x + narrow.width + 0.7, y_wide - 0.55,
                              y_narrow + 0.6, y_narrow - QUAD_GAP - 0.2, inner[2])
     tracks.extend(island["tracks"])
-    width, height = ring.outer[2], ring.outer[3]
-
-    trunks = _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, height)
+    edges = (-guard.HALO, ring.outer[3] + guard.HALO)
+    trunks = _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, edges)
     steering.draw_trunks(cell, trunks, tracks)
-    steering.ports(cell, trunks, ring, island, height, PORTS)
+    steering.ports(cell, trunks, ring, island, edges, PORTS)
+
+    # outline from the origin, halo and ports on its edges
+    outline = guard.halo(cell, ring)
+    cell.transform(db.DTrans(guard.HALO, guard.HALO))
+    width, height = round(outline.width(), 6), round(outline.height(), 6)
     return steering.RowCell(layout, cell, circuit, width, height, {"wide": wide, "narrow": narrow, "tail": tail},
                   {"ptap": ring, "ntap": island["ring"]}, trunks)
 
 
-def _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, height):
+def _plan_trunks(frame_x, narrow, tail, wide, island, y_tail, y_narrow, y_wide, edges):
     cols = island["cols"]
-    top = height
-    bottom = 0.0
+    bottom, top = edges
     x = frame_x + 1.2
     pitch = 0.6
     trunks = []

@@ -155,14 +155,16 @@ def draw_trunks(cell, trunks, tracks):
                 draw.square(cell, "Via2", trunk.x, y, draw.VIA_SIZE)
 
 
-def ports(cell, trunks, ring, island, height, names):
+def ports(cell, trunks, ring, island, edges, names):
+    """Metal3 pins where the trunks meet the bottom or top edge, Metal1 pins on the rings."""
+    bottom, top = edges
     for trunk in trunks:
         if trunk.net not in names:
             continue
-        if trunk.y1 <= 0.0:
-            draw.pin(cell, trunk.net, "Metal3", trunk.x - 0.1, 0.0, trunk.x + 0.1, 0.6)
-        elif trunk.y2 >= height:
-            draw.pin(cell, trunk.net, "Metal3", trunk.x - 0.1, height - 0.6, trunk.x + 0.1, height)
+        if trunk.y1 <= bottom:
+            draw.pin(cell, trunk.net, "Metal3", trunk.x - 0.1, bottom, trunk.x + 0.1, bottom + 0.6)
+        elif trunk.y2 >= top:
+            draw.pin(cell, trunk.net, "Metal3", trunk.x - 0.1, top - 0.6, trunk.x + 0.1, top)
     ox1, oy1, ox2, oy2 = ring.outer
     draw.pin(cell, "vss", "Metal1", ox1 + 0.15, oy1 + 0.15, ox1 + 0.65, oy1 + 0.65)
     nx1, ny1, nx2, ny2 = island["outer"]

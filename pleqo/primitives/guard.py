@@ -1,11 +1,37 @@
 from dataclasses import dataclass
 
-from .. import draw, pdk
+import klayout.db as db
+
+from .. import draw, pdk, tech
 from ..circuit import Circuit
 
 # ntap1 pieces draw nBuLay, which needs 1 um of width (NBL.a)
 WIDTH = {"ptap1": 0.8, "ntap1": 1.0}
 METAL_INSET = 0.15
+# ring to cell outline: abutted rings stay 2 HALO apart, above Act.b, and their pSD joins
+HALO = 0.15
+
+
+def fit(inner, kind, grid=tech.PLACEMENT_GRID):
+    """inner with its right and top edges raised so that the ring and its halo span whole grid steps."""
+    width = WIDTH[kind]
+    x1, y1, x2, y2 = inner
+    outer_width = tech.snap_up(x2 - x1 + 2 * (width + HALO), grid) - 2 * HALO
+    outer_height = tech.snap_up(y2 - y1 + 2 * (width + HALO), grid) - 2 * HALO
+    return (x1, y1, round(x1 - 2 * width + outer_width, 6), round(y1 - 2 * width + outer_height, 6))
+
+
+def halo(cell, ring):
+    """pSD from the ring's outer edge to the cell outline, HALO beyond it, so that abutted cells share it."""
+    if ring.kind != "ptap1":
+        raise ValueError(f"the halo is drawn around a ptap1 ring, not {ring.kind}")
+    ox1, oy1, ox2, oy2 = ring.outer
+    inside = ring.width / 2
+    outline = db.DBox(ox1 - HALO, oy1 - HALO, ox2 + HALO, oy2 + HALO)
+    core = db.DBox(ox1 + inside, oy1 + inside, ox2 - inside, oy2 - inside)
+    dbu = cell.layout().dbu
+    cell.shapes(draw.index(cell, "pSD")).insert(db.Region(outline.to_itype(dbu)) - db.Region(core.to_itype(dbu)))
+    return outline
 
 
 @dataclass

@@ -4,17 +4,19 @@ Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2
 
 ## Requirements
 
-| Tool | Use |
-| --- | --- |
-| IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`) | PCells, layers, design rules, device models, DRC and LVS decks |
-| Python 3.11 with the packages in requirements.txt | KLayout Python module (klayout), numpy, pytest |
-| ngspice | testbenches and the linearization study |
-| Magic and netgen | extraction and LVS within sign-off |
-| signoff | sign-off of every built view against the locked limits |
+| Tool | Version run | Use |
+| --- | --- | --- |
+| IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`) | 0.3.0 (its CHANGELOG's latest entry is dated 2024-10-14) | PCells, layers, design rules, device models, DRC and LVS decks |
+| Python with the packages in requirements.txt | 3.11.7, klayout 0.30.12, numpy 2.4.6, pytest 8.4.2, setuptools 80.9.0 | KLayout Python module, numerics, unit tests, packaging |
+| ngspice | 45, with KLU | testbenches and the linearization study |
+| Magic and netgen | 8.3.629 and 1.5.321 | extraction and LVS within sign-off |
+| signoff | 1.6c | sign-off of every built view against the locked limits |
 
-The Python packages are installed with `python3 -m pip install -r requirements.txt`. The kit's ngspice setup finds its models through `$PDK_ROOT/$PDK`, so the Makefile sets `PDK=ihp-sg13g2`. Commands that run ngspice outside make need the same setting.
+`PDK_ROOT` names the folder that holds ihp-sg13g2 (for example `export PDK_ROOT=/opt/pdk`). The kit's ngspice setup finds its models through `$PDK_ROOT/$PDK`, so the Makefile sets `PDK=ihp-sg13g2`, and commands that run ngspice outside make need the same setting.
 
-signoff is a required tool. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` exits with status 0 but means that something failed, and everything that failed is listed in signoff/pending.
+The Python packages are installed with `python3 -m pip install -r requirements.txt`. `python3 -m pip install -e .` installs Pleqo itself from the repository root, after which `python3 -m pleqo` and the other commands run from any folder. Without it they run only from the repository root. setuptools, which requirements.txt pins, builds the package.
+
+signoff is a required tool. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` exits with status 0 but means that something failed, and everything that failed is listed in signoff/pending. The project's copies of the locked limits are compared with the lock folder only when that folder sits beside the project, as it does in CI (`signoff help project`, section lock). In a clone elsewhere the lock check reports N/A.
 
 ## Use
 
@@ -24,11 +26,15 @@ The library is also run directly:
 
 | Command | Result |
 | --- | --- |
-| `python3 -m pleqo build --out build` | build/gds/CELL.gds, build/spice/CELL.spice and build/cdl/CELL.cdl for gm_cell and gm_doublet |
+| `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell and gm_doublet, and the size of each cell |
 | `python3 -m pleqo.study` | The study of the voltage-controlled degeneration: both arrangements, sweeps of L over length pairs at the five process corners, Monte Carlo of offset and gain, the chosen sizes, vc tolerance and the split of gate area, printed as RST tables |
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
 | `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo |
 | `python3 -m pleqo.doublet` | The same figures for gm_doublet |
+
+--out is required. The views are drawn and written into a temporary folder beside DIR and moved into place only when every one of them is written, so DIR holds either all new views or the old ones. Other files in DIR are left alone. Every command checks its arguments, and the kit and ngspice where it needs them, before it draws or simulates anything, and a failure ends with one line that names the cause and a non-zero exit status.
+
+The printed size is the bounding box of everything drawn, as signoff measures it, and is also the cell's outline. It starts at the origin and spans whole steps of the 0.1 um placement grid. The outline lies 0.15 um outside the ptap ring, and pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the pSD. tests/test_gm_cell.py runs the kit's KLayout DRC (tables activ, cont, metal1, metaln, psd, nwell and nbulay) on four gm_cells placed edge to edge, and on the same four with their halos overlapped, which must break Cnt.b and M1.b.
 
 The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1 and ntap1 written as wires. The CDL netlist is for the kit's KLayout LVS deck, which extracts every ptap1 and ntap1 as a device.
 
@@ -43,6 +49,7 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 | tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design documents and the design review table |
+| pyproject.toml | Package metadata for `pip install -e .` |
 | .ci/run | CI entry point, which installs requirements.txt, runs `make test` and prints signoff/pending |
 
 ## CI
