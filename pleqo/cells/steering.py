@@ -12,6 +12,9 @@ NWELL_OVER = 0.24
 
 @dataclass
 class RowCell:
+    """A built row. width and height are its outline from the origin. The rings and trunks keep the
+    coordinates they were drawn in, before the cell was moved by guard.HALO onto its outline."""
+
     layout: object
     cell: object
     circuit: object
