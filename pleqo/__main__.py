@@ -3,7 +3,7 @@ import shutil
 import sys
 import tempfile
 
-from . import cli, pdk, tech
+from . import cli, pdk
 from .cells import gm_cell, gm_doublet
 
 CELLS = {"gm_cell": gm_cell.build, "gm_doublet": gm_doublet.build}
@@ -104,7 +104,7 @@ def main(argv=None):
     cli.check_folder(parser, "--out", args.out)
     try:
         cells = build(args.out)
-    except (BuildError, tech.KitError, pdk.PCellError, OSError) as error:
+    except (BuildError, pdk.PCellError, *cli.ERRORS) as error:
         cli.stop(parser, error)
     for name, built in cells.items():
         box = built.cell.dbbox()

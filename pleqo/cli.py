@@ -3,6 +3,9 @@ import os
 
 from . import spice, tech
 
+# the project's own failures and the file system's, each ended in one line
+ERRORS = (spice.SpiceError, tech.KitError, OSError)
+
 
 class Parser(argparse.ArgumentParser):
     """argparse with one line for a usage error instead of the usage text."""
@@ -58,5 +61,5 @@ def check_simulator(parser):
     """Stops the command unless the kit's ngspice setup and ngspice are found."""
     try:
         spice.ready()
-    except (spice.SpiceError, tech.KitError, OSError) as error:
+    except ERRORS as error:
         stop(parser, error)

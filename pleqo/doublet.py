@@ -3,7 +3,7 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from . import cli, rows, spice, tech
+from . import cli, rows, spice
 from .report import table
 from .sizing import (AVT_NMOS, WEIGHT, flatness, gain_error, gate_capacitance, gm_target, offset_error,
                      parse_options, thermal_voltage, time_constant)
@@ -300,7 +300,7 @@ def main(argv=None):
                                  "sizing figures of the doublet row at tt and the runs that check them", argv)
     try:
         figures = summary(args.folder, args.samples)
-    except (spice.SpiceError, tech.KitError, OSError) as error:
+    except cli.ERRORS as error:
         cli.stop(parser, error)
     print(table(["Quantity", "Value"], [list(row) for row in figures]))
     return 0

@@ -3,7 +3,7 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from . import cli, rows, spice, tech
+from . import cli, rows, spice
 from .report import table
 
 BOLTZMANN = 1.380649e-23
@@ -517,7 +517,7 @@ def main(argv=None):
 
     try:
         figures = summary(args.folder, args.samples)
-    except (spice.SpiceError, tech.KitError, OSError) as error:
+    except cli.ERRORS as error:
         cli.stop(parser, error)
     print(table(["Quantity", "Equation", "Simulation"], [list(line) for line in figures]))
     print(f"Simulations run at tt with an ideal tail of the row's current where no tail devices are named. "

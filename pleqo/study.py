@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
-from . import cli, doublet, rows, sizing, spice, tech
+from . import cli, doublet, rows, sizing, spice
 from .cells import gm_cell
 from .report import table
 from .rows import Form
@@ -556,14 +556,14 @@ def main(argv=None):
     if args.study == "doublet":
         try:
             candidates, results = run_study(args.folder, workers=args.workers)
-        except (spice.SpiceError, tech.KitError, OSError) as error:
+        except cli.ERRORS as error:
             cli.stop(parser, error)
         text = report(candidates, results)
     else:
         study = {}
         try:
             run_degeneration(study, args.folder, args.workers)
-        except (StudyError, spice.SpiceError, tech.KitError, OSError) as error:
+        except (StudyError, *cli.ERRORS) as error:
             failure = cli.reason(error)
         text = degeneration_report(study)
         if failure is not None:

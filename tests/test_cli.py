@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from pleqo import __main__ as entry
-from pleqo import sizing
+from pleqo import doublet, sizing, spice
 from pleqo.cells import gm_cell
 
 ROOT = Path(__file__).parents[1]
@@ -98,10 +98,8 @@ def test_simulations_without_ngspice(tmp_path):
     (["pleqo", "build", "--out", ""], "--out"),
     (["pleqo", "build", "--out", "a_file"], "not a folder"),
     (["pleqo", "build", "--out", "a_file/out"], "not a folder"),
-    (["pleqo.sizing", "--samples", "1"], "--samples"),
     (["pleqo.sizing", "--samples", "two"], "--samples"),
     (["pleqo.sizing", "--folder", "a_file"], "not a folder"),
-    (["pleqo.doublet", "--samples", "1"], "--samples"),
     (["pleqo.study", "--workers", "0"], "--workers"),
     (["pleqo.study", "--out", "a_folder"], "is a folder"),
     (["pleqo.study", "--out", "a_file/study.rst"], "not a folder"),
@@ -116,6 +114,20 @@ def test_bad_arguments(tmp_path, args, cause):
 
     assert cause in line
     assert snapshot(tmp_path) == before
+
+
+@pytest.mark.parametrize("command", [sizing.main, doublet.main])
+def test_one_sample_stops_before_any_simulation(monkeypatch, capsys, command):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a simulation was started")
+
+    monkeypatch.setattr(spice, "run", refuse)
+    with pytest.raises(SystemExit) as stopped:
+        command(["--samples", "1"])
+
+    assert stopped.value.code == 2
+    error = capsys.readouterr().err
+    assert "--samples" in error and len(error.strip().splitlines()) == 1
 
 
 @pytest.mark.parametrize("content", [bytes(range(256)) * 4, b"\xff\xfe w isum_p isum_n\n"])

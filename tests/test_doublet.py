@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from pleqo import doublet, sizing, spice
+from pleqo import doublet, sizing
 
 
 @pytest.fixture(scope="module")
@@ -82,15 +82,3 @@ def test_ratio_cut_to_one_moves_gm_slightly(runs):
     assert 1e-3 < gm_change < 0.02
     assert 1e-4 < flatness_change < 0.01
     assert sizing.flatness(cut) < sizing.FLATNESS_LIMIT
-
-
-def test_one_sample_fails_first(monkeypatch, capsys):
-    def refuse(*args, **kwargs):
-        raise AssertionError("a simulation was started")
-
-    monkeypatch.setattr(spice, "run", refuse)
-    with pytest.raises(SystemExit) as stop:
-        doublet.main(["--samples", "1"])
-
-    assert stop.value.code == 2
-    assert "--samples" in capsys.readouterr().err

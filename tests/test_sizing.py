@@ -231,19 +231,6 @@ def test_ratio_one_breaks_flatness(point, runs):
 
 # command line
 
-def test_one_sample_fails_first(monkeypatch, capsys):
-    def refuse(*args, **kwargs):
-        raise AssertionError("a simulation was started")
-
-    monkeypatch.setattr(spice, "run", refuse)
-    with pytest.raises(SystemExit) as stop:
-        sizing.main(["--samples", "1"])
-
-    assert stop.value.code == 2
-    error = capsys.readouterr().err
-    assert "--samples" in error and len(error.strip().splitlines()) == 1
-
-
 def test_two_samples_run(monkeypatch, capsys):
     monkeypatch.setattr(sizing, "summary", lambda folder, samples: [("Samples", "", str(samples))])
 
