@@ -3,10 +3,10 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from . import cli, rows, spice
+from . import rows, spice
 from .report import table
 from .sizing import (AVT_NMOS, WEIGHT, flatness, gain_error, gate_capacitance, gm_target, offset_error,
-                     parse_options, thermal_voltage, time_constant)
+                     figures_of, thermal_voltage, time_constant)
 
 
 @dataclass(frozen=True)
@@ -296,12 +296,8 @@ def summary(folder=None, samples=40):
 
 
 def main(argv=None):
-    parser, args = parse_options("python3 -m pleqo.doublet",
-                                 "sizing figures of the doublet row at tt and the runs that check them", argv)
-    try:
-        figures = summary(args.folder, args.samples)
-    except cli.ERRORS as error:
-        cli.stop(parser, error)
+    _, figures = figures_of("python3 -m pleqo.doublet",
+                            "sizing figures of the doublet row at tt and the runs that check them", summary, argv)
     print(table(["Quantity", "Value"], [list(row) for row in figures]))
     return 0
 

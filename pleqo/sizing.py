@@ -498,8 +498,8 @@ def summary(folder=None, samples=40, row=None):
     return lines
 
 
-def parse_options(prog, description, argv=None):
-    """--samples and --folder of the sizing commands, checked before any simulation starts."""
+def figures_of(prog, description, summary, argv=None):
+    """Options and figures of a sizing command; --samples and --folder are checked before any simulation."""
     parser = cli.Parser(prog=prog, description=description)
     parser.add_argument("--samples", type=int, default=40, help="Monte Carlo rows (40 by default, at least 2)")
     parser.add_argument("--folder", help="parent of the ngspice run folders (a temporary folder by default)")
@@ -508,17 +508,16 @@ def parse_options(prog, description, argv=None):
         parser.exit(2, f"{parser.prog}: --samples must be at least 2 for a sigma, not {args.samples}\n")
     cli.check_folder(parser, "--folder", args.folder)
     cli.check_simulator(parser)
-    return parser, args
+    try:
+        return args, summary(args.folder, args.samples)
+    except cli.ERRORS as error:
+        cli.stop(parser, error)
 
 
 def main(argv=None):
-    parser, args = parse_options("python3 -m pleqo.sizing",
-                                 "sizing figures of the degenerated row at tt, by equation and by simulation", argv)
-
-    try:
-        figures = summary(args.folder, args.samples)
-    except cli.ERRORS as error:
-        cli.stop(parser, error)
+    args, figures = figures_of("python3 -m pleqo.sizing",
+                               "sizing figures of the degenerated row at tt, by equation and by simulation",
+                               summary, argv)
     print(table(["Quantity", "Equation", "Simulation"], [list(line) for line in figures]))
     print(f"Simulations run at tt with an ideal tail of the row's current where no tail devices are named. "
           f"Simulated sigmas come from {args.samples} rows on mos_tt_mismatch with seed {spice.SEED}, and "
