@@ -1,14 +1,18 @@
 PYTHON ?= python3
+CELLS = gm_cell gm_doublet
 
 # the kit's .spiceinit finds its models through $PDK_ROOT/$PDK
 export PDK = ihp-sg13g2
 
-.PHONY: all test clean
+.PHONY: all check-layout test clean
 
 all:
 	$(PYTHON) -m pleqo build --out build
 
-test: all
+check-layout: all
+	$(PYTHON) -m pleqo.checks.layout $(CELLS:%=build/gds/%.gds)
+
+test: check-layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/column8.toml
 

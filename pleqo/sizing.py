@@ -16,6 +16,8 @@ INTEGRATION_CAPACITANCE = 634e-15
 COUNT_PERIOD = 50e-9
 FULL_SCALE = 408.0
 WEIGHT = 0.1
+# the plan's i_dis, which sets one count, until the discharge cell is sized
+DISCHARGE_CURRENT = 28e-9
 
 # kit figures in weak inversion (F/um2, V.um)
 GATE_CAPACITANCE = 1.57e-15
@@ -106,6 +108,11 @@ def thermal_voltage(celsius=TEMPERATURE):
 def gm_target(span=SPAN, capacitance=INTEGRATION_CAPACITANCE, period=COUNT_PERIOD, full_scale=FULL_SCALE):
     """Row G_m that puts the +FS to -FS difference at span on the integration capacitor."""
     return span * capacitance / (full_scale * period)
+
+
+def count_charge(current=DISCHARGE_CURRENT, period=COUNT_PERIOD):
+    """Charge of one count of the column: i_dis for one T_u."""
+    return current * period
 
 
 def flatness(gm, weight=WEIGHT):

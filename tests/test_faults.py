@@ -24,7 +24,7 @@ PROBE = ("from pleqo import sizing; row = sizing.design(); "
          "print(sizing.__file__); print(row.ratio); print(row.degeneration_width)")
 
 
-def _apply(patch, folder):
+def _apply(patch, folder, regenerate=REGENERATE):
     if shutil.which("patch") is None:
         pytest.fail("the patch program is not on PATH, so the fault cannot be applied")
     with open(patch) as handle:
@@ -33,7 +33,7 @@ def _apply(patch, folder):
                                 cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"{os.path.basename(patch)} does not apply to the current pleqo/:\n{result.stdout}"
-                    f"{result.stderr}\nRegenerate it from the repository root with:\n{REGENERATE}")
+                    f"{result.stderr}\nRegenerate it from the repository root with:\n{regenerate}")
 
 
 def _design(path):
@@ -88,3 +88,34 @@ def test_garbled_patch(tmp_path):
     garbled.write_text("--- a/pleqo/sizing.py\n+++ b/pleqo/sizing.py\n@@ -1,x +1 @@\n-ratio\n")
     with pytest.raises(pytest.fail.Exception, match="missing line number"):
         _apply(str(garbled), tmp_path)
+
+
+def _copy(folder):
+    shutil.copytree(os.path.join(ROOT, "pleqo"), folder / "pleqo", ignore=shutil.ignore_patterns("__pycache__"))
+
+
+def _layout_check(folder):
+    env = dict(os.environ, PYTHONPATH=str(folder))
+    built = subprocess.run([sys.executable, "-m", "pleqo", "build", "--out", "build"], cwd=folder, env=env,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return subprocess.run([sys.executable, "-m", "pleqo.checks.layout", "build/gds/gm_cell.gds",
+                           "build/gds/gm_doublet.gds"], cwd=folder, env=env, capture_output=True, text=True)
+
+
+def test_off_centroid(tmp_path):
+    _copy(tmp_path)
+    _apply(os.path.join(FAULTS, "off_centroid.patch"), tmp_path,
+           "diff -u the edited pleqo/primitives/quad.py against the current one, below the patch's header")
+    done = _layout_check(tmp_path)
+    assert done.returncode == 1
+    faults = [line for line in done.stdout.splitlines() if ": FAIL " in line]
+    assert all(line.startswith("gm_cell: FAIL gm_cell_pair at") for line in faults)
+    assert any("off-centroid" in line for line in faults)
+    assert any("dummy missing above" in line for line in faults)
+
+
+def test_off_centroid_clean_copy_passes(tmp_path):
+    _copy(tmp_path)
+    done = _layout_check(tmp_path)
+    assert done.returncode == 0, done.stdout

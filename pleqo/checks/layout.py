@@ -1,0 +1,480 @@
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .. import cli, tech
+
+# a symmetric quad drawn on the grid gives equal centroids exactly, and one unit moved by one
+# grid step puts them half a step apart
+CENTROID_LIMIT = tech.GRID / 4
+# widest gap between a unit and the dummy that shields it, in um
+DUMMY_REACH = 2.0
+SUPPLY = {"ptap": "vss", "ntap": "vdd"}
+TAP_FOR = {"nmos": "ptap", "pmos": "ntap"}
+METALS = ("Metal1", "Metal2", "Metal3")
+VIAS = ("Via1", "Via2")
+
+
+class LayoutCheckError(ValueError):
+    pass
+
+
+@dataclass
+class Gate:
+    box: db.Box
+    kind: str
+    net: str
+    left: str
+    right: str
+
+
+@dataclass
+class Island:
+    polygon: db.Polygon
+    gates: list
+
+    @property
+    def box(self):
+        return self.polygon.bbox()
+
+    @property
+    def nets(self):
+        """Column and gate nets left to right: left column, gate, next column and so on."""
+        sequence = [self.gates[0].left]
+        for gate in self.gates:
+            sequence += [gate.net, gate.right]
+        return sequence
+
+    @property
+    def dummy(self):
+        return len(set(self.nets)) == 1
+
+
+@dataclass
+class Quad:
+    cell: str
+    origin: tuple
+    devices: list
+    offset: float
+    dummies: int
+
+
+@dataclass
+class Ring:
+    kind: str
+    net: str
+    box: db.Box
+    closed: bool
+    holes: list
+    gates: dict = field(default_factory=dict)
+
+
+@dataclass
+class Fault:
+    cell: str
+    where: tuple
+    reason: str
+
+
+@dataclass
+class Result:
+    cell: str
+    quads: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+    faults: list = field(default_factory=list)
+
+    @property
+    def worst(self):
+        """The quad with the largest centroid offset, or None without quads."""
+        return max(self.quads, key=lambda quad: quad.offset, default=None)
+
+    def fail(self, cell, where, reason):
+        self.faults.append(Fault(cell, where, reason))
+
+
+def um(value):
+    return value * tech.DBU
+
+
+def point(box):
+    return (round(um(box.left), 3), round(um(box.bottom), 3))
+
+
+def read(path):
+    """The layout and its one top cell."""
+    if not os.path.isfile(path):
+        raise LayoutCheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutCheckError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutCheckError(f"{path}: {len(tops)} top cells, one expected")
+    if tops[0].bbox().empty():
+        raise LayoutCheckError(f"{path}: {tops[0].name} is empty")
+    if abs(layout.dbu - tech.DBU) > 1e-9:
+        raise LayoutCheckError(f"{path}: database unit {layout.dbu} um, {tech.DBU} um expected")
+    return layout, tops[0]
+
+
+class Extraction:
+    """Flat geometry and nets of a top cell, from the kit's layers."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+        self.region = {name: self._flat(name) for name in ("Activ", "GatPoly", "NWell", "pSD")}
+        self.gates = self.region["Activ"] & self.region["GatPoly"]
+
+        # nets of one flat circuit, so that equal names mean one net
+        flat = layout.dup()
+        flat_top = flat.cell(top.name)
+        flat_top.flatten(True)
+        self.flat = flat
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
+        layers = {name: l2n.make_polygon_layer(flat.layer(*tech.layer(name)), name)
+                  for name in ("Activ", "GatPoly", "Cont") + METALS + VIAS}
+        diffusion = layers["Activ"] - layers["GatPoly"]
+        l2n.register(diffusion, "diffusion")
+        chain = [diffusion, layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"], layers["Via2"],
+                 layers["Metal3"]]
+        for layer in chain + [layers["GatPoly"]]:
+            l2n.connect(layer)
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(lower, upper)
+        l2n.connect(layers["GatPoly"], layers["Cont"])
+        for metal in METALS:
+            l2n.connect(layers[metal], l2n.make_text_layer(flat.layer(*tech.layer(metal + ".text")), metal + "_text"))
+        l2n.extract_netlist()
+        self.l2n, self.poly, self.diffusion = l2n, layers["GatPoly"], diffusion
+
+    def _index(self, name):
+        return self.layout.layer(*tech.layer(name))
+
+    def _flat(self, name):
+        return db.Region(self.top.begin_shapes_rec(self._index(name))).merged()
+
+    def net(self, layer, at):
+        found = self.l2n.probe_net(layer, at)
+        return found.expanded_name() if found is not None else None
+
+    def gate(self, polygon):
+        box = polygon.bbox()
+        centre = box.center()
+        kind = "pmos" if (db.Region(polygon) - self.region["NWell"]).is_empty() else "nmos"
+        net = self.net(self.poly, centre)
+        left = self.net(self.diffusion, db.Point(box.left - 1, centre.y))
+        right = self.net(self.diffusion, db.Point(box.right + 1, centre.y))
+        if None in (net, left, right):
+            raise LayoutCheckError(f"{self.top.name}: the gate at {point(box)} um has no source and drain "
+                                   f"left and right of it")
+        return Gate(box, kind, net, left, right)
+
+    def islands(self):
+        """Every Activ island, with its gates left to right."""
+        gates = [self.gate(polygon) for polygon in self.gates.each()]
+        found = []
+        for polygon in self.region["Activ"].each():
+            island = db.Region(polygon)
+            inside = [gate for gate in gates if not (db.Region(gate.box) & island).is_empty()]
+            found.append(Island(polygon, sorted(inside, key=lambda gate: gate.box.left)))
+        return found
+
+    def tap(self, island):
+        """Kind and net of a diffusion island without a gate."""
+        region = db.Region(island.polygon)
+        in_well = (region - self.region["NWell"]).is_empty()
+        implanted = (region - self.region["pSD"]).is_empty()
+        if in_well:
+            kind = "p+ diffusion in NWell" if implanted else "ntap"
+        else:
+            kind = "ptap" if implanted else "n+ diffusion outside NWell"
+        return kind, self.net(self.diffusion, inner_point(island.polygon))
+
+
+def inner_point(polygon):
+    """A point just inside the polygon, next to the middle of one of its edges."""
+    for edge in polygon.each_edge():
+        middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+        for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            candidate = db.Point(middle.x + dx, middle.y + dy)
+            if polygon.inside(candidate) and not on_edge(polygon, candidate):
+                return candidate
+    raise LayoutCheckError(f"no point inside the polygon at {point(polygon.bbox())} um")
+
+
+def on_edge(polygon, at):
+    return any(edge.contains(at) for edge in polygon.each_edge())
+
+
+def groups(layout, top, islands):
+    """Islands with gates under each cell placed in the top cell, by instance."""
+    activ = layout.layer(*tech.layer("Activ"))
+    found = []
+    for instance in top.each_inst():
+        if instance.is_regular_array():
+            raise LayoutCheckError(f"{top.name}: {instance.cell.name} is placed as an array, which the check "
+                                   f"does not read")
+        if instance.cell.child_instances() == 0:
+            continue
+        region = db.Region(instance.cell.begin_shapes_rec(activ)).transformed(instance.cplx_trans.s_trans())
+        members = [island for island in islands
+                   if island.gates and not (db.Region(island.polygon) & region).is_empty()]
+        if members:
+            found.append((instance, members))
+    return found
+
+
+def neighbour(island, direction, candidates):
+    """Nearest candidate beside island in direction (left, right, below, above) and its gap in um."""
+    box = island.box
+    best, gap = None, None
+    for other in candidates:
+        if other is island:
+            continue
+        near = other.box
+        if direction in ("left", "right"):
+            if near.top <= box.bottom or near.bottom >= box.top:
+                continue
+            distance = box.left - near.right if direction == "left" else near.left - box.right
+        else:
+            if near.right <= box.left or near.left >= box.right:
+                continue
+            distance = box.bottom - near.top if direction == "below" else near.bottom - box.top
+        if distance < 0:
+            continue
+        if gap is None or distance < gap:
+            best, gap = other, distance
+    return best, (um(gap) if gap is not None else None)
+
+
+def covers(dummy, island, direction):
+    near, box = dummy.box, island.box
+    if direction in ("left", "right"):
+        return near.bottom <= box.bottom and near.top >= box.top
+    return near.left <= box.left and near.right >= box.right
+
+
+def centroids(units):
+    """Centroid in um of each gate position over units, area-weighted over the gate boxes."""
+    count = len(units[0].gates)
+    points = []
+    for index in range(count):
+        area = sum(unit.gates[index].box.area() for unit in units)
+        x = sum(unit.gates[index].box.center().x * unit.gates[index].box.area() for unit in units) / area
+        y = sum(unit.gates[index].box.center().y * unit.gates[index].box.area() for unit in units) / area
+        points.append((um(x), um(y)))
+    return points
+
+
+def device_name(units):
+    """Labelled gate nets of a device and the place of its lowest, leftmost unit."""
+    gates = []
+    for gate in units[0].gates:
+        if not gate.net.startswith("$") and gate.net not in gates:
+            gates.append(gate.net)
+    first = min(units, key=lambda unit: (unit.box.bottom, unit.box.left))
+    return f"{'-'.join(gates) or 'unlabelled'} at {point(first.box)}"
+
+
+def check_quad(result, name, origin, members, islands, local):
+    units = [island for island in members if not island.dummy]
+    if len(units) != 4:
+        result.fail(name, origin, f"{len(units)} active units where a quad has 4")
+        return
+
+    # two rows of two, by position
+    by_height = sorted(units, key=lambda unit: unit.box.center().y)
+    grid = [sorted(by_height[:2], key=lambda unit: unit.box.center().x),
+            sorted(by_height[2:], key=lambda unit: unit.box.center().x)]
+    keys = {id(unit): localised(unit, local) for unit in units}
+    kinds = []
+    for unit in units:
+        if keys[id(unit)] not in kinds:
+            kinds.append(keys[id(unit)])
+    if len({len(unit.gates) for unit in units}) != 1:
+        result.fail(name, origin, "the units have different numbers of gates")
+        return
+
+    if len(kinds) == 2 and all(sum(keys[id(u)] == kind for u in units) == 2 for kind in kinds):
+        first = [u for u in units if keys[id(u)] == keys[id(grid[0][0])]]
+        second = [u for u in units if keys[id(u)] != keys[id(grid[0][0])]]
+        if keys[id(grid[1][1])] != keys[id(grid[0][0])]:
+            result.fail(name, origin, f"off-centroid: {device_name(first)} and {device_name(second)} "
+                                      f"do not sit on opposite diagonals")
+    elif len(kinds) == 1:
+        first, second = [grid[0][0], grid[1][1]], [grid[0][1], grid[1][0]]
+    else:
+        result.fail(name, origin, f"the four units form {len(kinds)} devices, a quad holds 2")
+        return
+
+    offset = max(max(abs(a[0] - b[0]), abs(a[1] - b[1]))
+                 for a, b in zip(centroids(first), centroids(second)))
+    if offset > CENTROID_LIMIT:
+        result.fail(name, origin, f"off-centroid: {device_name(first)} and {device_name(second)} "
+                                  f"centroids {offset:.4f} um apart, limit {CENTROID_LIMIT:.5f} um")
+
+    dummies = set()
+    sides = []
+    for unit in units:
+        for direction in ("left", "right", "below", "above"):
+            found = shield(result, name, unit, direction, islands, units)
+            if found is not None and found.dummy:
+                dummies.add(id(found))
+                if direction in ("left", "right"):
+                    sides.append(found)
+    for side in sides:
+        for direction in ("below", "above"):
+            found = shield(result, name, side, direction, islands, units)
+            if found is not None and found.dummy:
+                dummies.add(id(found))
+    result.quads.append(Quad(name, origin, [device_name(first), device_name(second)], offset, len(dummies)))
+
+
+def shield(result, name, island, direction, islands, units):
+    """The dummy or unit beside island in direction; records a fault when there is none."""
+    found, gap = neighbour(island, direction, islands)
+    where = point(island.box)
+    label = "dummy" if island.dummy else "unit"
+    if found is None or gap > DUMMY_REACH:
+        result.fail(name, where, f"dummy missing {direction} the {label} {device_name([island])}")
+        return None
+    if found in units:
+        return found
+    if not found.dummy:
+        result.fail(name, where, f"dummy missing {direction} the {label} {device_name([island])}, "
+                                 f"the nearest device {device_name([found])} is not a dummy")
+        return None
+    if not covers(found, island, direction):
+        result.fail(name, where, f"the dummy {direction} the {label} {device_name([island])} "
+                                 f"does not cover its edge")
+    return found
+
+
+def localised(island, local):
+    """The island's nets, those of its own numbered in the order they appear."""
+    own = [net for index, net in enumerate(island.nets)
+           if net in local[island_key(island)] and net not in island.nets[:index]]
+    return tuple(f"local{own.index(net)}" if net in own else net for net in island.nets)
+
+
+def island_key(island):
+    return (island.box.left, island.box.bottom, island.box.right, island.box.top)
+
+
+def local_nets(islands):
+    """Nets of each island that no other island's gates or columns touch."""
+    owners = {}
+    for island in islands:
+        if not island.gates:
+            continue
+        for net in set(island.nets):
+            owners.setdefault(net, set()).add(island_key(island))
+    return {island_key(island): {net for net in set(island.nets) if owners[net] == {island_key(island)}}
+            for island in islands if island.gates}
+
+
+def check_rings(result, extraction, islands):
+    rings, gates = [], []
+    for island in islands:
+        if island.gates:
+            gates.extend(island.gates)
+            continue
+        kind, net = extraction.tap(island)
+        holes = [db.Polygon(list(island.polygon.each_point_hole(index))) for index in range(island.polygon.holes())]
+        ring = Ring(kind, net, island.box, bool(holes), holes)
+        rings.append(ring)
+
+    cell = result.cell
+    loose = {}
+    for gate in gates:
+        centre = gate.box.center()
+        around = [(hole.area(), ring) for ring in rings for hole in ring.holes if hole.inside(centre)]
+        if not around:
+            loose.setdefault(gate.kind, []).append(gate)
+            continue
+        ring = min(around, key=lambda pair: pair[0])[1]
+        ring.gates[gate.kind] = ring.gates.get(gate.kind, 0) + 1
+
+    for ring in rings:
+        for kind in ring.gates:
+            wanted = TAP_FOR[kind]
+            if ring.kind != wanted:
+                result.fail(cell, point(ring.box), f"wrong tap: {ring.gates[kind]} {kind} gates inside a "
+                                                   f"{ring.kind} ring, {wanted} on {SUPPLY[wanted]} expected")
+        if ring.gates and ring.kind in SUPPLY and ring.net != SUPPLY[ring.kind]:
+            result.fail(cell, point(ring.box), f"wrong net: the {ring.kind} ring is on {ring.net}, "
+                                               f"{SUPPLY[ring.kind]} expected")
+    for kind, stray in loose.items():
+        first = stray[0].box
+        open_rings = [ring for ring in rings if not ring.closed and ring.box.contains(first.center())]
+        if open_rings:
+            reason = (f"ring open: the {open_rings[0].kind} around {len(stray)} {kind} gates at "
+                      f"{point(open_rings[0].box)} um has no hole")
+        else:
+            reason = f"no ring: {len(stray)} {kind} gates inside no guard ring"
+        result.fail(cell, point(first), reason)
+    result.rings = [ring for ring in rings if ring.closed]
+
+
+def check(path):
+    """Quads, dummies and guard rings of the one top cell of the layout at path."""
+    layout, top = read(path)
+    extraction = Extraction(layout, top)
+    islands = extraction.islands()
+    result = Result(top.name)
+    local = local_nets(islands)
+    for instance, members in groups(layout, top, islands):
+        if not any(island.dummy for island in members):
+            continue
+        origin = (round(instance.dcplx_trans.disp.x, 3), round(instance.dcplx_trans.disp.y, 3))
+        check_quad(result, instance.cell.name, origin, members, [i for i in islands if i.gates], local)
+    check_rings(result, extraction, islands)
+    return result
+
+
+def report(result):
+    lines = []
+    for quad in result.quads:
+        lines.append(f"{result.cell}: quad {quad.cell} at {quad.origin} um, devices {' and '.join(quad.devices)}, "
+                     f"centroid offset {quad.offset:.4f} um, {quad.dummies} dummies")
+    for ring in result.rings:
+        counted = ", ".join(f"{count} {kind}" for kind, count in sorted(ring.gates.items())) or "no"
+        lines.append(f"{result.cell}: ring {ring.kind} on {ring.net} at {point(ring.box)} um "
+                     f"around {counted} gates")
+    worst = result.worst
+    if worst is not None:
+        lines.append(f"{result.cell}: worst centroid offset {worst.offset:.4f} um in {worst.cell}")
+    for fault in result.faults:
+        lines.append(f"{result.cell}: FAIL {fault.cell} at {fault.where} um: {fault.reason}")
+    lines.append(f"{result.cell}: {'pass' if not result.faults else f'{len(result.faults)} faults'}")
+    return lines
+
+
+def main(argv=None):
+    parser = cli.Parser(prog="python3 -m pleqo.checks.layout",
+                        description="centroids, dummies and guard rings of built layouts")
+    parser.add_argument("layouts", nargs="+", help="GDS files, one top cell each")
+    args = parser.parse_args(argv)
+
+    failed = 0
+    for path in args.layouts:
+        try:
+            result = check(path)
+        except (LayoutCheckError, tech.KitError) as error:
+            print(f"{parser.prog}: {error}")
+            failed += 1
+            continue
+        print("\n".join(report(result)))
+        failed += bool(result.faults)
+    if failed:
+        print(f"{parser.prog}: {failed} of {len(args.layouts)} layouts failed")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,239 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from pleqo import pdk, sizing, tech
+from pleqo.cells import gm_cell, gm_doublet
+from pleqo.checks import layout as check
+from pleqo.primitives import guard, quad
+
+STEP = round(tech.GRID / tech.DBU)
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    paths = {}
+    for name, module in (("gm_cell", gm_cell), ("gm_doublet", gm_doublet)):
+        paths[name] = folder / f"{name}.gds"
+        layout = pdk.new_layout()
+        module.build(layout).cell.write(str(paths[name]))
+    return paths
+
+
+def planted(source, folder, *edits):
+    layout = db.Layout()
+    layout.read(str(source))
+    for edit in edits:
+        edit(layout)
+    path = folder / "planted.gds"
+    layout.write(str(path))
+    return path
+
+
+def spec(key):
+    return dict(gm_cell.quad_specs(sizing.design()))[key]
+
+
+def instance_at(layout, cell_name, x, y):
+    cell = layout.cell(cell_name)
+    wanted = db.DPoint(x, y)
+    for instance in cell.each_inst():
+        if instance.dcplx_trans.disp.to_p() == wanted:
+            return instance
+    raise AssertionError(f"no instance at ({x}, {y}) in {cell_name}")
+
+
+def move_unit(key, dx):
+    """Moves the lower left unit of a gm_cell quad by dx database units."""
+    def edit(layout):
+        grid = quad._grid(spec(key))
+        instance = instance_at(layout, f"gm_cell_{key}", grid["unit0"], grid["row1"])
+        instance.transform(db.Trans(dx, 0))
+    return edit
+
+
+def delete_dummy(layout):
+    grid = quad._grid(spec("pair"))
+    instance_at(layout, "gm_cell_pair", grid["unit0"], grid["dummy_bottom"]).delete()
+
+
+def cut_ring(layout):
+    ring = layout.cell("gm_cell_ptap")
+    ring.flatten(True)
+    activ = layout.layer(*tech.layer("Activ"))
+    width = guard.WIDTH["ptap1"]
+    gap = db.DBox(-0.1, 15.0, width + 0.1, 15.5).to_itype(layout.dbu)
+    kept = db.Region(ring.shapes(activ)) - db.Region(gap)
+    ring.shapes(activ).clear()
+    ring.shapes(activ).insert(kept)
+
+
+def implant_ntap(layout):
+    ring = layout.cell("gm_cell_ntap")
+    ring.shapes(layout.layer(*tech.layer("pSD"))).insert(ring.bbox())
+
+
+def relabel_vdd(layout):
+    top = layout.cell("gm_cell")
+    for shape in top.shapes(layout.layer(*tech.layer("Metal1.text"))).each():
+        if shape.text_string == "vdd":
+            shape.text_string = "vss"
+
+
+def reasons(result):
+    return [fault.reason for fault in result.faults]
+
+
+# built cells
+
+@pytest.mark.parametrize("name, quads", [("gm_cell", 3), ("gm_doublet", 3)])
+def test_built_cells_pass(views, name, quads):
+    result = check.check(str(views[name]))
+    assert result.faults == []
+    assert len(result.quads) == quads
+    assert all(found.dummies == 12 and found.offset == 0 for found in result.quads)
+    assert {(ring.kind, ring.net) for ring in result.rings} == {("ptap", "vss"), ("ntap", "vdd")}
+
+
+def test_gm_cell_rings_hold_every_gate(views):
+    rings = {ring.kind: ring.gates for ring in check.check(str(views["gm_cell"])).rings}
+    # 12 units and 36 dummies in the quads and the inverter's NMOS; four switches and the inverter's PMOS
+    assert rings == {"ptap": {"nmos": 49}, "ntap": {"pmos": 5}}
+
+
+def test_pair_devices_found(views):
+    pair = [found for found in check.check(str(views["gm_cell"])).quads if found.cell == "gm_cell_pair"][0]
+    assert [name.split()[0] for name in pair.devices] == ["wp", "wn"]
+
+
+# planted copies
+
+def test_unit_moved_one_grid_step(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", STEP))))
+    assert {fault.cell for fault in result.faults} == {"gm_cell_pair"}
+    assert reasons(result)[0].startswith("off-centroid: wp at")
+    # the dummy below stays where it was, so it no longer spans the unit
+    assert reasons(result)[1].endswith("does not cover its edge")
+    assert result.worst.offset == pytest.approx(tech.GRID / 2)
+
+
+@pytest.mark.parametrize("dx, fails", [(2, False), (3, True)])
+def test_centroid_limit(views, tmp_path, dx, fails):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", dx))))
+    assert result.worst.offset == pytest.approx(dx * tech.DBU / 2)
+    assert any(reason.startswith("off-centroid") for reason in reasons(result)) == fails
+
+
+def test_dummy_deleted(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, delete_dummy)))
+    assert len(result.faults) == 1
+    assert result.faults[0].reason.startswith("dummy missing below the unit wp")
+
+
+def test_ring_cut(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, cut_ring)))
+    assert reasons(result) == [result.faults[0].reason]
+    assert result.faults[0].reason.startswith("ring open: the ptap around")
+
+
+def test_ring_on_wrong_tap(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, implant_ntap)))
+    assert reasons(result) == ["wrong tap: 5 pmos gates inside a p+ diffusion in NWell ring, ntap on vdd expected"]
+
+
+def test_ring_on_wrong_net(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, relabel_vdd)))
+    assert reasons(result) == ["wrong net: the ntap ring is on vss, vdd expected"]
+
+
+@pytest.mark.parametrize("pair_steps, degeneration_steps, worst", [(1, 2, "gm_cell_degeneration"),
+                                                                     (2, 1, "gm_cell_pair")])
+def test_worst_quad_reported(views, tmp_path, pair_steps, degeneration_steps, worst):
+    path = planted(views["gm_cell"], tmp_path, move_unit("pair", pair_steps * STEP),
+                   move_unit("degeneration", degeneration_steps * STEP))
+    result = check.check(str(path))
+    assert {fault.cell for fault in result.faults} == {"gm_cell_pair", "gm_cell_degeneration"}
+    assert result.worst.cell == worst
+    assert result.worst.offset == pytest.approx(tech.GRID)
+    assert f"worst centroid offset 0.0050 um in {worst}" in "\n".join(check.report(result))
+
+
+# dummy reach, on made-up islands
+
+def island(box, net):
+    gate = check.Gate(db.Box(box.left + 100, box.bottom, box.right - 100, box.top), "nmos", net, net, net)
+    return check.Island(db.Polygon(box), [gate])
+
+
+@pytest.mark.parametrize("gap, fails", [(2000, False), (2005, True)])
+def test_dummy_reach(gap, fails):
+    unit = island(db.Box(0, 0, 1000, 1000), "wp")
+    dummy = island(db.Box(0, -gap - 400, 1000, -gap), "vss")
+    result = check.Result("made_up")
+    check.shield(result, "quad", unit, "below", [unit, dummy], [unit])
+    assert bool(result.faults) == fails
+
+
+def test_short_dummy_found():
+    unit = island(db.Box(0, 0, 1000, 1000), "wp")
+    dummy = island(db.Box(0, -800, 900, -400), "vss")
+    result = check.Result("made_up")
+    check.shield(result, "quad", unit, "below", [unit, dummy], [unit])
+    assert "does not cover its edge" in reasons(result)[0]
+
+
+# inputs that cannot be read
+
+def test_missing_file(tmp_path):
+    with pytest.raises(check.LayoutCheckError, match="no such file"):
+        check.check(str(tmp_path / "none.gds"))
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout" * 20)
+    with pytest.raises(check.LayoutCheckError, match="not a readable layout"):
+        check.check(str(path))
+
+
+def test_empty_layout(tmp_path):
+    layout = pdk.new_layout()
+    layout.create_cell("empty")
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    with pytest.raises(check.LayoutCheckError, match="empty is empty"):
+        check.check(str(path))
+
+
+def test_two_top_cells(views, tmp_path):
+    def extra(layout):
+        layout.create_cell("stray").shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 100, 100))
+    with pytest.raises(check.LayoutCheckError, match="2 top cells"):
+        check.check(str(planted(views["gm_cell"], tmp_path, extra)))
+
+
+# command line
+
+def run(*paths):
+    return subprocess.run([sys.executable, "-m", "pleqo.checks.layout", *map(str, paths)],
+                          capture_output=True, text=True)
+
+
+def test_command_passes_built_cells(views):
+    done = run(views["gm_cell"], views["gm_doublet"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines()[-1] == "gm_doublet: pass"
+
+
+def test_command_fails_planted_copy_and_unreadable_file(views, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("garbled\n")
+    done = run(planted(views["gm_cell"], tmp_path, delete_dummy), garbled)
+    assert done.returncode == 1
+    lines = done.stdout.splitlines()
+    assert any(line.startswith("gm_cell: FAIL gm_cell_pair at") and "dummy missing below" in line for line in lines)
+    assert any("garbled.gds: not a readable layout" in line for line in lines)
+    assert lines[-1].endswith("2 of 2 layouts failed")
