@@ -273,7 +273,7 @@ Layout
 
 gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tail at the bottom, the degeneration devices in the middle and the pair devices at the top. Each quad places its two devices in the order A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. The tail quad holds the four tail units. The PMOS steering switches and the inverter sit beside the pair quad in their own ntap ring, with the inverter NMOS below that ring. The cell outline starts at the origin, spans whole steps of the 0.1 um placement grid and lies 0.15 um outside the ptap ring on every side. pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the implant, and nothing is drawn outside the outline.
 
-Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tracks in the row's contact channel. Metal3 trunks on the left join the tracks of each net across the quads and carry wp, wn, vc and vbn to the bottom edge. The island's dp and dn columns reach the lower row of the pair quad through Metal3 trunks and Metal2 extensions of its dp and dn tracks, and sum_p, sum_n and dump leave at the top edge. The cell has 54 transistors, of which 36 are dummy units, and the LVS of the sign-off run below matches all 54.
+Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tracks in the row's contact channel. Metal3 trunks on the left join the tracks of each net across the quads and carry wp, wn, vc and vbn to the bottom edge. The island's dp and dn columns reach the lower row of the pair quad through Metal3 trunks and Metal2 extensions of its dp and dn tracks, and sum_p, sum_n and dump leave at the top edge. The cell has 54 transistors, of which 36 are dummy units, and the LVS of the sign-off run below matches all 54. The layout check (``make check-layout``) finds the three quads of the built GDS with equal centroids and all 12 dummy units each, every NMOS gate in the ptap ring on vss and every PMOS gate in the ntap ring on vdd. The kit's KLayout LVS deck in deep mode matches the GDS against the CDL netlist (tests/test_klayout_lvs.py), and does the same for gm_doublet.
 
 Extracted results
 -----------------

@@ -1,0 +1,82 @@
+Layout check
+============
+
+Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell and gm_doublet), and ``make test`` runs it before the unit tests.
+
+.. code-block:: text
+
+   python3 -m pleqo.checks.layout build/gds/gm_cell.gds build/gds/gm_doublet.gds
+
+Each file must hold exactly one top cell. The check works on a flattened copy and takes every layer number from the kit's layer table through ``tech.layer``. Its nets are extracted from Activ, GatPoly, Cont, Metal1 to Metal3 and Via1 to Via2, and the port labels name them. Every gate (Activ under GatPoly) is a transistor with its gate net and the nets of the diffusion left and right of it. It is PMOS when it lies in NWell and NMOS otherwise. An Activ island with gates is a unit, and a unit whose gates and columns are all on one net is a dummy. An Activ island without a gate is a tap: ptap is pSD outside NWell, and ntap is in NWell without pSD.
+
+Quads
+-----
+
+Every cell placed in the top cell whose units include a dummy is read as a quad. Its units are sorted into two rows of two by position. Two units belong to the same device when their nets agree left to right. Nets that only one unit reaches, such as the inner nodes of the doublet's legs, are compared by where they appear in the unit. Where all four units are one device, as in the series tail, the two diagonals are compared instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Reason printed on failure
+   * - Four active units
+     - N active units where a quad has 4
+   * - The units form two devices of two units, or one of four
+     - the four units form N devices, a quad holds 2
+   * - Each device's units lie on opposite diagonals (A B above B A)
+     - off-centroid: ... do not sit on opposite diagonals
+   * - For each gate position, the area-weighted centroids of the two devices lie within 1.25 nm in x and in y
+     - off-centroid: ... centroids X um apart
+   * - Each unit has, on each of its four sides, its neighbouring unit or a dummy within 2 um, and each dummy beside a unit has a dummy above and below it
+     - dummy missing (side) the unit ...
+   * - A dummy spans the whole edge of what it shields
+     - the dummy (side) the unit ... does not cover its edge
+
+Every shape lies on the 5 nm grid, so a symmetric quad gives equal centroids exactly. The smallest error the grid allows, one unit moved by one step, puts the centroids 2.5 nm apart. The limit of 1.25 nm lies halfway between the two. The 2 um reach is the widest gap the quad primitive leaves between a unit and its dummy row (1.6 um) with margin, and stays below the 3.3 um between a unit and the dummies of the next quad in gm_cell and gm_doublet.
+
+Guard rings
+-----------
+
+A tap island with a hole is a closed ring. Each gate belongs to the innermost closed ring around it. NMOS gates must sit in a ptap ring on vss and PMOS gates in an ntap ring on vdd. A gate in no closed ring fails as "ring open" when a tap without a hole surrounds it, and as "no ring" otherwise. A ring of the wrong kind fails as "wrong tap" and a ring on another net as "wrong net".
+
+Output
+------
+
+The check prints every quad and ring it finds, then the worst centroid offset and one line per fault, as ``CELL: FAIL SUBCELL at (x, y) um: reason``, and ends each cell with ``pass`` or the number of faults. It exits with 1 when any cell fails. A file that is missing, unreadable, empty or holds more than one top cell ends the run for that file with one line and exit status 1, as does a gate without diffusion on its left and right. Cells placed as arrays are refused for the same reason.
+
+``make check-layout`` on the build of revision 18c5c24 gave:
+
+==========  =============  ================  =======  ====================================
+Cell        Quad           Centroid offset   Dummies  Rings
+==========  =============  ================  =======  ====================================
+gm_cell     tail           0                 12       ptap on vss around 49 NMOS gates,
+gm_cell     degeneration   0                 12       ntap on vdd around 5 PMOS gates
+gm_cell     pair           0                 12
+gm_doublet  tail           0                 12       ptap on vss around 105 NMOS gates,
+gm_doublet  narrow         0                 12       ntap on vdd around 5 PMOS gates
+gm_doublet  wide           0                 12
+==========  =============  ================  =======  ====================================
+
+Tests
+-----
+
+tests/test_layout_check.py runs the check on both built cells and on copies of the gm_cell GDS edited as below. Each copy must fail with the reason given.
+
+===========================================================  ===================================================
+Copy                                                         Reason
+===========================================================  ===================================================
+lower left pair unit moved right by 5 nm                     off-centroid (2.5 nm), and the dummy below no longer covers it
+the same unit moved by 3 nm, and by 2 nm                     off-centroid at 1.5 nm, none at 1.0 nm
+dummy below the lower left pair unit deleted                 dummy missing below the unit wp
+ptap ring cut for 0.5 um on its left side                    ring open
+pSD drawn over the ntap ring                                 wrong tap
+vdd label of the ntap ring renamed vss                       wrong net
+pair unit and degeneration unit moved by 1 and 2 steps,      both quads fail, and the worst offset names the
+and by 2 and 1                                               quad moved by 2 steps
+===========================================================  ===================================================
+
+Made-up islands test the dummy reach at 2.000 um (passes) and 2.005 um (fails) and a dummy shorter than its unit. A missing file, a garbled file, an empty layout and a layout with two top cells must each fail.
+
+The off_centroid fault of signoff/column8.toml (tests/faults/off_centroid.patch) places the upper row of gm_cell's pair quad as A B instead of B A and leaves out the dummy above its right unit. signoff's faults check applies it to a copy, runs ``make all`` and ``make check-layout``, and requires the command to fail and print "off-centroid". It passed in ``signoff run signoff/column8.toml --only faults`` on revision 8d30ac7.
+
+The check does not judge a quad whose units are mirrored (it counts a mirrored unit as another device), groups nested deeper than one cell below the top, or the spacing rules of the kit, which signoff's DRC covers.

@@ -9,6 +9,7 @@ Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2
 | IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`) | 0.3.0 (its CHANGELOG's latest entry is dated 2024-10-14) | PCells, layers, design rules, device models, DRC and LVS decks |
 | Python with the packages in requirements.txt | 3.11.7, klayout 0.30.12, numpy 2.4.6, pytest 8.4.2, setuptools 80.9.0 | KLayout Python module, numerics, unit tests, packaging |
 | ngspice | 45, with KLU | testbenches and the linearization study |
+| KLayout | 0.30.8 | the kit's DRC and LVS decks run by the unit tests, which start the `klayout` program |
 | Magic and netgen | 8.3.629 and 1.5.321 | extraction and LVS within sign-off |
 | signoff | 1.6c | sign-off of every built view against the locked limits |
 
@@ -20,13 +21,14 @@ signoff is a required tool. A run is signed off only when its last line is `SIGN
 
 ## Use
 
-`make` builds every view of what exists into build/ from source. `make test` builds, runs the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make clean` removes build/.
+`make` builds every view of what exists into build/ from source. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make clean` removes build/.
 
 The library is also run directly:
 
 | Command | Result |
 | --- | --- |
 | `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell and gm_doublet, and the size of each cell |
+| `python3 -m pleqo.checks.layout GDS...` | The layout check: each quad's centroids and dummies and each device group's guard ring, read from the GDS |
 | `python3 -m pleqo.study` | The study of the voltage-controlled degeneration: both arrangements, sweeps of L over length pairs at the five process corners, Monte Carlo of offset and gain, the chosen sizes, vc tolerance and the split of gate area, printed as RST tables |
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
 | `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo |
@@ -44,6 +46,7 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 | --- | --- |
 | pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, the doublet, drawing helpers, the linearization study |
 | pleqo/primitives/ | Common-centroid quad, device stacks, guard rings |
+| pleqo/checks/ | The layout check |
 | pleqo/cells/ | gm_cell, gm_doublet, the steering island they share and, later, the other cells of the column |
 | benches/ | Testbenches run by signoff |
 | tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
