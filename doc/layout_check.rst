@@ -12,7 +12,7 @@ Each file must hold exactly one top cell. The check works on a flattened copy an
 Quads
 -----
 
-Every cell placed in the top cell whose units include a dummy is read as a quad. Its units are sorted into two rows of two by position. Two units belong to the same device when their nets agree left to right. Nets that only one unit reaches, such as the inner nodes of the doublet's legs, are compared by where they appear in the unit. Where all four units are one device, as in the series tail, the two diagonals are compared instead.
+Every cell placed in the top cell whose units include a dummy is read as a quad, and a dummy outside such a cell fails, so that a quad drawn flat in the top cell is not passed unchecked. Its units are sorted into two rows of two by position. Two units belong to the same device when their nets agree left to right. Nets that only one unit reaches, such as the inner nodes of the doublet's legs, are compared by where they appear in the unit. Where all four units are one device, as in the series tail, the two diagonals are compared instead.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +71,7 @@ dummy below the lower left pair unit deleted                 dummy missing below
 ptap ring cut for 0.5 um on its left side                    ring open
 pSD drawn over the ntap ring                                 wrong tap
 vdd label of the ntap ring renamed vss                       wrong net
+pair quad flattened into the top cell                        12 dummies outside any quad cell
 pair unit and degeneration unit moved by 1 and 2 steps,      both quads fail, and the worst offset names the
 and by 2 and 1                                               quad moved by 2 steps
 ===========================================================  ===================================================

@@ -83,6 +83,14 @@ def relabel_vdd(layout):
             shape.text_string = "vss"
 
 
+def flatten_pair(layout):
+    top = layout.cell("gm_cell")
+    for instance in top.each_inst():
+        if instance.cell.name == "gm_cell_pair":
+            instance.flatten()
+    layout.cell("gm_cell_pair").prune_cell()
+
+
 def reasons(result):
     return [fault.reason for fault in result.faults]
 
@@ -147,6 +155,12 @@ def test_ring_on_wrong_tap(views, tmp_path):
 def test_ring_on_wrong_net(views, tmp_path):
     result = check.check(str(planted(views["gm_cell"], tmp_path, relabel_vdd)))
     assert reasons(result) == ["wrong net: the ntap ring is on vss, vdd expected"]
+
+
+def test_quad_drawn_flat(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, flatten_pair)))
+    assert reasons(result) == ["12 dummies outside any quad cell"]
+    assert len(result.quads) == 2
 
 
 @pytest.mark.parametrize("pair_steps, degeneration_steps, worst", [(1, 2, "gm_cell_degeneration"),

@@ -427,11 +427,18 @@ def check(path):
     islands = extraction.islands()
     result = Result(top.name)
     local = local_nets(islands)
+    grouped = set()
     for instance, members in groups(layout, top, islands):
         if not any(island.dummy for island in members):
             continue
+        grouped.update(id(island) for island in members)
         origin = (round(instance.dcplx_trans.disp.x, 3), round(instance.dcplx_trans.disp.y, 3))
         check_quad(result, instance.cell.name, origin, members, [i for i in islands if i.gates], local)
+
+    # a quad drawn flat in the top cell would otherwise go unchecked
+    stray = [island for island in islands if island.gates and island.dummy and id(island) not in grouped]
+    if stray:
+        result.fail(top.name, point(stray[0].box), f"{len(stray)} dummies outside any quad cell")
     check_rings(result, extraction, islands)
     return result
 
