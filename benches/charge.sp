@@ -1,0 +1,76 @@
+* pleqo gm_cell charge per code
+
+vvdd vdd 0 {vdd}
+
+* weight about the common mode, sums and dump at vsum
+vcm cm 0 0.7
+vw w 0 0
+ewp wp cm w 0 0.5
+ewn wn cm w 0 -0.5
+vsum_p sum_p 0 1.0
+vsum_n sum_n 0 1.0
+vdump dump 0 1.0
+
+* tail bias
+vbias vbn 0 0.05
+
+* The operating points take the dc level (row on the sums). The transient runs a warm-up conversion
+* at code 255, then codes 1, 2, 4, 16, 64 and 255, each 592 T_u long. Every edge and both ends of
+* each 320 T_u window (integrate and settle) are corners of the pwl, so the 100 ns step lands on them.
+vpwm pwm 0 dc {vdd} pwl(
++ 0n 0 800n 0 801n {vdd} 13550n {vdd} 13551n 0 16800n 0
++ 29600n 0 30400n 0 30401n {vdd} 30450n {vdd} 30451n 0 46400n 0
++ 59200n 0 60000n 0 60001n {vdd} 60100n {vdd} 60101n 0 76000n 0
++ 88800n 0 89600n 0 89601n {vdd} 89800n {vdd} 89801n 0 105600n 0
++ 118400n 0 119200n 0 119201n {vdd} 120000n {vdd} 120001n 0 135200n 0
++ 148000n 0 148800n 0 148801n {vdd} 152000n {vdd} 152001n 0 164800n 0
++ 177600n 0 178400n 0 178401n {vdd} 191150n {vdd} 191151n 0 194400n 0
++ 207200n 0)
+
+xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
+
+* the default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell
+* Gear and a 1e-18 C charge tolerance, because the default 1e-14 C and the trapezoidal rule's ringing on
+* the extracted RC nets put the edge charge 0.02 fC high against a run with a 10 ns step.
+.options method=gear chgtol=1e-18
+
+.control
+* trim vbn to tail_current at zero weight with the row steered to the sums
+set vbias_now = 0.05
+repeat 8
+  alter vbias dc = $vbias_now
+  op
+  let tail = -i(vsum_p) - i(vsum_n)
+  let next = $vbias_now + 0.0316 * ln(3.32e-9 / tail)
+  set vbias_now = "$&next"
+end
+alter vbias dc = $vbias_now
+echo "tail bias $vbias_now V"
+
+* steps after an edge can be below 1 fs, so the files keep 15 digits
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+* steady currents sunk by the row at -100, 0 and +100 mV
+dc vw -0.1 0.1 0.1
+let w = v(w)
+let isum_p = -i(vsum_p)
+let isum_n = -i(vsum_n)
+wrdata charge_steady.txt w isum_p isum_n
+
+* charge sunk from each net since the start, one file for each weight in mV
+foreach weight_mv 100 0 -100
+  let weight = $weight_mv / 1000
+  alter vw dc = $&weight
+  tran 100n 207200n 0 100n
+  let w = v(w)
+  let pwm = v(pwm)
+  let q_p = integ(-i(vsum_p))
+  let q_n = integ(-i(vsum_n))
+  let q_dump = integ(-i(vdump))
+  wrdata charge_{$weight_mv}.txt w pwm q_p q_n q_dump
+end
+.endc
+
+.end
