@@ -278,7 +278,7 @@ Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tr
 Extracted results
 -----------------
 
-The figures below come from ``signoff run signoff/column8.toml`` on the build of the revision that added the cell halo, with RC extraction of both cells. DRC and LVS passed. The gm testbench (benches/gm.sp) trims an ideal vbn so that the tail carries tail_current at zero weight and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with a 100 ns step and the default solver.
+The figures below come from ``signoff run signoff/column8.toml -j 2`` on the build of revision 41f8aea, with RC extraction of both cells. The run that added the cell halo gave the same gm and idle figures. DRC and LVS passed. The gm testbench (benches/gm.sp) trims an ideal vbn so that the tail carries tail_current at zero weight and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with a 100 ns step and the default solver.
 
 ======  ====================  ===========  =========  =================
 Corner  gm.deviation_pct (%)  g0_ns (nS)   vbn (mV)   idle.loss_pct (%)
@@ -305,7 +305,24 @@ vbn is the trimmed tail gate voltage of each run. At ff_bcs the tail needs a gat
 
 The settled pulse of the idle testbench carries 1.40 fC at tt (first_fc of the same run), against 15.5 nS × 0.1 V × 0.8 us = 1.24 fC from G_m(0) alone. The difference is the large-signal current at +100 mV, which lies above G_m(0) × 100 mV (1.59 nA at the start of the run's transient), and the charge of the pwm edges described below. The idle loss of about 0.1% or less is near the resolution of the integrated charge. With KLU in place of the default solver, a copy of the deck gave 0.017% at tt on the extracted cell before the halo was added, and did not finish in 10 minutes on the extracted cell after it, whose devices differ only in order and position. The testbench therefore uses the default solver, which took about 2 s.
 
-One effect is not covered by these rows. A run of the idle testbench at tt with both weights at the common mode, which signoff/column8.toml does not make either, gives 0.13 fC of differential charge for the settled 16 T_u pulse, from unequal coupling of pwm and pwm_b onto dp and dn. That charge does not depend on the weight, and the charge-per-code testbench (pleqo:benches:charge_per_code) is to measure it.
+Charge per code
+---------------
+
+The charge testbench (benches/charge.sp) measures what a pulse of d T_u delivers to the summing nets. It holds sum_p, sum_n and dump at 1.0 V, trims vbn as the gm testbench does, and takes the steady difference current ΔI = I(sum_p) - I(sum_n) with pwm high at weights of +100 mV, 0 and -100 mV. At each weight one transient runs a complete conversion at code 255 and then one conversion each at codes 1, 2, 4, 16, 64 and 255, each 592 T_u long, with pwm high for d T_u from the start of integration. The control script integrates the currents of the three sources, and ``python3 -m pleqo.measure charge`` takes the differential charge Q(d) over each conversion's 320 T_u of integration and settling and compares it with d ΔI T_u. The error is given in counts of the column, one count being i_dis T_u = 1.40 fC with the plan's i_dis of 28 nA (``sizing.count_charge``) until the discharge cell is sized. Its largest magnitude over every code and weight is the own row charge_per_code, with a limit of 1 count. The deck integrates with Gear's method and a charge tolerance of 1e-18 C, because with the trapezoidal rule and the default tolerance the edge charge read about 0.02 fC higher than in a copy of the deck run with a 10 ns step.
+
+The same sign-off run gave the errors below, at +100 mV for each code and over every code and weight for charge.error_counts.
+
+======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
+Corner  ΔI(+100) (nA)  d = 1   d = 2   d = 4   d = 16  d = 64  d = 255  error_counts (counts)  edge_fc (fC)
+======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
+tt      1.586          0.0799  0.0799  0.0797  0.0784  0.0773  0.0774   0.0828                 0.1125
+ss_wcs  1.610          0.0865  0.0865  0.0863  0.0850  0.0839  0.0841   0.0894                 0.1218
+ff_bcs  1.566          0.0768  0.0768  0.0767  0.0753  0.0742  0.0741   0.0799                 0.1083
+sf_wcs  1.590          0.0759  0.0773  0.0800  0.0787  0.0775  0.0778   0.0833                 0.1131
+fs_bcs  1.586          0.0846  0.0798  0.0797  0.0784  0.0773  0.0820   0.0874                 0.1190
+======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
+
+At tt, 255 × 1.586 nA × 50 ns = 20.22 fC against a Q(255) of 20.33 fC in the run's data, a difference of 0.108 fC or 0.077 counts. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from unequal coupling of pwm and pwm_b through the steering switches onto dp and dn. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.089 counts at ss_wcs, leaves the row with a margin of more than a factor of 10.
 
 Doublet
 -------
