@@ -322,7 +322,7 @@ sf_wcs  1.590          0.0759  0.0773  0.0800  0.0787  0.0775  0.0778   0.0833  
 fs_bcs  1.586          0.0846  0.0798  0.0797  0.0784  0.0773  0.0820   0.0874                 0.1190
 ======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
 
-At tt, 255 × 1.586 nA × 50 ns = 20.22 fC against a Q(255) of 20.33 fC in the run's data, a difference of 0.108 fC or 0.077 counts. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from the wiring, not from the switches. The schematic of the cell gives 0.0002 fC at tt (``signoff sim signoff/column8.toml charge --corner tt --schematic``), while the extracted netlist of the same run couples pwm onto dn with 0.16 fF against 0.05 fF onto dp, and pwm_b onto dp with 0.12 fF against 0.04 fF onto dn, so the two edges leave unequal charge on the drains. Routing pwm and pwm_b symmetrically past dp and dn would remove most of it. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.089 counts at ss_wcs, leaves the row with a margin of more than a factor of 10.
+At tt, 255 × 1.586 nA × 50 ns = 20.22 fC against a Q(255) of 20.33 fC in the run's data, a difference of 0.108 fC or 0.077 counts. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from the wiring, not from the switches. The schematic of the cell gives 0.0002 fC at tt (``signoff sim signoff/column8.toml charge --corner tt --schematic``), while the extracted netlist of the same run couples pwm onto dn with 0.16 fF against 0.05 fF onto dp, and pwm_b onto dp with 0.12 fF against 0.04 fF onto dn, so the two edges leave unequal charge on the drains. A layout that routes pwm and pwm_b symmetrically past dp and dn should reduce it, which has not been tried. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.089 counts at ss_wcs, leaves the row with a margin of more than a factor of 10.
 
 Doublet
 -------
