@@ -125,15 +125,17 @@ class Extraction:
     """Flat geometry and nets of a top cell, from the kit's layers."""
 
     def __init__(self, layout, top):
-        self.layout, self.top = layout, top
-        self.region = {name: self._flat(name) for name in ("Activ", "GatPoly", "NWell", "pSD")}
-        self.gates = self.region["Activ"] & self.region["GatPoly"]
+        self.top = top
 
-        # nets of one flat circuit, so that equal names mean one net
+        # one flat circuit, so that equal names mean one net; the copy must outlive the extraction
         flat = layout.dup()
         flat_top = flat.cell(top.name)
         flat_top.flatten(True)
         self.flat = flat
+        self.region = {name: db.Region(flat_top.shapes(flat.layer(*tech.layer(name)))).merged()
+                       for name in ("Activ", "GatPoly", "NWell", "pSD")}
+        self.gates = self.region["Activ"] & self.region["GatPoly"]
+
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
         layers = {name: l2n.make_polygon_layer(flat.layer(*tech.layer(name)), name)
                   for name in ("Activ", "GatPoly", "Cont") + METALS + VIAS}
@@ -150,12 +152,6 @@ class Extraction:
             l2n.connect(layers[metal], l2n.make_text_layer(flat.layer(*tech.layer(metal + ".text")), metal + "_text"))
         l2n.extract_netlist()
         self.l2n, self.poly, self.diffusion = l2n, layers["GatPoly"], diffusion
-
-    def _index(self, name):
-        return self.layout.layer(*tech.layer(name))
-
-    def _flat(self, name):
-        return db.Region(self.top.begin_shapes_rec(self._index(name))).merged()
 
     def net(self, layer, at):
         found = self.l2n.probe_net(layer, at)
