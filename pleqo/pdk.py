@@ -1,5 +1,8 @@
 import os
+import shutil
 import sys
+import tempfile
+import threading
 
 import klayout.db as db
 
@@ -16,6 +19,9 @@ KINDS = {
 }
 
 
+_registering = threading.Lock()
+
+
 class PCellError(RuntimeError):
     pass
 
@@ -23,21 +29,38 @@ class PCellError(RuntimeError):
 def library(kit=tech.KIT):
     """The kit's SG13_dev PCell library, registered as the kit's autorun macro does."""
     root = tech.kit_root(kit)
-    lib = db.Library.library_by_name(LIBRARY)
-    if lib is not None:
-        return lib
-    python = os.path.join(root, "libs.tech", "klayout", "python")
-    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
-        if not os.path.isdir(path):
-            raise tech.KitError(f"{path} is missing from the kit")
-        if path not in sys.path:
-            sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    with _registering:
+        lib = db.Library.library_by_name(LIBRARY)
+        if lib is not None:
+            return lib
+        python = os.path.join(root, "libs.tech", "klayout", "python")
+        for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+            if not os.path.isdir(path):
+                raise tech.KitError(f"{path} is missing from the kit")
+            if path not in sys.path:
+                sys.path.append(path)
+        _register()
 
-    lib = db.Library.library_by_name(LIBRARY)
-    if lib is None:
-        raise tech.KitError(f"the kit's python folder did not register {LIBRARY}")
-    return lib
+        lib = db.Library.library_by_name(LIBRARY)
+        if lib is None:
+            raise tech.KitError(f"the kit's python folder did not register {LIBRARY}")
+        return lib
+
+
+def _register():
+    # The kit's library writes each preprocessed PCell module to <module>_pre.py in the temporary
+    # folder, imports it and deletes it, so two processes that register at once delete each
+    # other's files. It gets a folder of its own for the import. tempfile.tempdir is process-wide,
+    # so library() holds a lock while it is switched, and a thread that makes temporary files
+    # without a dir= must not run meanwhile.
+    private = tempfile.mkdtemp(prefix="sg13g2_pycell_")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private)
 
 
 def new_layout():

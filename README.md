@@ -51,7 +51,7 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 | benches/ | Testbenches run by signoff |
 | tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design documents and the design review table |
+| doc/ | Design documents, kit access and the design review table |
 | pyproject.toml | Package metadata for `pip install -e .` |
 | .ci/run | CI entry point, which installs requirements.txt, runs `make test` and prints signoff/pending |
 
