@@ -20,7 +20,7 @@ While it registers, the kit's library preprocesses several of its PCell modules 
 
 ``pdk.library()`` therefore points ``tempfile.tempdir`` at a new folder of its own for the import and removes the folder afterwards, also when the import fails. ``tempfile.tempdir`` is shared by every thread of a process, so the registration holds a lock, and no other thread of the process may make temporary files without a ``dir`` argument while it runs. The build registers in its main thread before it draws, and the workers of the study and the sizing commands draw nothing. The kit itself is not edited.
 
-On an 8-core machine, ten pairs of ``python3 -m pleqo build`` started together with one shared TMPDIR failed in 2 of the 10 pairs before this change and in none of 15 pairs after it. tests/test_pdk.py records where the kit writes during registration, requires a folder other than the temporary folder that is gone afterwards, and starts six builds at once in one temporary folder.
+On an 8-core machine, ten pairs of ``python3 -m pleqo build`` started together with one shared TMPDIR gave 2 failed builds of 20 before this change and none of 30 after it. tests/test_pdk.py records where the kit writes during registration, requires a folder other than the temporary folder that is gone afterwards, and starts six builds at once in one temporary folder.
 
 Other kit code
 --------------

@@ -206,12 +206,13 @@ def test_builds_at_once_in_one_temporary_folder(tmp_path):
     started = {key: subprocess.Popen([sys.executable, "-m", "pleqo", "build", "--out", str(out)], cwd=ROOT,
                                      env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
                for key, out in outs.items()}
-    results = {key: (process.wait(timeout=300), process.stderr.read()) for key, process in started.items()}
-    for process in started.values():
-        process.stdout.close()
-        process.stderr.close()
+    try:
+        errors = {key: process.communicate(timeout=300)[1] for key, process in started.items()}
+    finally:
+        for process in started.values():
+            process.kill()
 
-    assert {key: status for key, (status, _) in results.items()} == dict.fromkeys(outs, 0), results
+    assert {key: process.returncode for key, process in started.items()} == dict.fromkeys(outs, 0), errors
     assert list(shared.iterdir()) == []
     for pair in range(3):
         first, second = outs[pair, "a"], outs[pair, "b"]
