@@ -59,7 +59,7 @@ Round 1
      - The pair-offset factor used half the span as FS, and the fold shot noise was given as 0.7% of FS instead of about 0.1%.
      - minor
      - Both figures are corrected in the budget table.
-     - test_offset_error_per_volt in tests/test_sizing.py holds the pair-offset factor at 0.177% of FS per mV, with FS = 408 V counts. No test computes the fold shot noise, and the fold is held by pleqo:cells:subtractor.
+     - test_offset_error_per_volt in tests/test_sizing.py holds the pair-offset factor at 0.177% of FS per mV, with FS = 408 V counts. No test computes the fold shot noise yet. The fold is held by pleqo:cells:subtractor and the noise figure by pleqo:sizing:budget.
 
 Second review
 -------------
@@ -99,12 +99,12 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
      - With every mismatch term at its budget, the root sum square on the +FS vector exceeded the plan's 1.5% of FS and the 2% mismatch row. The fold sources and the mirror, which integrate over the whole 320 T_u window, were the largest terms, and the reference shared by all eight tails had no line. With sum_n on the mirror's diode side, out received I_n - I_p and +FS read as -FS.
      - critical
      - sum_p is placed on the mirror's diode side. The fold sources are chopped at T_u 160, which cancels their constant mismatch, and the mirror is sized for σ(ΔI/I) ≤ 0.7% per device. The shared tail reference gets its own line (σ ≤ 0.5%), and the plan's sizing gives the root sum square.
-     - Not built yet, held by pleqo:cells:subtractor and column8:spec:mismatch.
+     - Not built yet, held by pleqo:cells:subtractor, pleqo:sizing:budget and column8:spec:mismatch.
    * - V2
      - All eight pwm lines and ped rise together on the +FS vector, and each edge couples onto vbn, a high-impedance node shared by every tail. In the plan's schematic runs a 1.2 V step coupled onto vbn through 1 fF cost about 1.45% of FS at out. The dis and ped edges disturb the i_dis and i_ped lines in the same way. The gm and idle testbenches drive vbn from an ideal source and cannot show it.
      - major
      - vbn, vc and the cascode bias nets are shielded like the summing nets and included in the shield check. The digital lines run in their own channel, and the tails' reference carries at least the total tail current. Extra decoupling does not help, because the lost charge is set by the coupling capacitance, the edge and the reference's 1/g_m.
-     - Not built yet. The shield check is held by pleqo:route. The coupled charge, which the vector of full inputs at zero weight shows as an offset, is held by pleqo:cells:column8 and pleqo:cells:bias.
+     - Not built yet. The shield check is held by pleqo:checks:shield. The coupled charge, which the vector of full inputs at zero weight shows as an offset, is held by pleqo:cells:column8 and pleqo:cells:bias.
    * - V3
      - A threshold shift of a degeneration device gives a larger input offset than the same shift of the pair device, so with equal lengths the degeneration devices dominate the offset. Widening the pair alone left the offset over the 4 mV budget (4.1 mV with pair devices of 9.6 um / 3 um in the plan's 40-sample Monte Carlo at tt).
      - major
