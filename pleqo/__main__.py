@@ -1,3 +1,4 @@
+import errno
 import os
 import shutil
 import sys
@@ -30,7 +31,13 @@ def _make_folders(path, made):
         missing.append(path)
         path = os.path.dirname(path)
     for folder in reversed(missing):
-        os.mkdir(folder)
+        # a build into a sibling folder can make a shared parent first
+        try:
+            os.mkdir(folder)
+        except FileExistsError:
+            if not os.path.isdir(folder):
+                raise
+            continue
         made.append(folder)
 
 
@@ -56,7 +63,12 @@ def _install(staged, out, paths):
             if had:
                 os.replace(os.path.join(staged, "old", relative), target)
         for folder in reversed(made):
-            os.rmdir(folder)
+            try:
+                os.rmdir(folder)
+            except OSError as error:
+                # another build may have written into it meanwhile
+                if error.errno != errno.ENOTEMPTY:
+                    raise
         raise
 
 

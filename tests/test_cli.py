@@ -233,6 +233,62 @@ def test_failed_move_into_a_new_folder_leaves_nothing(tmp_path, monkeypatch, cap
     assert list(tmp_path.iterdir()) == []
 
 
+def test_parent_made_by_another_build_meanwhile(tmp_path, monkeypatch):
+    mkdir = os.mkdir
+    shared = tmp_path / "pair"
+
+    def raced(path, *args):
+        if Path(path) == shared and not shared.exists():
+            mkdir(path)
+        mkdir(path, *args)
+
+    monkeypatch.setattr(os, "mkdir", raced)
+    entry.build(shared / "a")
+
+    assert sorted(str(path.relative_to(shared / "a")) for path in (shared / "a").rglob("*.*")) == sorted(VIEWS)
+
+
+def test_parent_made_as_a_file_meanwhile(tmp_path, monkeypatch, capsys):
+    mkdir = os.mkdir
+    shared = tmp_path / "pair"
+
+    def raced(path, *args):
+        if Path(path) == shared and not shared.exists():
+            shared.write_text("not a folder\n")
+        mkdir(path, *args)
+
+    monkeypatch.setattr(os, "mkdir", raced)
+    with pytest.raises(SystemExit) as stopped:
+        entry.main(["build", "--out", str(shared / "a")])
+
+    assert stopped.value.code == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert shared.read_text() == "not a folder\n"
+
+
+def test_failed_move_keeps_what_another_build_wrote(tmp_path, monkeypatch, capsys):
+    replace = os.replace
+    calls = []
+    other = tmp_path / "new" / "b" / "gds" / "gm_cell.gds"
+
+    def flaky(source, target):
+        calls.append(target)
+        if len(calls) == 3:
+            other.parent.mkdir(parents=True)
+            other.write_text("another build\n")
+            raise OSError(28, "No space left on device", str(target))
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", flaky)
+    with pytest.raises(SystemExit) as stopped:
+        entry.main(["build", "--out", str(tmp_path / "new" / "a")])
+
+    assert stopped.value.code == 1
+    assert "No space left on device" in capsys.readouterr().err
+    assert not (tmp_path / "new" / "a").exists()
+    assert other.read_text() == "another build\n"
+
+
 def test_build_prints_the_drawn_box(tmp_path):
     done = run(["pleqo", "build", "--out", "out"], tmp_path)
 

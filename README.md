@@ -34,7 +34,7 @@ The library is also run directly:
 | `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo |
 | `python3 -m pleqo.doublet` | The same figures for gm_doublet |
 
---out is required. The views are drawn and written into a temporary folder beside DIR and moved into place only when every one of them is written, so DIR holds either all new views or the old ones. Other files in DIR are left alone. Every command checks its arguments, and the kit and ngspice where it needs them, before it draws or simulates anything, and a failure ends with one line that names the cause and a non-zero exit status.
+--out is required. The views are drawn and written into a temporary folder beside DIR and moved into place only when every one of them is written, so DIR holds either all new views or the old ones. Other files in DIR are left alone, and builds into different folders can run at the same time, also where they share a parent folder that does not exist yet. Every command checks its arguments, and the kit and ngspice where it needs them, before it draws or simulates anything, and a failure ends with one line that names the cause and a non-zero exit status.
 
 The printed size is the bounding box of everything drawn, as signoff measures it, and is also the cell's outline. It starts at the origin and spans whole steps of the 0.1 um placement grid. The outline lies 0.15 um outside the ptap ring, and pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the pSD. tests/test_gm_cell.py runs the kit's KLayout DRC (tables activ, cont, metal1, metaln, psd, nwell and nbulay) on four gm_cells placed edge to edge, and on the same four with their halos overlapped, which must break Cnt.b and M1.b.
 
