@@ -11,8 +11,12 @@ vsum_p sum_p 0 1.0
 vsum_n sum_n 0 1.0
 vdump dump 0 1.0
 
-* tail bias
-vbias vbn 0 0.05
+* tail bias from the bias cell, its other outputs held near their working levels
+iref vdd vcn 50.6n
+xbias 0 vbn vcn idis iped ifold bias
+vdis idis 0 0.6
+vped iped 0 0.6
+vfold ifold 0 1.0
 
 * The operating points take the dc level (row on the sums). The transient runs a warm-up conversion
 * at code 255, then codes 1, 2, 4, 16, 64 and 255, each 592 T_u long. Every edge and both ends of
@@ -27,7 +31,7 @@ vpwm pwm 0 dc {vdd} pwl(
 + 177600n 0 178400n 0 178401n {vdd} 191150n {vdd} 191151n 0 194400n 0
 + 207200n 0)
 
-xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
+xdut vdd 0 wp wn cm vbn vcn pwm sum_p sum_n dump gm_cell
 
 * the default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell
 * Gear and a 1e-18 C charge tolerance, because the default 1e-14 C and the trapezoidal rule's ringing on
@@ -35,18 +39,6 @@ xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
 .options method=gear chgtol=1e-18
 
 .control
-* trim vbn to tail_current at zero weight with the row steered to the sums
-set vbias_now = 0.05
-repeat 8
-  alter vbias dc = $vbias_now
-  op
-  let tail = -i(vsum_p) - i(vsum_n)
-  let next = $vbias_now + 0.0316 * ln(3.32e-9 / tail)
-  set vbias_now = "$&next"
-end
-alter vbias dc = $vbias_now
-echo "tail bias $vbias_now V"
-
 * steps after an edge can be below 1 fs, so the files keep 15 digits
 set wr_singlescale
 set wr_vecnames

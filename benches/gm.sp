@@ -13,26 +13,18 @@ vsum_p sum_p 0 1.0
 vsum_n sum_n 0 1.0
 vdump dump 0 1.0
 
-* tail bias
-vbias vbn 0 0.05
+* tail bias from the bias cell, its other outputs held near their working levels
+iref vdd vcn 50.6n
+xbias 0 vbn vcn idis iped ifold bias
+vdis idis 0 0.6
+vped iped 0 0.6
+vfold ifold 0 1.0
 
 * vc sits on cm itself. A separate source would put any difference to the weight common mode
 * straight into G_m (about 2.3 % per mV).
-xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
+xdut vdd 0 wp wn cm vbn vcn pwm sum_p sum_n dump gm_cell
 
 .control
-* trim vbn to tail_current at zero weight
-set vbias_now = 0.05
-repeat 8
-  alter vbias dc = $vbias_now
-  op
-  let tail = -i(vsum_p) - i(vsum_n)
-  let next = $vbias_now + 0.0316 * ln(3.32e-9 / tail)
-  set vbias_now = "$&next"
-end
-alter vbias dc = $vbias_now
-echo "tail bias $vbias_now V"
-
 dc vw -0.15 0.15 0.001
 
 * currents sunk by the row

@@ -10,32 +10,24 @@ vsum_p sum_p 0 1.0
 vsum_n sum_n 0 1.0
 vdump dump 0 1.0
 
-* tail bias
-vbias vbn 0 0.05
+* tail bias from the bias cell, its other outputs held near their working levels
+iref vdd vcn 50.6n
+xbias 0 vbn vcn idis iped ifold bias
+vdis idis 0 0.6
+vped iped 0 0.6
+vfold ifold 0 1.0
 
 * a 16 T_u pulse at 800 ns from a settled row, and the same pulse again after 320 T_u idle.
 * Every edge and every measuring instant is a corner of the pwl, so the 100 ns step lands on them.
 vpwm pwm 0 pwl(0 {vdd} 100n {vdd} 101n 0 800n 0 801n {vdd} 1600n {vdd} 1601n 0 2400n 0
 + 17600n 0 17601n {vdd} 18400n {vdd} 18401n 0 19200n 0)
 
-xdut vdd 0 wp wn cm vbn pwm sum_p sum_n dump gm_cell
+xdut vdd 0 wp wn cm vbn vcn pwm sum_p sum_n dump gm_cell
 
 * the default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell
 * when only the order of its devices changed
 
 .control
-* trim vbn to tail_current with the row steered to the sums
-set vbias_now = 0.05
-repeat 8
-  alter vbias dc = $vbias_now
-  op
-  let tail = -i(vsum_p) - i(vsum_n)
-  let next = $vbias_now + 0.0316 * ln(3.32e-9 / tail)
-  set vbias_now = "$&next"
-end
-alter vbias dc = $vbias_now
-echo "tail bias $vbias_now V"
-
 tran 100n 19200n 0 100n
 
 * charge of each window, pulse and 16 T_u after it

@@ -104,7 +104,7 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
      - All eight pwm lines and ped rise together on the +FS vector, and each edge couples onto vbn, a high-impedance node shared by every tail. In the plan's schematic runs a 1.2 V step coupled onto vbn through 1 fF cost about 1.45% of FS at out. The dis and ped edges disturb the i_dis and i_ped lines in the same way. The gm and idle testbenches drive vbn from an ideal source and cannot show it.
      - major
      - vbn, vc and the cascode bias nets are shielded like the summing nets and included in the shield check. The digital lines run in their own channel, and the tails' reference carries at least the total tail current. Extra decoupling does not help, because the lost charge is set by the coupling capacitance, the edge and the reference's 1/g_m.
-     - Not built yet. The shield check is held by pleqo:checks:shield. The coupled charge, which the vector of full inputs at zero weight shows as an offset, is held by pleqo:cells:column8 and pleqo:cells:bias.
+     - Not built yet. The shield check is held by pleqo:checks:shield. The coupled charge, which the vector of full inputs at zero weight shows as an offset, is held by pleqo:cells:column8. The bias cell's reference carries 1.66 times the total tail current (doc/bias.rst).
    * - V3
      - A threshold shift of a degeneration device gives a larger input offset than the same shift of the pair device, so with equal lengths the degeneration devices dominate the offset. Widening the pair alone left the offset over the 4 mV budget (4.1 mV with pair devices of 9.6 um / 3 um in the plan's 40-sample Monte Carlo at tt).
      - major
@@ -114,7 +114,7 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
      - At ff_bcs with the tail 5% high the +FS count passes 256, and out ends where the PMOS cascode has almost no headroom. At ss_wcs with the tail 5% low the span approaches the 400 mV minimum. The large-signal current at 100 mV lies above G_m × 100 mV, and the spreads of G_m, C_int and the tail left almost no margin under the ratio of 1.5 that the 0.3 V to 0.9 V out range allows.
      - major
      - The tails, i_dis and i_ped are mirrored from one reference, so an error of the reference cancels in the count. Each tail is held within ±2% of its set current at every corner. i_dis is sized from the large-signal current, and the 16-count margins are checked at ff_bcs and ss_wcs.
-     - Not built yet. The tail error is held by pleqo:cells:bias, the ±FS vectors at ff_bcs and ss_wcs by column8:spec:rms_error and the span by column8:spec:swing.
+     - The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell and prints the error of every tail, of i_dis and of i_ped against their set values at the five corners, as the own rows tail_bias, discharge_bias and pedestal_bias, and the tail's mismatch over 40 fixed-seed samples as tail_mismatch. The gm, idle and charge testbenches take vbn and vcn from the same cell. The ±FS vectors at ff_bcs and ss_wcs are held by column8:spec:rms_error and the span by column8:spec:swing.
    * - V5
      - The CI budget counted one conversion per vector, but a complete conversion must precede each measured one. Twice the conversions at the expected cost of extraction put the dot testbench over the 60-minute CI limit.
      - minor

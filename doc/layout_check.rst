@@ -1,18 +1,18 @@
 Layout check
 ============
 
-Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell and gm_doublet), and ``make test`` runs it before the unit tests.
+Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet and bias), and ``make test`` runs it before the unit tests.
 
 .. code-block:: text
 
-   python3 -m pleqo.checks.layout build/gds/gm_cell.gds build/gds/gm_doublet.gds
+   python3 -m pleqo.checks.layout build/gds/gm_cell.gds build/gds/gm_doublet.gds build/gds/bias.gds
 
 Each file must hold exactly one top cell. The check works on a flattened copy and takes every layer number from the kit's layer table through ``tech.layer``. Its nets are extracted from Activ, GatPoly, Cont, Metal1 to Metal3 and Via1 to Via2, and the port labels name them. Every gate (Activ under GatPoly) is a transistor with its gate net and the nets of the diffusion left and right of it. It is PMOS when it lies in NWell and NMOS otherwise. An Activ island with gates is a unit, and a unit whose gates and columns are all on one net is a dummy. An Activ island without a gate is a tap: ptap is pSD outside NWell, and ntap is in NWell without pSD.
 
 Quads
 -----
 
-Every cell placed in the top cell whose units include a dummy is read as a quad, and a dummy outside such a cell fails, so that a quad drawn flat in the top cell is not passed unchecked. Its units are sorted into two rows of two by position. Two units belong to the same device when their nets agree left to right. Nets that only one unit reaches, such as the inner nodes of the doublet's legs, are compared by where they appear in the unit. Where all four units are one device, as in the series tail, the two diagonals are compared instead.
+Every cell placed in the top cell whose units include a dummy is read as a quad, unless its name ends in ``_mirror`` (see below), and a dummy outside such a cell fails, so that a quad drawn flat in the top cell is not passed unchecked. Its units are sorted into two rows of two by position. Two units belong to the same device when their nets agree left to right. Nets that only one unit reaches, such as the inner nodes of the doublet's legs, are compared by where they appear in the unit. Where all four units are one device, the two diagonals are compared instead. Where the four units join end to end into one series chain, as in gm_cell's tail, they are one device with no centroid to compare, and only their dummies are checked.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Every cell placed in the top cell whose units include a dummy is read as a quad,
      - Reason printed on failure
    * - Four active units
      - N active units where a quad has 4
-   * - The units form two devices of two units, or one of four
+   * - The units form two devices of two units, one of four, or one chain of four in series
      - the four units form N devices, a quad holds 2
    * - Each device's units lie on opposite diagonals (A B above B A)
      - off-centroid: ... do not sit on opposite diagonals
@@ -33,6 +33,27 @@ Every cell placed in the top cell whose units include a dummy is read as a quad,
      - the dummy (side) the unit ... does not cover its edge
 
 Every shape lies on the 5 nm grid, so a symmetric quad gives equal centroids exactly. The smallest error the grid allows, one unit moved by one step, puts the centroids 2.5 nm apart. The limit of 1.25 nm lies halfway between the two. The 2 um reach is the widest gap the quad primitive leaves between a unit and its dummy row (1.6 um) with margin, and stays below the 3.3 um between a unit and the dummies of the next quad in gm_cell and gm_doublet.
+
+Mirrors
+-------
+
+A placed cell whose name ends in ``_mirror`` is read as a cascode mirror of the mirror primitive. Its units are sorted into rows by height, and the rows are taken in pairs from the bottom, each mirror row under its cascode row. A mirror-row unit belongs to the branch named by the output net of the cascode unit above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Reason printed on failure
+   * - Each row has a dummy within 2 um at both ends that covers the unit's edge
+     - dummy missing (side) the unit ...
+   * - No dummy lies between the units of a row
+     - dummy between the units of the row at ...
+   * - Above each mirror-row unit lies a cascode unit that shares its mid column net
+     - cascode missing above the unit ...
+   * - Branches of equal unit count have centroids within one unit pitch in x, and within one row-pair pitch in y
+     - off-centroid: ... centroids X um apart in x and Y um in y
+
+An interdigitated 1:1 mirror has its centroids one unit pitch apart in x and passes, while A A B B puts them two pitches apart and fails. Where a cascode unit is missing, the branches cannot be told apart and the centroids are not compared. The check prints each mirror with the order of each row pair by output net.
 
 Guard rings
 -----------
@@ -76,7 +97,18 @@ pair unit and degeneration unit moved by 1 and 2 steps,      both quads fail, an
 and by 2 and 1                                               quad moved by 2 steps
 ===========================================================  ===================================================
 
-Made-up islands test the dummy reach at 2.000 um (passes) and 2.005 um (fails) and a dummy shorter than its unit. A missing file, a garbled file, an empty layout and a layout with two top cells must each fail.
+It also builds small NMOS and PMOS mirrors (one reference unit and two output units) and a 1:1 mirror, which must pass, and edits copies of them.
+
+===========================================================  ===================================================
+Mirror copy                                                  Reason
+===========================================================  ===================================================
+dummy at the left end of the mirror row deleted              dummy missing left the unit
+cascode unit above an output unit deleted                    cascode missing above the unit
+1:1 mirror drawn as A A B B                                  off-centroid
+PMOS mirror without its ntap ring                            no ring
+===========================================================  ===================================================
+
+Made-up units test that four units joined end to end read as one chain, in either order, and that a loop, two separate pairs and a unit with both ends on one net do not. Made-up islands test the dummy reach at 2.000 um (passes) and 2.005 um (fails) and a dummy shorter than its unit. A missing file, a garbled file, an empty layout and a layout with two top cells must each fail.
 
 The off_centroid fault of signoff/column8.toml (tests/faults/off_centroid.patch) places the upper row of gm_cell's pair quad as A B instead of B A and leaves out the dummy above its right unit. signoff's faults check applies it to a copy, runs ``make all`` and ``make check-layout``, and requires the command to fail and print "off-centroid". It passed in ``signoff run signoff/column8.toml --only faults`` on revision 8d30ac7.
 

@@ -36,7 +36,11 @@ Ports
    * - vbn
      - analog input
      - Metal3, bottom
-     - Gate voltage of the tail, from the column's bias cell
+     - Gate voltage of the tail's mirror units, from the column's bias cell
+   * - vcn
+     - analog input
+     - Metal3, bottom
+     - Gate voltage of the tail's cascode unit, from the column's bias cell
    * - pwm
      - digital input
      - Metal3, bottom
@@ -53,7 +57,7 @@ Ports
 Circuit
 -------
 
-The sizes below are those of ``sizing.design()``. Each pair and degeneration device is drawn as two units in parallel, and the tail as four.
+The sizes below are those of ``sizing.design()``. Each pair and degeneration device is drawn as two units in parallel. The tail is one chain of four units in series, a cascode unit on vcn above three mirror units on vbn, drawn in the tail quad as ta, tc, tx, tm down to vss. A tail of four parallel 2 um × 5 um units needed a gate voltage below vss at ff, which no diode-connected reference can give. The chain has the same gate area per mirror unit but a W/L of 0.18, so its gate sits at about 60 mV to 140 mV over the corners, and the cascode holds the mirror's drain at the bias cell's reference voltage whatever the tail node does (doc/bias.rst).
 
 .. list-table::
    :header-rows: 1
@@ -79,12 +83,19 @@ The sizes below are those of ``sizing.design()``. Each pair and degeneration dev
      - 3.0
      - 2
      - 4.5
-   * - Tail
-     - vbn
+   * - Tail cascode
+     - vcn
      - ta
+     - tc
+     - 2.7
+     - 1
+     - 5.0
+   * - Tail mirror, three units in series
+     - vbn
+     - tc
      - vss
-     - 2.0
-     - 4
+     - 2.7
+     - 3
      - 5.0
    * - Steering to sum_p, sum_n (PMOS)
      - pwm_b
@@ -115,12 +126,16 @@ Field                  Value     Meaning
 =====================  ========  =====================================================
 vcm                    0.7 V     Weight common mode, also vc
 vsum                   1.0 V     Summing-net voltage seen by the drains
-tail_current           3.32 nA   Tail current, set at tt for G_m(0) = 15.54 nS
+tail_current           3.05 nA   Tail current, lowered from 3.32 nA so that the ±FS span fits the out range at ff_bcs
 arrangement            series    A degeneration device below each pair device
 ratio                  2.0       Drawn degeneration ratio L
 pair_width             4.0 um    Width of a pair unit
 pair_length            3.0 um    Length of the pair devices
 degeneration_length    4.5 um    Length of the degeneration devices
+tail_width             2.7 um    Width of every tail unit
+tail_length            5.0 um    Length of every tail unit
+tail_units             4         Tail units in the chain
+tail_cascodes          1         Of these, the units on vcn at the top of the chain
 =====================  ========  =====================================================
 
 L is β of the pair device over β of its degeneration device. At fixed lengths it sets the degeneration width, W_d = W_p L_d / (L_p L), which is 3.0 um per unit at L = 2.

@@ -5,9 +5,9 @@ import sys
 import tempfile
 
 from . import cli, pdk
-from .cells import gm_cell, gm_doublet
+from .cells import bias, gm_cell, gm_doublet
 
-CELLS = {"gm_cell": gm_cell.build, "gm_doublet": gm_doublet.build}
+CELLS = {"gm_cell": gm_cell.build, "gm_doublet": gm_doublet.build, "bias": bias.build}
 VIEWS = ("gds", "spice", "cdl")
 
 

@@ -29,6 +29,9 @@ STEADY_FILE = "charge_steady.txt"
 STEADY_COLUMNS = ("w", "isum_p", "isum_n")
 CHARGE_COLUMNS = ("time", "w", "pwm", "q_p", "q_n", "q_dump")
 
+# bias bench: rows it drives
+BIAS_ROWS = 8
+
 # slack of a pwl corner among the time points, and of a pulse width in T_u
 TIME_SLACK = 5e-12
 CODE_SLACK = 0.01
@@ -243,6 +246,58 @@ def charge_folder(folder):
     return Charges(differences, charges, tails[0])
 
 
+@dataclass(frozen=True)
+class BiasErrors:
+    """Relative errors of the bias cell's outputs against their set values, at each out level."""
+
+    tails: np.ndarray
+    discharge: np.ndarray
+    pedestal: np.ndarray
+    fold: np.ndarray
+
+    @staticmethod
+    def worst(errors):
+        """The error of largest magnitude, with its sign."""
+        flat = np.ravel(errors)
+        return float(flat[int(np.argmax(np.abs(flat)))])
+
+    @property
+    def worst_tail(self):
+        """(row, error) of the tail farthest from its set value at any out level."""
+        row = int(np.argmax(np.max(np.abs(self.tails), axis=0)))
+        return row, self.worst(self.tails[:, row])
+
+
+def bias_errors(path, rows=BIAS_ROWS, bias=None, row=None):
+    """Errors of the bias testbench's currents against the set values of sizing.Bias."""
+    currents = (bias or sizing.bias_design()).currents(row or sizing.design())
+    names = ["out"] + [f"tail{index}" for index in range(rows)] + ["discharge", "pedestal", "fold"]
+    found = read_columns(path, names)
+    out = found["out"]
+    if out.size < 2 or not np.all(np.diff(out) > 0):
+        raise MeasureError(f"{path}: out must rise over at least two levels, not {out.tolist()}")
+    for name in names[1:]:
+        if np.any(found[name] <= 0):
+            raise MeasureError(f"{path}: {name} does not sink current at every out level")
+
+    def error(name, key):
+        return found[name] / currents[key] - 1
+
+    tails = np.column_stack([error(f"tail{index}", "tail") for index in range(rows)])
+    return BiasErrors(tails, error("discharge", "discharge"), error("pedestal", "pedestal"), error("fold", "fold"))
+
+
+def print_bias(result):
+    row, tail = result.worst_tail
+    print(f"tail_error_pct = {abs(tail) * 100:.4f}")
+    print(f"tail_worst_row = {row}")
+    print(f"tail_worst_pct = {tail * 100:.4f}")
+    print(f"tail_mean_pct = {float(np.mean(result.tails[0])) * 100:.4f}")
+    print(f"tail0_pct = {result.tails[0, 0] * 100:.4f}")
+    for name in ("discharge", "pedestal", "fold"):
+        print(f"{name}_error_pct = {abs(result.worst(getattr(result, name))) * 100:.4f}")
+
+
 def print_gm(result):
     print(f"deviation_pct = {result.deviation_pct:.4f}")
     print(f"g0_ns = {result.g_zero * 1e9:.4f}")
@@ -270,11 +325,15 @@ def main(argv=None):
     command.add_argument("sweep", help="wrdata file with the columns w, isum_p and isum_n")
     command = commands.add_parser("charge", help="charge per code from the charge testbench")
     command.add_argument("folder", help="run folder holding charge_steady.txt and charge_<weight in mV>.txt")
+    command = commands.add_parser("bias", help="tail, discharge, pedestal and fold errors from the bias testbench")
+    command.add_argument("currents", help="wrdata file with out, tail0 to tail7, discharge, pedestal and fold")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "gm":
             print_gm(gm_file(args.sweep))
+        elif args.command == "bias":
+            print_bias(bias_errors(args.currents))
         else:
             print_charge(charge_folder(args.folder))
     except MeasureError as error:

@@ -26,9 +26,9 @@ class Form:
 
 def degeneration_circuit(row, name="gm_row", tails=False):
     """Schematic of one row in row.arrangement, with ideal tails left open at ta (and tb for the
-    bridge), or with its tail devices on vbn."""
+    bridge), or with its tail chains on vbn and vcn."""
     tail_ports = ["ta"] if row.arrangement == "series" else ["ta", "tb"]
-    ports = ["wp", "wn", "vc", "dp", "dn"] + (["vbn"] if tails else tail_ports) + ["vss"]
+    ports = ["wp", "wn", "vc", "dp", "dn"] + (["vbn", "vcn"] if tails else tail_ports) + ["vss"]
     circuit = Circuit(name, ports)
     pair = dict(w=row.pair_width, l=row.pair_length, m=row.units)
     degeneration = dict(w=row.degeneration_width, l=row.degeneration_length, m=row.units)
@@ -42,10 +42,28 @@ def degeneration_circuit(row, name="gm_row", tails=False):
         circuit.add("nmos", "n", pair, d="dn", g="wn", s="tb", b="vss")
         circuit.add("nmos", "bridge", degeneration, d="ta", g="vc", s="tb", b="vss")
     if tails:
-        units = row.tail_units // len(tail_ports)
         for node in tail_ports:
-            circuit.add("nmos", f"tail_{node}", dict(w=row.tail_width, l=row.tail_length, m=units),
-                        d=node, g="vbn", s="vss", b="vss")
+            add_chain(circuit, f"tail_{node}", row.tail_chain(), node)
+    return circuit
+
+
+def add_chain(circuit, name, chain, drain, source="vss"):
+    """The tail chain in series from drain down to source, gates as tail_chain gives them."""
+    nodes = [drain] + [f"{name}_{index}" for index in range(1, len(chain))] + [source]
+    for index, (gate, width, length) in enumerate(chain):
+        circuit.add("nmos", f"{name}{index}", dict(w=width, l=length), d=nodes[index], g=gate,
+                    s=nodes[index + 1], b="vss")
+
+
+def reference_chain(row, name="tail_reference"):
+    """A copy of the tail chain fed by a current into vcn, with every gate on its own drain: the
+    cascode units on vcn and the mirror units on vbn."""
+    chain = row.tail_chain()
+    circuit = Circuit(name, ["vcn", "vbn", "vss"])
+    top = [unit for unit in chain if unit[0] == "vcn"]
+    bottom = [unit for unit in chain if unit[0] == "vbn"]
+    add_chain(circuit, "c", top, "vcn", "vbn")
+    add_chain(circuit, "m", bottom, "vbn")
     return circuit
 
 
@@ -185,20 +203,28 @@ def calibrate(entries, target, folder=None, steps=2):
 
 # tail bias and mismatch
 
+# tail node at zero weight and tt, as the extracted rows give it
+TAIL_NODE = 0.59
+
 def tail_bias(row, corner="tt", folder=None, steps=8):
-    """vbn that gives the row's own tail devices row.tail_current at zero weight, on nominal models."""
+    """vbn and vcn that give the row's own tail chain row.tail_current at zero weight, on nominal
+    models. vcn comes from a reference chain carrying row.tail_current, and vbn is trimmed."""
     slope = 1.2 * 0.0259
     lines = [
         "* pleqo tail bias",
         f".lib cornerMOSlv.lib {spice.CORNERS[corner]}",
         degeneration_circuit(row, name="gm_row", tails=True).spice().rstrip(),
+        reference_chain(row).spice().rstrip(),
+        "vvdd vdd 0 1.2",
+        f"iref vdd vcn {row.tail_current:.6g}",
+        "xref vcn vref 0 tail_reference",
         f"vcm wp 0 {row.vcm}",
         f"vwn wn 0 {row.vcm}",
         f"vc vc 0 {row.vcm}",
         f"vdp dp 0 {row.vsum}",
         f"vdn dn 0 {row.vsum}",
         "vbias vbn 0 0.05",
-        "x1 wp wn vc dp dn vbn 0 gm_row",
+        "x1 wp wn vc dp dn vbn vcn 0 gm_row",
         ".control",
         "set vbias_now = 0.05",
         f"repeat {steps}",
@@ -211,16 +237,17 @@ def tail_bias(row, corner="tt", folder=None, steps=8):
         "alter vbias dc = $vbias_now",
         "op",
         "let vbn = v(vbn)",
+        "let vcn = v(vcn)",
         "let tail = -i(vdp) - i(vdn)",
-        "print vbn tail",
+        "print vbn vcn tail",
         ".endc",
         ".end",
     ]
-    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="tail_bias"), ["vbn", "tail"])
+    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="tail_bias"), ["vbn", "vcn", "tail"])
     if abs(found["tail"] / row.tail_current - 1) > 1e-3:
         raise spice.SpiceError(f"tail bias did not converge: {found['tail'] * 1e9:.4g} nA at vbn = "
                                f"{found['vbn']:.4f} V")
-    return found["vbn"]
+    return found["vbn"], found["vcn"]
 
 
 def monte_carlo(row, samples=40, seed=spice.SEED, folder=None, tails=True):
@@ -235,11 +262,12 @@ def monte_carlo(row, samples=40, seed=spice.SEED, folder=None, tails=True):
              f"vcm cm 0 {row.vcm}", f"vc vc 0 {row.vcm}", "ep wp cm w 0 0.5", "en wn cm w 0 -0.5",
              "vw w 0 dc 0 ac 1"]
     if tails:
-        lines.append(f"vbias vbn 0 {tail_bias(row, folder=folder):.6f}")
+        vbn, vcn = tail_bias(row, folder=folder)
+        lines += [f"vbias vbn 0 {vbn:.6f}", f"vcascode vcn 0 {vcn:.6f}"]
     for k in range(samples):
         lines += [f"vdp{k} dp{k} 0 {row.vsum}", f"vdn{k} dn{k} 0 {row.vsum}"]
         if tails:
-            nodes = "vbn"
+            nodes = "vbn vcn"
         else:
             nodes = []
             for tail in ["ta"] if row.arrangement == "series" else ["ta", "tb"]:
@@ -249,6 +277,33 @@ def monte_carlo(row, samples=40, seed=spice.SEED, folder=None, tails=True):
             nodes = " ".join(nodes)
         lines.append(f"x{k} wp wn vc dp{k} dn{k} {nodes} 0 gm_row")
     return run_samples(lines, samples, folder, "row_mc")
+
+
+def tail_monte_carlo(row, bias, samples=40, seed=spice.SEED, folder=None):
+    """Relative error of a tail chain's current against its set value in samples copies of the
+    bias cell's reference branch driving one tail, on mos_tt_mismatch, drain at the tail node."""
+    currents = bias.currents(row)
+    wide = [(gate, bias.unit_width, length) for gate, _, length in row.tail_chain()]
+    reference = Circuit("reference", ["vcn", "vbn", "vss"])
+    for unit in range(bias.reference_units):
+        add_chain(reference, f"c{unit}_", [link for link in wide if link[0] == "vcn"], "vcn", "vbn")
+        add_chain(reference, f"m{unit}_", [link for link in wide if link[0] == "vbn"], "vbn")
+    tail = Circuit("tail", ["ta", "vbn", "vcn", "vss"])
+    add_chain(tail, "t", row.tail_chain(), "ta")
+
+    lines = ["* pleqo tail monte carlo", f".option seed={seed}", ".param mm_ok=1",
+             ".lib cornerMOSlv.lib mos_tt_mismatch", reference.spice().rstrip(), tail.spice().rstrip(),
+             "vvdd vdd 0 1.2"]
+    for k in range(samples):
+        lines += [f"iref{k} vdd vcn{k} {currents['ibias']:.6g}", f"xref{k} vcn{k} vbn{k} 0 reference",
+                  f"vta{k} ta{k} 0 {TAIL_NODE}", f"xtail{k} ta{k} vbn{k} vcn{k} 0 tail"]
+    lines += [".control", "op"]
+    lines += [f"let error{k} = -i(vta{k}) / {currents['tail']:.6g} - 1" for k in range(samples)]
+    lines += [f"print error{k}" for k in range(samples)]
+    lines += [".endc", ".end"]
+    names = [f"error{k}" for k in range(samples)]
+    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="tail_mc"), names)
+    return [found[name] for name in names]
 
 
 def run_samples(lines, samples, folder=None, name="row_mc"):

@@ -44,16 +44,17 @@ class Row:
 
     vcm: float = 0.7
     vsum: float = 1.0
-    tail_current: float = 3.32e-9
+    tail_current: float = 3.05e-9
     arrangement: str = "series"
     ratio: float = 2.0
     pair_width: float = 4.0
     pair_length: float = 3.0
     degeneration_length: float = 4.5
     units: int = 2
-    tail_width: float = 2.0
+    tail_width: float = 2.7
     tail_length: float = 5.0
     tail_units: int = 4
+    tail_cascodes: int = 1
     inverter_width: float = 0.3
     inverter_length: float = 0.13
     steer_width: float = 1.0
@@ -68,6 +69,9 @@ class Row:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
         if self.arrangement == "bridge" and self.tail_units % 2:
             raise ValueError(f"a bridge row splits its tail in two, so tail_units must be even, not {self.tail_units}")
+        if not 0 < self.tail_cascodes < self.tail_units:
+            raise ValueError(f"tail_cascodes must leave at least one of the {self.tail_units} tail units to the "
+                             f"mirror, not {self.tail_cascodes}")
 
     @property
     def degeneration_width(self):
@@ -90,7 +94,18 @@ class Row:
 
     @property
     def tail_area(self):
-        return self.tail_units * self.tail_width * self.tail_length
+        """Gate area of the tail's mirror units, which set its matching; the cascode units barely move it."""
+        return (self.tail_units - self.tail_cascodes) * self.tail_width * self.tail_length
+
+    def tail_chain(self):
+        """(gate, width, length) of each tail unit from the tail node down to vss, all in series.
+
+        Every tail is one chain, so that the mirror is long enough for its gate to sit well above
+        vss at every corner. A bridge row has one chain per side, each half as wide.
+        """
+        width = self.tail_width / self.tail_count
+        return [("vcn" if index < self.tail_cascodes else "vbn", width, self.tail_length)
+                for index in range(self.tail_units)]
 
     @property
     def tail_count(self):
@@ -99,6 +114,45 @@ class Row:
 
 def design():
     return Row()
+
+
+@dataclass(frozen=True)
+class Bias:
+    """Sizes of the bias cell's NMOS cascode mirror. Every unit is a chain like a row's tail, cascode
+    units on vcn above mirror units on vbn, unit_width wide.
+
+    The reference branch carries ibias with its cascode gates and its mirror gates on their own drains
+    (vcn and vbn). The units are wider than the tail's so that i_dis comes to about 9.3 tail currents
+    with whole units; the narrow-width effect of that step also cancels part of the tail's error at
+    the slow corners.
+    """
+
+    unit_width: float = 2.8
+    reference_units: int = 16
+    discharge_units: int = 9
+    pedestal_units: int = 9
+    fold_units: int = 10
+    rows: int = 4
+
+    def __post_init__(self):
+        for name in ("unit_width", "reference_units", "discharge_units", "pedestal_units", "fold_units", "rows"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+
+    def unit_current(self, row):
+        """Current of one unit when a row's tail carries row.tail_current, scaled by width alone."""
+        return row.tail_current * self.unit_width / row.tail_width
+
+    def currents(self, row):
+        """Set values in A of ibias and of each output of the bias cell."""
+        unit = self.unit_current(row)
+        return dict(ibias=self.reference_units * unit, tail=row.tail_current,
+                    discharge=self.discharge_units * unit, pedestal=self.pedestal_units * unit,
+                    fold=self.fold_units * unit)
+
+
+def bias_design():
+    return Bias()
 
 
 def thermal_voltage(celsius=TEMPERATURE):
@@ -176,13 +230,16 @@ def device_probe(row, source, tail_node, corner="tt", folder=None):
     The pair device has its gate at vcm, its source at source and its drain at vsum. The
     degeneration device has its gate at vcm, its drain at source and its source at tail_node (both
     at the same voltage in a bridge). Each copy is driven by ac on one terminal. Conductances are in
-    S, capacitances in F at the node of the terminal. The tail device's n comes from its
-    subthreshold slope over +-10 % of its own current with the drain at tail_node.
+    S, capacitances in F at the node of the terminal. The tail's n comes from the subthreshold slope
+    of its mirror units in series over +-10 % of its own current, with the drain at tail_node.
     """
     pair = f"sg13_lv_nmos w={row.pair_width}u l={row.pair_length}u ng=1 m={row.units}"
     degeneration = f"sg13_lv_nmos w={row.degeneration_width}u l={row.degeneration_length}u ng=1 m={row.units}"
-    tail_units = row.tail_units // row.tail_count
     tail_current = row.tail_current / row.tail_count
+    mirror = [(width, length) for gate, width, length in row.tail_chain() if gate == "vbn"]
+    nodes = ["d_t"] + [f"t_{index}" for index in range(1, len(mirror))] + ["0"]
+    tail = [f"xtail_{index} {nodes[index]} g_t {nodes[index + 1]} 0 sg13_lv_nmos w={width}u l={length}u ng=1 m=1"
+            for index, (width, length) in enumerate(mirror)]
     frequency = 1e3
     omega = 2 * math.pi * frequency
     lines = [
@@ -210,7 +267,7 @@ def device_probe(row, source, tail_node, corner="tt", folder=None):
         f"xdegeneration_e d_e g_e s_e 0 {degeneration}",
         "vgate_t g_t 0 0",
         f"vdrain_t d_t 0 {tail_node:.6g}",
-        f"xtail d_t g_t 0 0 sg13_lv_nmos w={row.tail_width}u l={row.tail_length}u ng=1 m={tail_units}",
+        *tail,
         ".control",
         "op",
         "let pair_current = -i(vdrain_a)",
@@ -421,6 +478,17 @@ def row_gain_sigma(row, ratio, n, n_tail, avt=AVT_NMOS):
     return math.hypot(gm_sigma(row, ratio, n, avt), tail_sigma(row, n_tail, avt))
 
 
+def reference_sigma(row, bias, n_tail, avt=AVT_NMOS):
+    """sigma(dI/I) that the bias cell's reference branch gives every current mirrored from it."""
+    mirror = (row.tail_units - row.tail_cascodes) * bias.unit_width * row.tail_length
+    return threshold_sigma(bias.reference_units * mirror, avt) / (n_tail * thermal_voltage())
+
+
+def tail_error_sigma(row, bias, n_tail, avt=AVT_NMOS):
+    """sigma of one tail's current against its set value: its own mirror units and the reference."""
+    return math.hypot(tail_sigma(row, n_tail, avt), reference_sigma(row, bias, n_tail, avt))
+
+
 def budget_misses(offset, gain):
     """Names of the row budgets that offset (V) and gain (relative) sigmas exceed."""
     misses = []
@@ -456,6 +524,8 @@ def summary(folder=None, samples=40, row=None):
     gain = row_gain_sigma(row, ratio, n, n_tail)
     ideal_offset, ideal_gm = spread(rows.monte_carlo(row, samples, folder=folder, tails=False))
     tail_offset, tail_gain = spread(rows.monte_carlo(row, samples, folder=folder, tails=True))
+    bias = bias_design()
+    tail_errors = rows.tail_monte_carlo(row, bias, samples, folder=folder)
 
     def mv(value):
         return f"{value * 1e3:.2f} mV"
@@ -496,6 +566,9 @@ def summary(folder=None, samples=40, row=None):
         ("Offset sigma with the tail devices", mv(offset), mv(tail_offset)),
         ("G_m(0) sigma, ideal tail", percent(gm_spread), percent(ideal_gm)),
         ("Tail sigma(dI/I)", percent(tail_sigma(row, n_tail)), ""),
+        ("Bias reference sigma(dI/I)", percent(reference_sigma(row, bias, n_tail)), ""),
+        ("Tail against its set value, sigma", percent(tail_error_sigma(row, bias, n_tail)),
+         percent(statistics.stdev(tail_errors))),
         ("Row gain sigma with the tail devices", percent(gain), percent(tail_gain)),
         ("+FS error from the offset, 8 rows", f"{100 * offset_error(offset):.2f} % of FS",
          f"{100 * offset_error(tail_offset):.2f} % of FS"),

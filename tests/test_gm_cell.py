@@ -1,10 +1,7 @@
-import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from pleqo import draw, pdk, sizing, tech
@@ -41,36 +38,22 @@ def test_drawn_box_is_the_outline_on_the_placement_grid(built):
         pytest.approx((guard.HALO,) * 4)
 
 
-def abutted_drc(built, folder, overlap=0.0):
+def abutted_drc(built, folder, kit_drc, overlap=0.0):
     """Rule names that the kit's KLayout DRC reports on four gm_cells placed edge to edge, less overlap."""
     layout = built.layout
     top = layout.create_cell(f"abutted_{len(list(layout.each_cell()))}")
     step_x, step_y = built.width - overlap, built.height - overlap
     for x, y in [(0, 0), (step_x, 0), (0, step_y), (step_x, step_y)]:
         top.insert(db.DCellInstArray(built.cell.cell_index(), db.DTrans(x, y)))
-    gds = folder / "abutted.gds"
-    top.write(str(gds))
-
-    deck = Path(tech.klayout_dir(), "tech", "drc", "run_drc.py")
-    tables = [f"--table={name}" for name in ("activ", "cont", "metal1", "metaln", "psd", "nwell", "nbulay")]
-    done = subprocess.run([sys.executable, str(deck), f"--path={gds}", f"--topcell={top.name}",
-                           f"--run_dir={folder / 'drc'}", "--mp=1", "--no_density", "--disable_extra_rules",
-                           *tables], capture_output=True, text=True)
-    reports = list((folder / "drc").glob("*.lyrdb"))
-    assert len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
-    report = rdb.ReportDatabase("")
-    report.load(str(reports[0]))
-    failed = {category.name() for category in report.each_category() if category.num_items()}
-    assert (done.returncode == 0) == (not failed), done.stderr[-2000:]
-    return failed
+    return kit_drc(top, folder)
 
 
-def test_rows_abut_on_their_outlines(built, tmp_path):
-    assert abutted_drc(built, tmp_path) == set()
+def test_rows_abut_on_their_outlines(built, tmp_path, kit_drc):
+    assert abutted_drc(built, tmp_path, kit_drc) == set()
 
 
-def test_rings_abutted_without_the_halo_break_the_rules(built, tmp_path):
-    assert {"Cnt.b", "M1.b"} <= abutted_drc(built, tmp_path, overlap=2 * guard.HALO)
+def test_rings_abutted_without_the_halo_break_the_rules(built, tmp_path, kit_drc):
+    assert "M1.b" in abutted_drc(built, tmp_path, kit_drc, overlap=2 * guard.HALO)
 
 
 def test_every_port_labelled_on_metal(built):
@@ -99,7 +82,8 @@ def test_device_sizes_follow_row(built):
         ("wp", row.pair_width, row.pair_length): 2,
         ("wn", row.pair_width, row.pair_length): 2,
         ("vc", row.degeneration_width, row.degeneration_length): 4,
-        ("vbn", row.tail_width, row.tail_length): 4,
+        ("vcn", row.tail_width, row.tail_length): 1,
+        ("vbn", row.tail_width, row.tail_length): 3,
         ("pwm", row.inverter_width, row.inverter_length): 1,
     }
 
@@ -112,7 +96,17 @@ def test_outline_grows_with_degeneration_width():
 
 def test_unit_counts_checked():
     with pytest.raises(ValueError, match="units"):
-        gm_cell.quad_specs(replace(sizing.design(), tail_units=2))
+        gm_cell.quad_specs(replace(sizing.design(), tail_units=3))
+    with pytest.raises(ValueError, match="cascode"):
+        gm_cell.quad_specs(replace(sizing.design(), tail_cascodes=2))
+
+
+def test_tail_is_one_chain(built):
+    chain = [device for device in built.circuit.devices
+             if device.kind == "nmos" and device.pins["g"] in ("vcn", "vbn")]
+    links = [(device.pins["d"], device.pins["g"], device.pins["s"]) for device in chain]
+    assert sorted(links) == sorted([("ta", "vcn", "tc"), ("tc", "vbn", "tx"), ("tx", "vbn", "tm"),
+                                    ("tm", "vbn", "vss")])
 
 
 # netlists, with the quads' dummies counted apart

@@ -129,6 +129,11 @@ def gm_doublet_run(views, runs):
 
 
 @pytest.fixture(scope="module")
+def bias_run(views, runs):
+    return run_lvs(views / "gds" / "bias.gds", views / "cdl" / "bias.cdl", runs / "bias")
+
+
+@pytest.fixture(scope="module")
 def widened_run(views, runs):
     cdl = runs / "gm_cell_widened.cdl"
     cdl.write_text(widened((views / "cdl" / "gm_cell.cdl").read_text()))
@@ -143,6 +148,10 @@ def test_gm_cell_matches(gm_cell_run):
 
 def test_gm_doublet_matches(gm_doublet_run):
     assert verdict(gm_doublet_run)
+
+
+def test_bias_matches(bias_run):
+    assert verdict(bias_run)
 
 
 def test_wider_device_is_a_mismatch(widened_run):

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from pleqo import pdk, sizing, tech
-from pleqo.cells import gm_cell, gm_doublet
+from pleqo.cells import bias, gm_cell, gm_doublet
 from pleqo.checks import layout as check
 from pleqo.primitives import guard, quad
 
@@ -16,7 +16,7 @@ STEP = round(tech.GRID / tech.DBU)
 def views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
     paths = {}
-    for name, module in (("gm_cell", gm_cell), ("gm_doublet", gm_doublet)):
+    for name, module in (("gm_cell", gm_cell), ("gm_doublet", gm_doublet), ("bias", bias)):
         paths[name] = folder / f"{name}.gds"
         layout = pdk.new_layout()
         module.build(layout).cell.write(str(paths[name]))
@@ -112,9 +112,37 @@ def test_gm_cell_rings_hold_every_gate(views):
     assert rings == {"ptap": {"nmos": 49}, "ntap": {"pmos": 5}}
 
 
+def test_tail_read_as_one_chain(views):
+    tail = [found for found in check.check(str(views["gm_cell"])).quads if found.cell == "gm_cell_tail"][0]
+    assert [name.split(" at ")[0] for name in tail.devices] == ["chain vbn-vcn"]
+    assert tail.offset == 0 and tail.dummies == 12
+
+
+@pytest.mark.parametrize("ends, chained", [
+    ([("a", "b"), ("b", "c"), ("c", "d"), ("d", "e")], True),
+    ([("d", "e"), ("a", "b"), ("c", "d"), ("b", "c")], True),
+    ([("a", "b"), ("b", "c"), ("c", "a"), ("d", "e")], False),
+    ([("a", "b"), ("c", "d"), ("b", "e"), ("d", "f")], False),
+    ([("a", "a"), ("a", "b"), ("b", "c"), ("c", "d")], False),
+])
+def test_chain_of_units(ends, chained):
+    units = [check.Island(None, [check.Gate(None, "nmos", "g", left, right)]) for left, right in ends]
+    assert check.is_chain(units) is chained
+
+
 def test_pair_devices_found(views):
     pair = [found for found in check.check(str(views["gm_cell"])).quads if found.cell == "gm_cell_pair"][0]
     assert [name.split()[0] for name in pair.devices] == ["wp", "wn"]
+
+
+def test_bias_mirror_passes(views):
+    result = check.check(str(views["bias"]))
+    assert result.faults == [] and result.quads == []
+    (found,) = result.mirrors
+    assert len(found.rows) == sizing.bias_design().rows
+    assert sorted(" ".join(found.rows).split()) == sorted(
+        ["vbn"] * 16 + ["idis"] * 9 + ["iped"] * 9 + ["ifold"] * 10)
+    assert {(ring.kind, ring.net) for ring in result.rings} == {("ptap", "vss")}
 
 
 # planted copies
@@ -251,3 +279,109 @@ def test_command_fails_planted_copy_and_unreadable_file(views, tmp_path):
     assert any(line.startswith("gm_cell: FAIL gm_cell_pair at") and "dummy missing below" in line for line in lines)
     assert any("garbled.gds: not a readable layout" in line for line in lines)
     assert lines[-1].endswith("2 of 2 layouts failed")
+
+
+# mirrors, each placed in a top cell of its own
+
+@pytest.fixture(scope="module")
+def mirrors(tmp_path_factory):
+    from pleqo.primitives import mirror
+
+    reference = [mirror.Branch("ref", 1, out="vcn", mid="vbn"), mirror.Branch("out", 2, out="iout")]
+    matched = [mirror.Branch("a", 2, out="outa"), mirror.Branch("b", 2, out="outb")]
+    folder = tmp_path_factory.mktemp("mirrors")
+    layout = pdk.new_layout()
+    views = {}
+    for key, kind, source, branches in (("nmos", "nmos", "vss", reference), ("pmos", "pmos", "vdd", reference),
+                                        ("pair", "nmos", "vss", matched)):
+        spec = mirror.MirrorSpec(f"{key}_mirror", kind, 2.0, [1.0, 1.0], [1.0], branches, gate="vbn",
+                                 cascode="vcn", source=source)
+        built = mirror.build(layout, spec)
+        top = layout.create_cell(f"{key}_top")
+        top.insert(db.DCellInstArray(built.cell.cell_index(), db.DTrans(1.0, 2.0)))
+        views[key] = (folder / f"{key}.gds", built)
+        top.write(str(views[key][0]))
+    return views
+
+
+def delete_instances(built, doomed):
+    """Deletes the instances in the mirror's cell for which doomed is true, and cells no longer placed."""
+    def edit(layout):
+        cell = layout.cell(built.spec.name)
+        children = set()
+        for instance in [instance for instance in cell.each_inst() if doomed(instance)]:
+            children.add(instance.cell_index)
+            instance.delete()
+        for index in children:
+            if layout.cell(index).parent_cells() == 0:
+                layout.cell(index).prune_cell()
+    return edit
+
+
+def swap_units(built, one, other):
+    """Moves whatever is drawn for the units in slots one and other of the row pair into each other's place."""
+    xs = sorted({placed.x for _, row, placed in built.units if row == 0})
+    pitch = xs[1] - xs[0]
+
+    def edit(layout):
+        cell = layout.cell(built.spec.name)
+        moves = []
+        for slot, target in ((one, other), (other, one)):
+            low, high = xs[slot] - 0.15, xs[slot] + pitch - 0.15
+            shift = db.DTrans(xs[target] - xs[slot], 0.0)
+            items = list(cell.each_inst()) + [shape for layer in layout.layer_indexes()
+                                              for shape in cell.shapes(layer).each()]
+            moves += [(item, shift) for item in items if low < item.dbbox().left and item.dbbox().right < high]
+        for item, shift in moves:
+            item.transform(shift)
+    return edit
+
+
+@pytest.mark.parametrize("key, rows, ring", [("nmos", ["vbn iout iout"], ("ptap", "vss")),
+                                             ("pmos", ["vbn iout iout"], ("ntap", "vdd")),
+                                             ("pair", ["outa outb outa outb"], ("ptap", "vss"))])
+def test_built_mirrors_pass(mirrors, key, rows, ring):
+    result = check.check(str(mirrors[key][0]))
+    assert result.faults == []
+    assert [(found.cell, found.rows, found.dummies) for found in result.mirrors] == [(f"{key}_mirror", rows, 4)]
+    assert [(found.kind, found.net) for found in result.rings] == [ring]
+    assert (f"{key}_top: mirror {key}_mirror at (1.0, 2.0) um, rows {rows[0]}, 4 dummies"
+            in check.report(result))
+
+
+def test_mirror_end_dummy_deleted(mirrors, tmp_path):
+    path, built = mirrors["nmos"]
+    first = min((placed for _, row, placed in built.units if row == 0), key=lambda placed: placed.x)
+
+    def doomed(instance):
+        at = instance.dcplx_trans.disp
+        return at.x < first.x and at.y == pytest.approx(first.y)
+    result = check.check(str(planted(path, tmp_path, delete_instances(built, doomed))))
+    assert len(result.faults) == 1
+    assert result.faults[0].reason.startswith("dummy missing left the unit vbn at")
+
+
+def test_mirror_cascode_deleted(mirrors, tmp_path):
+    path, built = mirrors["nmos"]
+    cascode = next(placed for name, row, placed in built.units if name == "out" and row == 1)
+
+    def doomed(instance):
+        return instance.dcplx_trans.disp == db.DVector(cascode.x, cascode.y)
+    result = check.check(str(planted(path, tmp_path, delete_instances(built, doomed))))
+    assert len(result.faults) == 1
+    assert result.faults[0].reason.startswith("cascode missing above the unit vbn at")
+
+
+def test_mirror_forced_off_centroid(mirrors, tmp_path):
+    path, built = mirrors["pair"]
+    result = check.check(str(planted(path, tmp_path, swap_units(built, 1, 2))))
+    assert result.mirrors[0].rows == ["outa outa outb outb"]
+    assert len(result.faults) == 1
+    assert result.faults[0].reason.startswith("off-centroid: outa and outb centroids")
+
+
+def test_pmos_mirror_without_ring(mirrors, tmp_path):
+    path, built = mirrors["pmos"]
+    result = check.check(str(planted(path, tmp_path, delete_instances(
+        built, lambda instance: instance.cell.name.endswith("_ntap")))))
+    assert reasons(result) == ["no ring: 15 pmos gates inside no guard ring"]

@@ -241,7 +241,20 @@ def test_bench_levels(deck):
     assert found[source_on(found, "vdd")][2] == "{vdd}"
 
 
-@pytest.mark.parametrize("deck", BENCHES)
+@pytest.mark.parametrize("deck", [deck for deck, cell in BENCHES.items() if cell == "gm_cell"] + ["bias.sp"])
+def test_bench_takes_the_bias_cell(deck):
+    found = cards(deck)
+    _, control = deck_lines(deck)
+    currents = sizing.bias_design().currents(sizing.design())
+
+    assert found["xbias"] == ["0", "vbn", "vcn", "idis", "iped", "ifold", "bias"]
+    assert found["iref"][:2] == ["vdd", "vcn"]
+    assert spice_number(found["iref"][2]) == pytest.approx(currents["ibias"], rel=1e-3)
+    assert not any(name.startswith("vbias") for name in found)
+    assert not any(line.startswith("alter vbias") for line in control)
+
+
+@pytest.mark.parametrize("deck", [deck for deck, cell in BENCHES.items() if cell != "gm_cell"])
 def test_bench_trim(deck):
     cell = BENCHES[deck]
     tails = tail_count(cell)
@@ -348,11 +361,17 @@ def test_idle_windows_alike():
 
 # against ngspice's own derivative
 
+def schematics(deck, cell):
+    """Schematic netlists of the cell under test and of the bias cell where the bench places one."""
+    cells = [cell] + (["bias"] if "xbias" in cards(deck) else [])
+    return "\n".join(importlib.import_module(f"pleqo.cells.{name}").build(pdk.new_layout()).circuit.spice().rstrip()
+                     for name in cells)
+
+
 def against_ngspice(tmp_path, deck, cell):
     """The bench's sweep at tt on the schematic cell, measured here and by deriv() in the same run."""
-    module = importlib.import_module(f"pleqo.cells.{cell}")
     bench = (ROOT / "benches" / deck).read_text().splitlines()
-    netlist = module.build(pdk.new_layout()).circuit.spice().rstrip()
+    netlist = schematics(deck, cell)
     check = [
         "let g = deriv(i(vsum_n) - i(vsum_p))",
         "meas dc g_low find g at=-0.1",
@@ -727,7 +746,7 @@ def test_charge_files_match_measure():
 def test_charge_against_ngspice(tmp_path):
     """The bench at tt on the schematic gm_cell, read here and measured by ngspice in the same run."""
     bench = (ROOT / "benches" / "charge.sp").read_text().splitlines()
-    netlist = gm_cell.build(pdk.new_layout()).circuit.spice().rstrip()
+    netlist = schematics("charge.sp", "gm_cell")
 
     # code 16 at -100 mV, the last transient of the loop
     begin = (4 * measure.CONVERSION_PERIODS + measure.RESET_PERIODS) * PERIOD
@@ -748,3 +767,80 @@ def test_charge_against_ngspice(tmp_path):
     result = measure.charge_folder(folder)
     assert result.charges[-100, 16] * 1e15 == pytest.approx(found["window_fc"], rel=1e-5)
     assert result.error_counts < charge_limit()
+
+
+# bias cell currents
+
+def bias_file(path, tails=None, discharge=(0.0, 0.0), pedestal=(0.0, 0.0), fold=(0.0, 0.0), extra=""):
+    """A bias_currents.txt whose currents sit at their set values times 1 + the given errors."""
+    currents = sizing.bias_design().currents(sizing.design())
+    tails = tails or {}
+    names = ["out"] + [f"tail{index}" for index in range(measure.BIAS_ROWS)] + ["discharge", "pedestal", "fold"]
+    lines = [" ".join(names)]
+    for level, out in enumerate((0.3, 0.9)):
+        values = [out] + [currents["tail"] * (1 + tails.get(index, (0.0, 0.0))[level])
+                          for index in range(measure.BIAS_ROWS)]
+        values += [currents[key] * (1 + errors[level])
+                   for key, errors in (("discharge", discharge), ("pedestal", pedestal), ("fold", fold))]
+        lines.append(" ".join(f"{value:.10e}" for value in values))
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def bias_figures(path):
+    done = subprocess.run([sys.executable, "-m", "pleqo.measure", "bias", str(path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+
+
+def test_bias_at_set_values(tmp_path):
+    figures = bias_figures(bias_file(tmp_path / "bias.txt"))
+    assert figures["tail_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["discharge_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_bias_tail_just_past_the_limit(tmp_path):
+    figures = bias_figures(bias_file(tmp_path / "bias.txt", tails={6: (0.0, 0.0201)}))
+    assert figures["tail_error_pct"] == pytest.approx(2.01, abs=1e-4)
+    assert figures["tail_worst_row"] == 6
+
+
+@pytest.mark.parametrize("first, second, row, worst", [
+    ((0.015, 0.015), (-0.018, -0.018), 5, -1.8),
+    ((-0.018, -0.018), (0.015, 0.015), 2, -1.8),
+])
+def test_bias_worst_tail_in_both_orders(tmp_path, first, second, row, worst):
+    result = measure.bias_errors(bias_file(tmp_path / "bias.txt", tails={2: first, 5: second}))
+    assert result.worst_tail[0] == row
+    assert result.worst_tail[1] * 100 == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("levels, worst", [((0.01, -0.015), 1.5), ((-0.015, 0.01), 1.5), ((0.0201, 0.0), 2.01)])
+def test_bias_discharge_worst_level(tmp_path, levels, worst):
+    figures = bias_figures(bias_file(tmp_path / "bias.txt", discharge=levels, pedestal=levels[::-1]))
+    assert figures["discharge_error_pct"] == pytest.approx(worst, abs=1e-4)
+    assert figures["pedestal_error_pct"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_bias_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file|No such file"):
+        measure.bias_errors(tmp_path / "absent.txt")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.bias_errors(bias_file(tmp_path / "garbled.txt", extra="0.5 " + "x " * 10 + "1\n"))
+    short = tmp_path / "short.txt"
+    short.write_text("out tail0 discharge\n0.3 1e-9 1e-9\n")
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.bias_errors(short)
+    done = subprocess.run([sys.executable, "-m", "pleqo.measure", "bias", str(tmp_path / "absent.txt")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "bias" in done.stderr
+
+
+def test_bias_rejects_reversed_current_and_one_level(tmp_path):
+    with pytest.raises(measure.MeasureError, match="does not sink"):
+        measure.bias_errors(bias_file(tmp_path / "reversed.txt", fold=(0.0, -2.0)))
+    single = tmp_path / "single.txt"
+    single.write_text("\n".join(bias_file(tmp_path / "two.txt").read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(measure.MeasureError, match="at least two levels"):
+        measure.bias_errors(single)

@@ -7,9 +7,9 @@ from ..circuit import Circuit
 from ..primitives import guard, quad
 from . import steering
 
-PORTS = ["vdd", "vss", "wp", "wn", "vc", "vbn", "pwm", "sum_p", "sum_n", "dump"]
-BOTTOM_PORTS = ("wp", "wn", "vc", "vbn")
-TRUNK_ORDER = ("wp", "wn", "vc", "vbn", "ta", "tb", "sp", "sn", "dp", "dn")
+PORTS = ["vdd", "vss", "wp", "wn", "vc", "vbn", "vcn", "pwm", "sum_p", "sum_n", "dump"]
+BOTTOM_PORTS = ("wp", "wn", "vc", "vbn", "vcn")
+TRUNK_ORDER = ("wp", "wn", "vc", "vbn", "vcn", "ta", "tx", "sp", "sn", "dp", "dn")
 
 QUAD_GAP = 0.2
 FRAME_X = 0.4
@@ -25,28 +25,25 @@ NWELL_SPACE = 0.6
 
 def quad_specs(row, name="gm_cell"):
     """The tail, degeneration and pair quads, bottom to top."""
-    if row.units != 2 or row.tail_units != 4:
-        raise ValueError(f"{name}: the quads draw 2 units per device and 4 tail units, "
-                         f"not {row.units} and {row.tail_units}")
-    if row.arrangement == "series":
-        pair = (quad.Unit("p", ["wp"], ["dp", "sp"]), quad.Unit("n", ["wn"], ["dn", "sn"]))
-        degeneration = (quad.Unit("dp", ["vc"], ["sp", "ta"]), quad.Unit("dn", ["vc"], ["sn", "ta"]))
-        tail = (quad.Unit("ta", ["vbn"], ["ta", "vss"]), quad.Unit("tb", ["vbn"], ["ta", "vss"]))
-        degeneration_width = row.degeneration_width
-    else:
-        pair = (quad.Unit("p", ["wp"], ["dp", "ta"]), quad.Unit("n", ["wn"], ["dn", "tb"]))
-        # the bridge's two units become four in the quad, each half as wide
-        degeneration = (quad.Unit("ba", ["vc"], ["ta", "tb"]), quad.Unit("bb", ["vc"], ["tb", "ta"]))
-        tail = (quad.Unit("ta", ["vbn"], ["ta", "vss"]), quad.Unit("tb", ["vbn"], ["tb", "vss"]))
-        degeneration_width = round(row.degeneration_width / 2, 2)
+    if row.units != 2 or row.tail_units != 4 or row.tail_cascodes != 1:
+        raise ValueError(f"{name}: the quads draw 2 units per device and a tail of 1 cascode and 3 mirror "
+                         f"units, not {row.units}, {row.tail_cascodes} and {row.tail_units - row.tail_cascodes}")
+    if row.arrangement != "series":
+        raise ValueError(f"{name}: the cell draws the series arrangement only, not {row.arrangement}")
+    pair = (quad.Unit("p", ["wp"], ["dp", "sp"]), quad.Unit("n", ["wn"], ["dn", "sn"]))
+    degeneration = (quad.Unit("dp", ["vc"], ["sp", "ta"]), quad.Unit("dn", ["vc"], ["sn", "ta"]))
+
+    # one chain ta, tc, tx, tm, vss: the cascode unit first, then the mirror units
+    tail = (quad.Unit("ta", ["vcn"], ["ta", "tc"]), quad.Unit("tb", ["vbn"], ["tc", "tx"]))
+    tail_upper = dict(a2=quad.Unit("ta", ["vbn"], ["tm", "vss"]), b2=quad.Unit("tb", ["vbn"], ["tx", "tm"]))
 
     def ports(units):
         return sorted({net for unit in units for net in unit.gates + unit.cols} - {"vss"})
 
     return [
         ("tail", quad.QuadSpec(f"{name}_tail", "nmos", row.tail_width, [row.tail_length], *tail,
-                               ports=ports(tail))),
-        ("degeneration", quad.QuadSpec(f"{name}_degeneration", "nmos", degeneration_width,
+                               ports=ports(list(tail) + list(tail_upper.values())), **tail_upper)),
+        ("degeneration", quad.QuadSpec(f"{name}_degeneration", "nmos", row.degeneration_width,
                                        [row.degeneration_length], *degeneration, ports=ports(degeneration))),
         ("pair", quad.QuadSpec(f"{name}_pair", "nmos", row.pair_width, [row.pair_length], *pair,
                                ports=ports(pair))),

@@ -82,6 +82,7 @@ class Fault:
 class Result:
     cell: str
     quads: list = field(default_factory=list)
+    mirrors: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     faults: list = field(default_factory=list)
 
@@ -303,12 +304,22 @@ def check_quad(result, name, origin, members, islands, local):
                                       f"do not sit on opposite diagonals")
     elif len(kinds) == 1:
         first, second = [grid[0][0], grid[1][1]], [grid[0][1], grid[1][0]]
+    elif len(kinds) == 4 and is_chain(units):
+        first = second = None
     else:
         result.fail(name, origin, f"the four units form {len(kinds)} devices, a quad holds 2")
         return
 
-    offset = max(max(abs(a[0] - b[0]), abs(a[1] - b[1]))
-                 for a, b in zip(centroids(first), centroids(second)))
+    # a chain is one device, so it has no centroid to match
+    offset = 0.0
+    if first is not None:
+        offset = max(max(abs(a[0] - b[0]), abs(a[1] - b[1]))
+                     for a, b in zip(centroids(first), centroids(second)))
+        devices = [device_name(first), device_name(second)]
+    else:
+        gates = sorted({gate.net for unit in units for gate in unit.gates if not gate.net.startswith("$")})
+        first = min(units, key=lambda unit: (unit.box.bottom, unit.box.left))
+        devices = [f"chain {'-'.join(gates) or 'unlabelled'} at {point(first.box)}"]
     if offset > CENTROID_LIMIT:
         result.fail(name, origin, f"off-centroid: {device_name(first)} and {device_name(second)} "
                                   f"centroids {offset:.4f} um apart, limit {CENTROID_LIMIT:.5f} um")
@@ -327,7 +338,30 @@ def check_quad(result, name, origin, members, islands, local):
             found = shield(result, name, side, direction, islands, units)
             if found is not None and found.dummy:
                 dummies.add(id(found))
-    result.quads.append(Quad(name, origin, [device_name(first), device_name(second)], offset, len(dummies)))
+    result.quads.append(Quad(name, origin, devices, offset, len(dummies)))
+
+
+def is_chain(units):
+    """True when the units join end to end into one path of series devices."""
+    ends = [(unit.nets[0], unit.nets[-1]) for unit in units]
+    counts = {}
+    for left, right in ends:
+        if left == right:
+            return False
+        for net in (left, right):
+            counts[net] = counts.get(net, 0) + 1
+    if sorted(counts.values()) != [1, 1] + [2] * (len(units) - 1):
+        return False
+    joined = {ends[0][0], ends[0][1]}
+    remaining = ends[1:]
+    while remaining:
+        linked = [pair for pair in remaining if set(pair) & joined]
+        if not linked:
+            return False
+        for pair in linked:
+            joined.update(pair)
+            remaining.remove(pair)
+    return True
 
 
 def shield(result, name, island, direction, islands, units):
@@ -371,6 +405,114 @@ def local_nets(islands):
             owners.setdefault(net, set()).add(island_key(island))
     return {island_key(island): {net for net in set(island.nets) if owners[net] == {island_key(island)}}
             for island in islands if island.gates}
+
+
+@dataclass
+class Mirror:
+    cell: str
+    origin: tuple
+    rows: list
+    dummies: int
+
+
+def unit_rows(units):
+    """Units sorted into rows by height, bottom to top, each left to right."""
+    rows = []
+    for unit in sorted(units, key=lambda unit: unit.box.center().y):
+        last = rows[-1][-1].box if rows else None
+        if last is not None and abs(unit.box.center().y - last.center().y) < last.height() / 2:
+            rows[-1].append(unit)
+        else:
+            rows.append([unit])
+    return [sorted(row, key=lambda unit: unit.box.left) for row in rows]
+
+
+def branch_label(units, cascodes):
+    """A branch is named by its mid net, or by the output of its cascode where the mid net has no label."""
+    for unit in units:
+        above = cascodes.get(id(unit))
+        if above is None:
+            continue
+        mid = sorted({unit.nets[0], unit.nets[-1]} & {above.nets[0], above.nets[-1]})[0]
+        out = above.nets[-1] if above.nets[0] == mid else above.nets[0]
+        for net in (mid, out):
+            if not net.startswith("$"):
+                return net
+    return units[0].nets[0]
+
+
+def check_mirror(result, name, origin, members, islands, local):
+    units = [island for island in members if not island.dummy]
+    if not units:
+        result.fail(name, origin, "no active units in the mirror")
+        return
+    rows = unit_rows(units)
+
+    # a dummy at each end of every row, none between its units
+    dummies = set()
+    for row in rows:
+        for unit, direction in ((row[0], "left"), (row[-1], "right")):
+            found = shield(result, name, unit, direction, islands, units)
+            if found is not None and found.dummy:
+                dummies.add(id(found))
+        box = row[0].box
+        for island in islands:
+            near = island.box
+            if (island.dummy and box.left < near.left < row[-1].box.right
+                    and near.bottom < box.top and near.top > box.bottom):
+                result.fail(name, point(near), f"dummy between the units of the row at {point(box)} um")
+
+    # the even rows are mirror rows, each under its cascode row
+    lower = rows[::2]
+    cascodes = {}
+    for index, row in enumerate(lower):
+        upper = rows[2 * index + 1] if 2 * index + 1 < len(rows) else []
+        for unit in row:
+            ends = {unit.nets[0], unit.nets[-1]}
+            above = [other for other in upper if other.box.left < unit.box.right and other.box.right > unit.box.left
+                     and ends & {other.nets[0], other.nets[-1]}]
+            if above:
+                cascodes[id(unit)] = above[0]
+            else:
+                result.fail(name, point(unit.box), f"cascode missing above the unit {device_name([unit])}")
+
+    # branches by the output of the cascode above, since each unit may have a mid net of its own
+    def branch_key(unit):
+        above = cascodes.get(id(unit))
+        ends = {unit.nets[0], unit.nets[-1]}
+        outs = [net for net in (above.nets[0], above.nets[-1]) if net not in ends] if above else []
+        return ("out", outs[0]) if outs else localised(unit, local)
+
+    # branches of equal size, centroids within one unit pitch
+    branches = {}
+    for row in lower:
+        for unit in row:
+            if id(unit) in cascodes:
+                branches.setdefault(branch_key(unit), []).append(unit)
+    labels = {key: branch_label(group, cascodes) for key, group in branches.items()}
+    steps_x = [b.box.center().x - a.box.center().x for row in lower for a, b in zip(row, row[1:])]
+    heights = [row[0].box.center().y for row in lower]
+    steps_y = [b - a for a, b in zip(heights, heights[1:])]
+    pitch = (um(min(steps_x, default=0)), um(min(steps_y, default=0)))
+    centres = {key: (um(sum(unit.box.center().x for unit in group) / len(group)),
+                     um(sum(unit.box.center().y for unit in group) / len(group)))
+               for key, group in branches.items()}
+    # with a cascode missing the branches cannot be told apart, so only that fault stands
+    complete = all(id(unit) in cascodes for row in lower for unit in row)
+    keys = list(branches) if complete else []
+    for index, first in enumerate(keys):
+        for second in keys[index + 1:]:
+            if len(branches[first]) != len(branches[second]):
+                continue
+            offset = [abs(a - b) for a, b in zip(centres[first], centres[second])]
+            if any(apart > step + CENTROID_LIMIT for apart, step in zip(offset, pitch)):
+                rows_pitch = f" or the {pitch[1]:.3f} um row pitch" if len(lower) > 1 else ""
+                result.fail(name, origin, f"off-centroid: {labels[first]} and {labels[second]} centroids "
+                                          f"{offset[0]:.3f} um apart in x and {offset[1]:.3f} um in y, beyond "
+                                          f"the {pitch[0]:.3f} um unit pitch{rows_pitch}")
+
+    order = [" ".join(labels.get(branch_key(unit), "?") for unit in row) for row in lower]
+    result.mirrors.append(Mirror(name, origin, order, len(dummies)))
 
 
 def check_rings(result, extraction, islands):
@@ -417,7 +559,7 @@ def check_rings(result, extraction, islands):
 
 
 def check(path):
-    """Quads, dummies and guard rings of the one top cell of the layout at path."""
+    """Quads, mirrors, dummies and guard rings of the one top cell of the layout at path."""
     layout, top = read(path)
     extraction = Extraction(layout, top)
     islands = extraction.islands()
@@ -425,11 +567,15 @@ def check(path):
     local = local_nets(islands)
     grouped = set()
     for instance, members in groups(layout, top, islands):
-        if not any(island.dummy for island in members):
+        name = instance.cell.name
+        # a mirror is checked even without dummies, which it must then report missing
+        mirror = name.endswith("_mirror")
+        if not mirror and not any(island.dummy for island in members):
             continue
         grouped.update(id(island) for island in members)
         origin = (round(instance.dcplx_trans.disp.x, 3), round(instance.dcplx_trans.disp.y, 3))
-        check_quad(result, instance.cell.name, origin, members, [i for i in islands if i.gates], local)
+        checker = check_mirror if mirror else check_quad
+        checker(result, name, origin, members, [i for i in islands if i.gates], local)
 
     # a quad drawn flat in the top cell would otherwise go unchecked
     stray = [island for island in islands if island.gates and island.dummy and id(island) not in grouped]
@@ -444,6 +590,9 @@ def report(result):
     for quad in result.quads:
         lines.append(f"{result.cell}: quad {quad.cell} at {quad.origin} um, devices {' and '.join(quad.devices)}, "
                      f"centroid offset {quad.offset:.4f} um, {quad.dummies} dummies")
+    for mirror in result.mirrors:
+        lines.append(f"{result.cell}: mirror {mirror.cell} at {mirror.origin} um, rows {' / '.join(mirror.rows)}, "
+                     f"{mirror.dummies} dummies")
     for ring in result.rings:
         counted = ", ".join(f"{count} {kind}" for kind, count in sorted(ring.gates.items())) or "no"
         lines.append(f"{result.cell}: ring {ring.kind} on {ring.net} at {point(ring.box)} um "

@@ -34,6 +34,19 @@ class QuadSpec:
     tie: str = "vss"
     body: str = "sub"
     ports: list = field(default_factory=list)
+    # nets of the upper row's copies where they differ from the lower row's, for a chain in series
+    a2: Unit = None
+    b2: Unit = None
+
+    def __post_init__(self):
+        for lower, upper in ((self.a, self.a2), (self.b, self.b2)):
+            if upper is not None and (upper.name != lower.name or len(upper.gates) != len(lower.gates)):
+                raise ValueError(f"{self.name}: the upper copy of {lower.name} must keep its name and gate count")
+
+    def copy(self, unit, index):
+        """The unit drawn as copy index (1 lower row, 2 upper row)."""
+        upper = self.a2 if unit is self.a else self.b2
+        return upper if index == 2 and upper is not None else unit
 
 
 @dataclass
@@ -135,6 +148,7 @@ def build(layout, spec):
         gate_nets = []
         placed_units = []
         for (unit, index), x in ((first, x_unit0), (second, x_unit1)):
+            unit = spec.copy(unit, index)
             gates, cols = _rename(unit, index, ports)
             stack = Stack(f"{unit.name}{index}", spec.kind, spec.width, spec.lengths, gates, cols, body)
             circuit.include(stack.circuit(), f"{unit.name}{index}", {n: n for n in stack.circuit().ports})

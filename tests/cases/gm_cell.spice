@@ -1,8 +1,8 @@
-.subckt gm_cell vdd vss wp wn vc vbn pwm sum_p sum_n dump
-Xtail_ta1_g0 ta vbn vss vss sg13_lv_nmos w=2u l=5u ng=1 m=1
-Xtail_tb1_g0 ta vbn vss vss sg13_lv_nmos w=2u l=5u ng=1 m=1
-Xtail_tb2_g0 ta vbn vss vss sg13_lv_nmos w=2u l=5u ng=1 m=1
-Xtail_ta2_g0 ta vbn vss vss sg13_lv_nmos w=2u l=5u ng=1 m=1
+.subckt gm_cell vdd vss wp wn vc vbn vcn pwm sum_p sum_n dump
+Xtail_ta1_g0 ta vcn tc vss sg13_lv_nmos w=2.7u l=5u ng=1 m=1
+Xtail_tb1_g0 tc vbn tx vss sg13_lv_nmos w=2.7u l=5u ng=1 m=1
+Xtail_tb2_g0 tx vbn tm vss sg13_lv_nmos w=2.7u l=5u ng=1 m=1
+Xtail_ta2_g0 tm vbn vss vss sg13_lv_nmos w=2.7u l=5u ng=1 m=1
 Xdegeneration_dp1_g0 sp vc ta vss sg13_lv_nmos w=3u l=4.5u ng=1 m=1
 Xdegeneration_dn1_g0 sn vc ta vss sg13_lv_nmos w=3u l=4.5u ng=1 m=1
 Xdegeneration_dn2_g0 sn vc ta vss sg13_lv_nmos w=3u l=4.5u ng=1 m=1

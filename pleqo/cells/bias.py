@@ -1,0 +1,63 @@
+from dataclasses import dataclass
+
+from .. import draw, sizing
+from ..circuit import Circuit
+from ..primitives import mirror
+
+PORTS = ["vss", "vbn", "vcn", "idis", "iped", "ifold"]
+METALS = ("Metal1", "Metal2", "Metal3")
+
+
+@dataclass
+class BiasCell:
+    layout: object
+    cell: object
+    circuit: object
+    width: float
+    height: float
+    mirror: object
+
+
+def mirror_spec(bias, row, name="bias"):
+    """The cascode mirror of the bias cell, its units cut like the row's tail chain."""
+    chain = row.tail_chain()
+    lengths = [length for gate, _, length in chain if gate == "vbn"]
+    cascode = [length for gate, _, length in chain if gate == "vcn"]
+    branches = [
+        mirror.Branch("ref", bias.reference_units, out="vcn", mid="vbn"),
+        mirror.Branch("dis", bias.discharge_units, out="idis"),
+        mirror.Branch("ped", bias.pedestal_units, out="iped"),
+        mirror.Branch("fold", bias.fold_units, out="ifold"),
+    ]
+    return mirror.MirrorSpec(f"{name}_mirror", "nmos", bias.unit_width, lengths, cascode, branches,
+                             gate="vbn", cascode="vcn", source="vss", order="interdigitated", rows=bias.rows)
+
+
+def build(layout, bias=None, row=None, name="bias"):
+    bias = bias or sizing.bias_design()
+    row = row or sizing.design()
+    built = mirror.build(layout, mirror_spec(bias, row, name))
+    cell = layout.create_cell(name)
+    draw.place(cell, built.cell, 0, 0)
+    circuit = Circuit(name, PORTS)
+    circuit.include(built.circuit, "mirror", {net: net for net in built.circuit.ports})
+
+    # ports again in the top cell, where signoff and the column look for them
+    found = set()
+    for metal in METALS:
+        pins = draw.region(built.cell, metal + ".pin", recursive=False)
+        for shape in built.cell.shapes(draw.index(built.cell, metal + ".text")).each():
+            text = shape.text
+            if text.string not in PORTS:
+                continue
+            for box in pins.each():
+                if box.bbox().contains(text.trans.disp):
+                    cell.shapes(draw.index(cell, metal + ".pin")).insert(box)
+                    cell.shapes(draw.index(cell, metal + ".text")).insert(text)
+                    found.add(text.string)
+                    break
+    missing = set(PORTS) - found
+    if missing:
+        raise ValueError(f"{name}: the mirror labels no pin for {', '.join(sorted(missing))}")
+    box = cell.dbbox()
+    return BiasCell(layout, cell, circuit, box.width(), box.height(), built)

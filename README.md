@@ -1,6 +1,6 @@
 # Pleqo
 
-Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a differential pair in sub-threshold with voltage-controlled degeneration, whose drain currents are steered onto the column by a pulse-width-coded input while its tail conducts all the time. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell is built so far. The row built first, a doublet of diode-degenerated pairs, is kept as gm_doublet for comparison and is not used by the column.
+Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a differential pair in sub-threshold with voltage-controlled degeneration, whose drain currents are steered onto the column by a pulse-width-coded input while its tail conducts all the time. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell and the bias cell are built so far. The row built first, a doublet of diode-degenerated pairs, is kept as gm_doublet for comparison and is not used by the column.
 
 ## Requirements
 
@@ -27,16 +27,16 @@ The library is also run directly:
 
 | Command | Result |
 | --- | --- |
-| `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell and gm_doublet, and the size of each cell |
-| `python3 -m pleqo.checks.layout GDS...` | The layout check: each quad's centroids and dummies and each device group's guard ring, read from the GDS |
+| `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell, gm_doublet and bias, and the size of each cell |
+| `python3 -m pleqo.checks.layout GDS...` | The layout check: each quad's and mirror's centroids and dummies and each device group's guard ring, read from the GDS |
 | `python3 -m pleqo.study` | The study of the voltage-controlled degeneration: both arrangements, sweeps of L over length pairs at the five process corners, Monte Carlo of offset and gain, the chosen sizes, vc tolerance and the split of gate area, printed as RST tables |
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
-| `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo |
+| `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo, and the bias reference's sigma and a tail's sigma against its set value with their own Monte Carlo |
 | `python3 -m pleqo.doublet` | The same figures for gm_doublet |
 
 --out is required. The views are drawn and written into a temporary folder beside DIR and moved into place only when every one of them is written, so DIR holds either all new views or the old ones. Other files in DIR are left alone, and builds into different folders can run at the same time, also where they share a parent folder that does not exist yet. Every command checks its arguments, and the kit and ngspice where it needs them, before it draws or simulates anything, and a failure ends with one line that names the cause and a non-zero exit status.
 
-The printed size is the bounding box of everything drawn, as signoff measures it, and is also the cell's outline. It starts at the origin and spans whole steps of the 0.1 um placement grid. The outline lies 0.15 um outside the ptap ring, and pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the pSD. tests/test_gm_cell.py runs the kit's KLayout DRC (tables activ, cont, metal1, metaln, psd, nwell and nbulay) on four gm_cells placed edge to edge, and on the same four with their halos overlapped, which must break Cnt.b and M1.b.
+The printed size is the bounding box of everything drawn, as signoff measures it, and is also the cell's outline. It starts at the origin and spans whole steps of the 0.1 um placement grid. The outline lies 0.15 um outside the ptap ring, and pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the pSD. tests/test_gm_cell.py runs the kit's KLayout DRC (tables activ, cont, metal1, metaln, psd, nwell and nbulay) on four gm_cells placed edge to edge, and on the same four with their halos overlapped, which must break M1.b.
 
 The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1 and ntap1 written as wires. The CDL netlist is for the kit's KLayout LVS deck, which extracts every ptap1 and ntap1 as a device.
 
@@ -45,13 +45,13 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 | Path | Contents |
 | --- | --- |
 | pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, the doublet, drawing helpers, the linearization study |
-| pleqo/primitives/ | Common-centroid quad, device stacks, guard rings |
+| pleqo/primitives/ | Common-centroid quad, cascode mirror, device stacks, guard rings |
 | pleqo/checks/ | The layout check |
-| pleqo/cells/ | gm_cell, gm_doublet, the steering island they share and, later, the other cells of the column |
+| pleqo/cells/ | gm_cell, gm_doublet, the steering island they share, the bias cell and, later, the other cells of the column |
 | benches/ | Testbenches run by signoff |
 | tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design documents, kit access and the design review table |
+| doc/ | Design documents (transconductor, bias and mirror, layout check), kit access and the design review table |
 | pyproject.toml | Package metadata for `pip install -e .` |
 | .ci/run | CI entry point, which installs requirements.txt, runs `make test` and prints signoff/pending |
 
