@@ -38,7 +38,7 @@ The sizes are those of ``sizing.bias_design()`` and the tail chain of ``sizing.d
 
 The units are 2.8 um wide against the tail's 2.7 um. With whole units, i_dis then comes to 9.33 tail currents, close to the 9.28 that the plan's 28.3 nA gives at a 3.05 nA tail. In schematic runs the same 4% step in width also moved the tails by about -1.5% at ss and -1.1% at ff against the reference, which centres their error over the corners. The set currents in the table scale the tail current by width alone.
 
-The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.48% at n = 1.22, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 2.0%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``).
+The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.47% with the tail chain's n of 1.238, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 1.97%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``). Both figures are from ``python3 -m pleqo.sizing`` on revision da48593, whose own 40-sample Monte Carlo of the reference and one tail gave 1.78%.
 
 The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage, and the gate voltage of the fold cascodes, are drawn with the subtractor, whose fold and cascode units they must match.
 
@@ -80,3 +80,71 @@ Mirror primitive
 Each row pair holds a mirror row with the cascode row above it. Each cascode unit stands on its mirror unit at the same x, with a Metal1 jumper across the row gap that joins the two. A branch whose mid net is a port (the reference's vbn) also has that net on tracks. Each row has one dummy unit at each end, tied to the source net. Column nets run on Metal2 tracks across each row and gate nets on a Metal2 track in the row's contact channel, and one Metal3 trunk at the left or right side joins each net's tracks over all rows and carries its pin to the top edge. A closed guard ring surrounds the mirror, ptap on the source net for NMOS, and ntap with NWell over the whole cell for PMOS. The cell and its circuit come from the one description, and the circuit has one device for every drawn gate, dummies included.
 
 The bias cell's mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, and is 225.2 um × 35.5 um with 208 transistors, of which 32 are dummy gates. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
+
+Choice of the reference
+-----------------------
+
+Schematic runs at 27 °C gave the tail errors below, each with the bias cell's 16-unit reference at 50.6 nA (48.8 nA for the first two rows) and one tail chain whose drain was swept from 0.45 V to 0.65 V, the range of the row's tail node over corners and weights. The errors are those of the tail chain's own current against its set value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference and tail
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Plain diode, four 2 um × 5 um units in series, no cascode
+     - +5.9 to +8.3%
+     - +5.0 to +7.4%
+     - +8.7 to +11.1%
+     - +5.4 to +7.7%
+     - +6.9 to +9.3%
+   * - Stacked diode, one cascode and three mirror units, 2.8 um everywhere
+     - +0.5 to +0.8%
+     - +0.1 to +0.3%
+     - +2.2 to +2.8%
+     - +0.3 to +0.4%
+     - +1.0 to +1.4%
+   * - Stacked diode, two cascode and two mirror units, 2.8 um everywhere
+     - +0.4 to +0.6%
+     - +0.1 to +0.2%
+     - +1.8 to +2.3%
+     - +0.2 to +0.3%
+     - +0.8 to +1.1%
+   * - Stacked diode, one cascode and three mirror units, tail 2.7 um (built)
+     - -0.9 to -0.7%
+     - -1.6 to -1.5%
+     - +1.1 to +1.7%
+     - -1.3 to -1.2%
+     - -0.2 to +0.2%
+
+The two-cascode chain is about 0.5% better at ff but leaves 27 um² of mirror gate in the tail, which puts the row gain σ over its 3% budget. The built chain keeps the tail's 40.5 um² of mirror gate.
+
+Results
+-------
+
+The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, and the fold output at 1.0 V. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision da48593, limited to 2 cores. DRC, LVS and RC extraction of the bias cell passed in the same run.
+
+======  ==========  ==========  ===============  ================  ==============  ==========
+Corner  vbn (mV)    vcn (mV)    Worst tail (%)   i_dis, i_ped (%)  i_dis change    i_fold (%)
+======  ==========  ==========  ===============  ================  ==============  ==========
+tt      107.5       195.5       -0.27            +0.24 to +1.00    +0.76%          1.07
+ss_wcs  143.3       271.1       -1.41            +0.01 to +0.36    +0.35%          0.40
+ff_bcs  74.7        127.7       +3.19            +1.66 to +3.43    +1.74%          3.61
+sf_wcs  125.3       233.0       -0.41            +0.07 to +0.56    +0.48%          0.61
+fs_bcs  90.9        160.8       +0.36            +0.64 to +1.79    +1.14%          1.91
+======  ==========  ==========  ===============  ================  ==============  ==========
+
+The i_dis and i_ped columns give the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells.
+
+The tails meet ±2% at four corners and miss it at ff_bcs, where i_dis and i_ped miss it as well. These are the stretch rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, and their best figures stand in signoff/pending. Two causes were found in schematic runs of the same structure at ff:
+
+* The reference's cascode runs at V_DS = V_GS, which is only 53 mV at ff. It needs a few millivolts more gate voltage than a saturated output cascode, so each output's mirror drain sits about 5 mV above vbn, and at 75 mV a mirror unit's current still rises by about 0.5% per millivolt of drain voltage. A probe of the tail chain's own current gave +1.14% at ff and -1.6% at ss.
+* The two steering switches that connect a row to its summing nets have their gates at 0 V and their channels at 1.0 V. At ff their gate current, 54 pA per row, is drawn from the summing nets on top of the tail, which adds 1.8% to the row's current there. It is a common-mode current of a pulsed row.
+
+i_dis and i_ped have neither the width step of the tails nor their gate leakage, and their single 5 um cascode unit lets them rise by up to 1.74% from out = 0.3 V to 0.9 V at ff. That slope acts during the discharge, so the discharge and pedestal cells of the subtractor issue need more output resistance than this sink gives. Over the corners i_dis comes to 9.20 (ff_bcs, with the tail's gate leakage) to 9.47 (ss_wcs) tail currents at out = 0.3 V.
+
+The row tail_mismatch samples the bias testbench 40 times at tt with signoff's fixed seeds and takes σ of the first row's tail error. The run gave 2.10%, against 1.97% from ``sizing.tail_error_sigma``. tests/test_sizing.py runs its own 40-sample Monte Carlo of the reference branch and one tail chain in schematic and holds the equation within a factor of 1.5 of it, and outside that factor when the equation is doubled or halved.
+

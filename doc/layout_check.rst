@@ -65,23 +65,26 @@ Output
 
 The check prints every quad and ring it finds, then the worst centroid offset and one line per fault, as ``CELL: FAIL SUBCELL at (x, y) um: reason``, and ends each cell with ``pass`` or the number of faults. It exits with 1 when any cell fails. A file that is missing, unreadable, empty or holds more than one top cell ends the run for that file with one line and exit status 1, as does a gate without diffusion on its left and right. Cells placed as arrays are refused for the same reason.
 
-``make check-layout`` on the build of revision 18c5c24 gave:
+``make check-layout`` in the ``.ci/run`` on a clean clone of revision da48593 gave:
 
 ==========  =============  ================  =======  ====================================
-Cell        Quad           Centroid offset   Dummies  Rings
+Cell        Group          Centroid offset   Dummies  Rings
 ==========  =============  ================  =======  ====================================
-gm_cell     tail           0                 12       ptap on vss around 49 NMOS gates,
+gm_cell     tail (chain)   none              12       ptap on vss around 49 NMOS gates,
 gm_cell     degeneration   0                 12       ntap on vdd around 5 PMOS gates
 gm_cell     pair           0                 12
 gm_doublet  tail           0                 12       ptap on vss around 105 NMOS gates,
 gm_doublet  narrow         0                 12       ntap on vdd around 5 PMOS gates
 gm_doublet  wide           0                 12
+bias        mirror         within one pitch  16       ptap on vss around 208 NMOS gates
 ==========  =============  ================  =======  ====================================
+
+The bias mirror's four row pairs read, by output net with the reference as vbn: vbn idis iped ifold vbn ifold idis iped vbn vbn ifold, then idis iped vbn ifold vbn idis iped vbn ifold vbn idis, then iped vbn ifold idis iped vbn ifold vbn idis iped vbn, and ifold vbn idis iped ifold vbn vbn idis iped ifold vbn.
 
 Tests
 -----
 
-tests/test_layout_check.py runs the check on both built cells and on copies of the gm_cell GDS edited as below. Each copy must fail with the reason given.
+tests/test_layout_check.py runs the check on the three built cells and on copies of the gm_cell GDS edited as below. Each copy must fail with the reason given.
 
 ===========================================================  ===================================================
 Copy                                                         Reason
