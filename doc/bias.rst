@@ -3,9 +3,9 @@ Bias and cascode mirror
 
 The bias cell derives the column's currents from ibias, which the column sinks at vcn. Every current is an NMOS cascode sink mirrored from one reference branch, so an error of the reference moves the tails, i_dis and i_ped together and cancels in the count. The cell is one cascode mirror drawn by the mirror primitive inside a ptap ring on vss.
 
-Each unit of the mirror is cut like a row's tail chain (doc/transconductor.rst): three mirror gates of 5 um in series on vbn and one cascode gate of 5 um on vcn above them. The reference branch is a stacked diode. Its cascode gates sit on its own drain (vcn, where ibias enters) and its mirror gates on the node between mirror and cascode (vbn). A row's tail cascode, on vcn, then holds its mirror's drain near vbn, which is where the reference's mirror drain sits, so each tail carries its share whatever its tail node does. A plain diode reference in a first schematic trial, with the tail drains at 0.45 V to 0.65 V, left the tails 6% to 10% above their set current at tt, and the stacked diode held them within 2% at every corner.
+Each unit of the mirror is cut like a row's tail chain (doc/transconductor.rst): three mirror gates of 5 um in series on vbn and one cascode gate of 5 um on vcn above them. The reference branch is a stacked diode. Its cascode gates sit on its own drain (vcn, where ibias enters) and its mirror gates on the node between mirror and cascode (vbn). A row's tail cascode, on vcn, then holds its mirror's drain near vbn, which is where the reference's mirror drain sits, so each tail carries its share whatever its tail node does. A plain diode reference in a first schematic trial, with the tail drains at 0.45 V to 0.65 V, left the tails 6% to 10% above their set current at tt.
 
-The row's tail gate sits only 75 mV above vss at ff with these sizes, so the mirror drains sit at about 3 U_T. There the current still depends on the drain voltage, and the reference's cascode, which runs at V_DS = V_GS, leaves its mirror drain a few millivolts below that of a saturated output cascode. That is the largest systematic error of the tails at ff.
+The row's tail gate sits only 75 mV above vss at ff with these sizes, so the mirror drains sit at about 3 U_T, where a unit's current still rises by about 0.5% per millivolt of drain voltage. The reference's cascode runs at V_DS = V_GS, only 53 mV at ff, and needs a few millivolts more gate voltage than a saturated output cascode. Every output's mirror drain then sits that much above vbn, which put the outputs 2% to 3.5% high at ff. Half of the reference units therefore carry a second cascode strip in parallel, which lowers vcn by about as much at ff. At ss, where the mirror drains sit at 5.5 U_T, the same step moves the outputs by only a few tenths of a percent.
 
 Circuit
 -------
@@ -19,7 +19,7 @@ The sizes are those of ``sizing.bias_design()`` and the tail chain of ``sizing.d
      - Units
      - Output
      - Set current at a 3.05 nA tail
-   * - Reference
+   * - Reference, 8 of its units with two cascode strips
      - 16
      - vcn (ibias in), vbn
      - 50.61 nA
@@ -77,9 +77,9 @@ Mirror primitive
 
 ``pleqo.primitives.mirror`` draws a cascode mirror from a ``MirrorSpec``: NMOS or PMOS, the unit width, the series gate lengths of a mirror unit and of a cascode unit, the branches with their unit counts and output nets, the two gate nets, the order and the number of row pairs. ``mirror.order`` gives the sequence of units without drawing. The interdigitated order spreads each branch's units evenly (A B A B, or A B B A B B for 1:2), and the centroid order makes the whole sequence a palindrome (A B B A), which allows one branch with an odd unit count, placed in the middle. The sequence is cut into rows of equal length, so in centroid order row k is the mirror image of the row counted from the top and every branch's centroid is the array's.
 
-Each row pair holds a mirror row with the cascode row above it. Each cascode unit stands on its mirror unit at the same x, with a Metal1 jumper across the row gap that joins the two. A branch whose mid net is a port (the reference's vbn) also has that net on tracks. Each row has one dummy unit at each end, tied to the source net. Column nets run on Metal2 tracks across each row and gate nets on a Metal2 track in the row's contact channel, and one Metal3 trunk at the left or right side joins each net's tracks over all rows and carries its pin to the top edge. A closed guard ring surrounds the mirror, ptap on the source net for NMOS, and ntap with NWell over the whole cell for PMOS. The cell and its circuit come from the one description, and the circuit has one device for every drawn gate, dummies included.
+Each row pair holds a mirror row with the cascode row above it. Each cascode unit stands on its mirror unit at the same x, with a Metal1 jumper across the row gap that joins the two. A branch whose mid net is a port (the reference's vbn) also has that net on tracks, and only such a branch may give each unit more than one cascode strip (``Branch.cascodes``), side by side above its mirror unit and joined through the tracks. Each row has one dummy unit at each end, tied to the source net. Column nets run on Metal2 tracks across each row and gate nets on a Metal2 track in the row's contact channel, and one Metal3 trunk at the left or right side joins each net's tracks over all rows and carries its pin to the top edge. A closed guard ring surrounds the mirror, ptap on the source net for NMOS, and ntap with NWell over the whole cell for PMOS. The cell and its circuit come from the one description, and the circuit has one device for every drawn gate, dummies included.
 
-The bias cell's mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, and is 225.2 um × 35.5 um with 208 transistors, of which 32 are dummy gates. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
+The bias cell's mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, with the plain and the doubled reference units as two branches on the same nets. It is 225.2 um × 35.5 um with 216 transistors, of which 32 are dummy gates. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
 
 Choice of the reference
 -----------------------
@@ -113,14 +113,26 @@ Schematic runs at 27 °C gave the tail errors below, each with the bias cell's 1
      - +1.8 to +2.3%
      - +0.2 to +0.3%
      - +0.8 to +1.1%
-   * - Stacked diode, one cascode and three mirror units, tail 2.7 um (built)
+   * - Stacked diode, one cascode and three mirror units, tail 2.7 um
      - -0.9 to -0.7%
      - -1.6 to -1.5%
      - +1.1 to +1.7%
      - -1.3 to -1.2%
      - -0.2 to +0.2%
 
-The two-cascode chain is about 0.5% better at ff but leaves 27 um² of mirror gate in the tail, which puts the row gain σ over its 3% budget. The built chain keeps the tail's 40.5 um² of mirror gate.
+The two-cascode chain is about 0.5% better at ff but leaves 27 um² of mirror gate in the tail, which puts the row gain σ over its 3% budget. The last chain keeps the tail's 40.5 um² of mirror gate, and its extracted bias testbench (revision da48593) still missed ±2% at ff_bcs: the tails read +3.19% and i_dis +3.43% at out = 0.9 V. Extra cascode strips in parallel with the reference's were then tried in the schematic bias testbench on eight schematic gm_cells, with i_dis read at out = 0.3 V and 0.9 V. The table gives the worst tail and the worst i_dis.
+
+==============  ===============  ===============  ===============  ===============  ===============
+Extra strips    tt               ss               ff               sf               fs
+==============  ===============  ===============  ===============  ===============  ===============
+0               -0.19, +1.01     -1.39, +0.36     +3.54, +3.50     -0.26, +0.56     +0.42, +1.82
+4               -0.63, +0.61     -1.58, -0.20     +2.61, +2.65     -0.54, +0.31     -0.26, +1.23
+8 (built)       -1.03, -0.74     -1.75, -0.40     +1.79, +1.89     -0.80, -0.56     -0.85, -0.81
+12              -1.41, -1.19     -1.91, -0.58     +1.06, -1.24     -1.05, -0.85     -1.40, -1.46
+16              -1.77, -1.60     -2.06, -0.76     +0.39, -2.03     -1.28, -1.12     -1.90, -2.06
+==============  ===============  ===============  ===============  ===============  ===============
+
+Eight extra strips, one on every other reference unit, give the smallest worst error of tails and i_dis together. The schematic figures include the gate current of the rows' steering switches described below.
 
 Results
 -------

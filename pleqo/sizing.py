@@ -122,13 +122,16 @@ class Bias:
     units on vcn above mirror units on vbn, unit_width wide.
 
     The reference branch carries ibias with its cascode gates and its mirror gates on their own drains
-    (vcn and vbn). The units are wider than the tail's so that i_dis comes to about 9.3 tail currents
-    with whole units; the narrow-width effect of that step also cancels part of the tail's error at
-    the slow corners.
+    (vcn and vbn). Its cascode runs at V_DS = V_GS and so needs more gate voltage than a saturated
+    output cascode, which puts every output's mirror drain above vbn where that matters most, at ff.
+    doubled_cascodes of its units therefore carry a second cascode strip, which lowers vcn by about
+    as much. The units are wider than the tail's so that i_dis comes to about 9.3 tail currents with
+    whole units.
     """
 
     unit_width: float = 2.8
     reference_units: int = 16
+    doubled_cascodes: int = 8
     discharge_units: int = 9
     pedestal_units: int = 9
     fold_units: int = 10
@@ -138,6 +141,9 @@ class Bias:
         for name in ("unit_width", "reference_units", "discharge_units", "pedestal_units", "fold_units", "rows"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+        if not 0 <= self.doubled_cascodes <= self.reference_units:
+            raise ValueError(f"doubled_cascodes must lie from 0 to the {self.reference_units} reference units, "
+                             f"not {self.doubled_cascodes}")
 
     def unit_current(self, row):
         """Current of one unit when a row's tail carries row.tail_current, scaled by width alone."""

@@ -29,6 +29,12 @@ def test_sizes_must_be_positive(field):
         replace(sizing.bias_design(), **{field: 0})
 
 
+@pytest.mark.parametrize("doubled", [-1, 17])
+def test_doubled_cascodes_within_the_reference(doubled):
+    with pytest.raises(ValueError, match="doubled_cascodes"):
+        replace(sizing.bias_design(), doubled_cascodes=doubled)
+
+
 def test_ports_labelled_in_the_top_cell(built):
     assert set(draw.labels(built.cell)) == set(bias.PORTS)
     assert set(draw.labels(built.cell).values()) == {"Metal3"}
@@ -42,14 +48,16 @@ def test_units_follow_the_tail_chain(built):
     transistors = [device for device in built.circuit.devices if device.kind == "nmos"]
     active = [device for device in transistors if {device.pins[t] for t in "dgs"} != {"vss"}]
 
-    # every unit: one cascode gate on vcn over three mirror gates on vbn, each 2.8 um x 5 um
-    assert len(active) == 4 * sum(units.values())
+    # every unit: a cascode gate on vcn over three mirror gates on vbn, each 2.8 um x 5 um, and a second
+    # cascode gate on the doubled reference units
+    doubled = sizes.doubled_cascodes
+    assert len(active) == 4 * sum(units.values()) + doubled
     assert {(device.params["w"], device.params["l"]) for device in active} == {(sizes.unit_width, row.tail_length)}
-    assert sum(device.pins["g"] == "vcn" for device in active) == sum(units.values())
+    assert sum(device.pins["g"] == "vcn" for device in active) == sum(units.values()) + doubled
     for name, (out, mid) in branches.items():
         outputs = [device for device in active
                    if device.pins["g"] == "vcn" and out in (device.pins["d"], device.pins["s"])]
-        assert len(outputs) == units[name]
+        assert len(outputs) == units[name] + (doubled if name == "ref" else 0)
         if mid:
             assert all({device.pins["d"], device.pins["s"]} == {out, mid} for device in outputs)
     assert len(transistors) - len(active) == 2 * sizes.rows * (3 + 1)

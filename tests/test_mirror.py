@@ -147,3 +147,41 @@ def test_centroid_order_shares_the_centroid():
 @pytest.mark.parametrize("kind", KINDS)
 def test_drc_clean(built, kind, tmp_path, kit_drc):
     assert kit_drc(built[kind].cell, tmp_path) == set()
+
+
+# a reference with doubled cascode strips
+
+def doubled(kind="nmos"):
+    branches = [mirror.Branch("ref", 2, out="vcn", mid="vbn", cascodes=2), mirror.Branch("out", 2, out="iout")]
+    return mirror.MirrorSpec("doubled_mirror", kind, 2.0, [1.0, 1.0, 1.0], [1.0], branches,
+                             gate="vbn", cascode="vcn", source=SOURCE[kind], order="centroid")
+
+
+def test_doubled_cascode_needs_its_own_mid_net():
+    with pytest.raises(ValueError, match="needs a mid net of its own"):
+        mirror.Branch("out", 2, out="iout", cascodes=2)
+
+
+def test_doubled_cascode_must_fit_above_its_unit():
+    branches = [mirror.Branch("ref", 1, out="vcn", mid="vbn", cascodes=2)]
+    spec = mirror.MirrorSpec("tight_mirror", "nmos", 2.0, [1.0], [1.0], branches, "vbn", "vcn", "vss")
+    with pytest.raises(ValueError, match="2 cascode strips of branch ref do not fit"):
+        mirror.size(spec)
+
+
+def test_doubled_cascode_drawn_and_checked(tmp_path, kit_drc):
+    layout = pdk.new_layout()
+    made = mirror.build(layout, doubled())
+    cascodes = [device for device in made.circuit.devices if device.kind == "nmos" and device.pins["g"] == "vcn"]
+    assert sorted({device.pins["d"], device.pins["s"]} == {"vbn", "vcn"} for device in cascodes) == \
+        [False, False] + [True] * 4
+    assert kit_drc(made.cell, tmp_path) == set()
+
+    top = layout.create_cell("doubled_top")
+    draw.place(top, made.cell, 1.0, 2.0)
+    path = tmp_path / "doubled.gds"
+    top.write(str(path))
+    result = check.check(str(path))
+    assert result.faults == []
+    # the doubled units stand at both ends, so the right end dummy must clear both strips
+    assert result.mirrors[0].rows == ["vbn iout iout vbn"]

@@ -23,8 +23,10 @@ def mirror_spec(bias, row, name="bias"):
     chain = row.tail_chain()
     lengths = [length for gate, _, length in chain if gate == "vbn"]
     cascode = [length for gate, _, length in chain if gate == "vcn"]
-    branches = [
-        mirror.Branch("ref", bias.reference_units, out="vcn", mid="vbn"),
+    plain = bias.reference_units - bias.doubled_cascodes
+    branches = [mirror.Branch(name, units, out="vcn", mid="vbn", cascodes=cascodes)
+                for name, units, cascodes in (("ref", plain, 1), ("refd", bias.doubled_cascodes, 2)) if units]
+    branches += [
         mirror.Branch("dis", bias.discharge_units, out="idis"),
         mirror.Branch("ped", bias.pedestal_units, out="iped"),
         mirror.Branch("fold", bias.fold_units, out="ifold"),

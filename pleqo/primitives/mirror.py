@@ -30,13 +30,15 @@ class Branch:
     """One device of the mirror: units strips in parallel, each a mirror unit under a cascode unit.
 
     Without a mid net of its own, each unit's mirror and cascode meet at a node of their own
-    (name_x0, name_x1, ...), which a Metal1 jumper joins across the row gap.
+    (name_x0, name_x1, ...), which a Metal1 jumper joins across the row gap. cascodes strips side
+    by side make each cascode unit stronger than one, and need a mid net of the branch's own.
     """
 
     name: str
     units: int
     out: str
     mid: str = None
+    cascodes: int = 1
 
     def __post_init__(self):
         if not self.name:
@@ -47,6 +49,11 @@ class Branch:
             self.mid = f"{self.name}_x"
         if self.out == self.mid:
             raise ValueError(f"branch {self.name}: out and mid are both {self.out}, which shorts the cascode")
+        if not isinstance(self.cascodes, int) or self.cascodes < 1:
+            raise ValueError(f"branch {self.name}: cascodes must be a whole number from 1, not {self.cascodes!r}")
+        if self.cascodes > 1 and self.internal:
+            raise ValueError(f"branch {self.name}: {self.cascodes} cascode strips reach their mid net on a track, "
+                             f"so the branch needs a mid net of its own")
 
     @property
     def internal(self):
@@ -182,6 +189,10 @@ def _plan(spec):
     trunks = {net: base + TRUNK_EDGE + index * TRUNK_PITCH for index, net in enumerate(nets[:half])}
     frame_left = max(trunks.values()) + TRUNK_CLEAR
     pitch = max(spans) + GAP
+    for branch in spec.branches:
+        if branch.cascodes * (spans[1] + GAP) - GAP > max(spans):
+            raise ValueError(f"mirror {spec.name}: {branch.cascodes} cascode strips of branch {branch.name} do not "
+                             f"fit above one mirror unit")
     first = frame_left + FRAME + FRAME_GAP + max(spans) + GAP
     units = [first + index * pitch for index in range(len(order(spec)[0]))]
     frame_right = units[-1] + 2 * max(spans) + GAP + FRAME_GAP
@@ -207,16 +218,17 @@ def size(spec):
 
 
 def _row(cell, circuit, spec, plan, y, side, lengths, gate, slots, dummies, local=()):
-    """One row of units (name, branch, columns) with a dummy at each end, added to dummies;
-    returns the placed units and the row's tracks."""
+    """One row of units (name, branch, columns, strips) with a dummy at each end, added to dummies;
+    returns the placed strips, the first strip of each unit and the row's tracks."""
     count = len(lengths)
     span = _span(spec, lengths)
     xs = plan["units"]
     frame_left, frame_right = plan["frames"]
     source, body = spec.source, spec.body
 
-    # end dummies, tied to the frames
-    for x, frame in ((xs[0] - GAP - span, frame_left + FRAME), (xs[-1] + span + GAP, frame_right)):
+    # end dummies, tied to the frames, the right one past every strip of the last unit
+    last = slots[-1][3] * (span + GAP)
+    for x, frame in ((xs[0] - GAP - span, frame_left + FRAME), (xs[-1] + last, frame_right)):
         name = f"dum{len(dummies) + 1}"
         stack = Stack(name, spec.kind, spec.width, lengths, [source] * count, [source] * (count + 1), body,
                       dummy=True)
@@ -226,11 +238,14 @@ def _row(cell, circuit, spec, plan, y, side, lengths, gate, slots, dummies, loca
         outer = placed.col_x(0) if frame < x else placed.col_x(count)
         draw.hwire(cell, "Metal1", min(outer, frame), max(outer, frame), y + spec.width / 2, 0.3)
 
-    units = []
-    for x, (name, branch, cols) in zip(xs, slots):
-        stack = Stack(name, spec.kind, spec.width, lengths, [gate] * count, cols, body)
-        circuit.include(stack.circuit(), name, {net: net for net in stack.circuit().ports})
-        units.append((branch, draw_stack(cell, stack, x, y, side)))
+    units, firsts = [], []
+    for x, (name, branch, cols, strips) in zip(xs, slots):
+        for strip in range(strips):
+            label = name if strip == 0 else f"{name}p{strip}"
+            stack = Stack(label, spec.kind, spec.width, lengths, [gate] * count, cols, body)
+            circuit.include(stack.circuit(), label, {net: net for net in stack.circuit().ports})
+            units.append((branch, draw_stack(cell, stack, x + strip * (span + GAP), y, side)))
+        firsts.append(units[-strips][1])
 
     # end columns on tracks across the row, the gate on a track in the channel
     nets = []
@@ -253,7 +268,7 @@ def _row(cell, circuit, spec, plan, y, side, lengths, gate, slots, dummies, loca
     if source in heights:
         for frame in plan["frames"]:
             draw.square(cell, "Via1", frame + FRAME / 2, heights[source], draw.VIA_SIZE)
-    return units, tracks
+    return units, firsts, tracks
 
 
 def build(layout, spec):
@@ -275,21 +290,21 @@ def build(layout, spec):
             # an internal mid net is one node for each unit and the cascode unit above it
             mid = f"{branch.mid}{index}" if branch.internal else branch.mid
             mirror_slots.append((lower, name, [mid] + [f"{lower}_{k}" for k in range(1, len(spec.lengths))]
-                                 + [spec.source]))
-            cascode_slots.append((upper, name, [mid]
-                                  + [f"{upper}_{k}" for k in range(1, len(spec.cascode_lengths))] + [branch.out]))
-        local = {mid for _, _, (mid, *_) in mirror_slots if mid not in _trunk_nets(spec)}
+                                 + [spec.source], 1))
+            cascode_slots.append((upper, name, [mid] + [f"{upper}_{k}" for k in range(1, len(spec.cascode_lengths))]
+                                  + [branch.out], branch.cascodes))
+        local = {mid for _, _, (mid, *_), _ in mirror_slots if mid not in _trunk_nets(spec)}
         pairs = []
         for row, side, lengths, gate, slots in ((2 * pair, -1, spec.lengths, spec.gate, mirror_slots),
                                                (2 * pair + 1, 1, spec.cascode_lengths, spec.cascode, cascode_slots)):
-            placed, found = _row(cell, circuit, spec, plan, plan["rows"][row], side, lengths, gate, slots, dummies,
-                                 local)
+            placed, firsts, found = _row(cell, circuit, spec, plan, plan["rows"][row], side, lengths, gate, slots,
+                                         dummies, local)
             units += [(name, row, stack) for name, stack in placed]
-            pairs.append(placed)
+            pairs.append(firsts)
             tracks += found
 
         # mid columns of each unit and the cascode unit above it, joined across the row gap
-        for (_, lower), (_, upper) in zip(*pairs):
+        for lower, upper in zip(*pairs):
             x = lower.col_x(0)
             draw.vwire(cell, "Metal1", x, lower.top - 0.1, upper.y + 0.1)
 
