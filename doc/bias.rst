@@ -5,7 +5,7 @@ The bias cell derives the column's currents from ibias, which the column sinks a
 
 Each unit of the mirror is cut like a row's tail chain (doc/transconductor.rst): three mirror gates of 5 um in series on vbn and one cascode gate of 5 um on vcn above them. The reference branch is a stacked diode. Its cascode gates sit on its own drain (vcn, where ibias enters) and its mirror gates on the node between mirror and cascode (vbn). A row's tail cascode, on vcn, then holds its mirror's drain near vbn, which is where the reference's mirror drain sits, so each tail carries its share whatever its tail node does. A plain diode reference in a first schematic trial, with the tail drains at 0.45 V to 0.65 V, left the tails 6% to 10% above their set current at tt.
 
-The row's tail gate sits only 75 mV above vss at ff with these sizes, so the mirror drains sit at about 3 U_T, where a unit's current still rises by about 0.5% per millivolt of drain voltage. The reference's cascode runs at V_DS = V_GS, only 53 mV at ff, and needs a few millivolts more gate voltage than a saturated output cascode. Every output's mirror drain then sits that much above vbn, which put the outputs 2% to 3.5% high at ff. Half of the reference units therefore carry a second cascode strip in parallel, which lowers vcn by about as much at ff. At ss, where the mirror drains sit at 5.5 U_T, the same step moves the outputs by only a few tenths of a percent.
+The row's tail gate sits only 75 mV above vss at ff with these sizes, so the mirror drains sit at about 3 U_T, where a unit's current still rises by about 0.5% per millivolt of drain voltage. The reference's cascode runs at V_DS = V_GS, only 53 mV at ff, and needs a few millivolts more gate voltage than a saturated output cascode. Every output's mirror drain then sits that much above vbn, which put the outputs 2% to 3.5% high at ff. Half of the reference units therefore carry a second cascode strip in parallel, which lowers vcn by 10 mV at ff_bcs in the extracted bias testbench. At ss, where the mirror drains sit at 5.5 U_T, the same step moves the outputs by only a few tenths of a percent.
 
 Circuit
 -------
@@ -137,26 +137,22 @@ Eight extra strips, one on every other reference unit, give the smallest worst e
 Results
 -------
 
-The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, and the fold output at 1.0 V. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision da48593, limited to 2 cores. DRC, LVS and RC extraction of the bias cell passed in the same run.
+The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, and the fold output at 1.0 V. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision 32a7463, limited to 2 cores. DRC, LVS and RC extraction of the bias cell passed in the same run.
 
 ======  ==========  ==========  ===============  ================  ==============  ==========
 Corner  vbn (mV)    vcn (mV)    Worst tail (%)   i_dis, i_ped (%)  i_dis change    i_fold (%)
 ======  ==========  ==========  ===============  ================  ==============  ==========
-tt      107.5       195.5       -0.27            +0.24 to +1.00    +0.76%          1.07
-ss_wcs  143.3       271.1       -1.41            +0.01 to +0.36    +0.35%          0.40
-ff_bcs  74.7        127.7       +3.19            +1.66 to +3.43    +1.74%          3.61
-sf_wcs  125.3       233.0       -0.41            +0.07 to +0.56    +0.48%          0.61
-fs_bcs  90.9        160.8       +0.36            +0.64 to +1.79    +1.14%          1.91
+tt      107.5       183.7       -1.11            -0.75 to +0.23    +0.99%          0.33
+ss_wcs  143.3       258.8       -1.77            -0.40 to +0.02    +0.42%          0.06
+ff_bcs  74.7        117.6       +1.44            -0.40 to +1.82    +2.23%          2.05
+sf_wcs  125.3       220.8       -0.95            -0.56 to +0.07    +0.64%          0.14
+fs_bcs  90.9        149.6       -0.90            -0.82 to +0.65    +1.49%          0.80
 ======  ==========  ==========  ===============  ================  ==============  ==========
 
-The i_dis and i_ped columns give the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells.
+The i_dis and i_ped column gives the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells. The tails, i_dis and i_ped hold ±2% at every corner, the own rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, with 0.2 points to spare at ss_wcs for the tails and at ff_bcs for i_dis.
 
-The tails meet ±2% at four corners and miss it at ff_bcs, where i_dis and i_ped miss it as well. These are the stretch rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, and their best figures stand in signoff/pending. Two causes were found in schematic runs of the same structure at ff:
+The tails read at ff_bcs include a current that is not the tail's. The two steering switches that connect a row to its summing nets have their gates at 0 V and their channels at 1.0 V, and at ff their gate current, 54 pA per row in a schematic probe, is drawn from the summing nets on top of the tail. That adds 1.8% to the row's current there. It is a common-mode current of a pulsed row.
 
-* The reference's cascode runs at V_DS = V_GS, which is only 53 mV at ff. It needs a few millivolts more gate voltage than a saturated output cascode, so each output's mirror drain sits about 5 mV above vbn, and at 75 mV a mirror unit's current still rises by about 0.5% per millivolt of drain voltage. A probe of the tail chain's own current gave +1.14% at ff and -1.6% at ss.
-* The two steering switches that connect a row to its summing nets have their gates at 0 V and their channels at 1.0 V. At ff their gate current, 54 pA per row, is drawn from the summing nets on top of the tail, which adds 1.8% to the row's current there. It is a common-mode current of a pulsed row.
+i_dis and i_ped rise by up to 2.2% from out = 0.3 V to 0.9 V at ff_bcs, through the output conductance of their single 5 um cascode unit. That slope acts during the discharge, so the discharge and pedestal cells need more output resistance than this sink gives, for example a second cascode. At out = 0.3 V, i_dis comes to 9.17 tail currents at ff_bcs, where the tails carry the switches' gate current, and to 9.34 to 9.46 at the other corners.
 
-i_dis and i_ped have neither the width step of the tails nor their gate leakage, and their single 5 um cascode unit lets them rise by up to 1.74% from out = 0.3 V to 0.9 V at ff. That slope acts during the discharge, so the discharge and pedestal cells of the subtractor issue need more output resistance than this sink gives. Over the corners i_dis comes to 9.20 (ff_bcs, with the tail's gate leakage) to 9.47 (ss_wcs) tail currents at out = 0.3 V.
-
-The row tail_mismatch samples the bias testbench 40 times at tt with signoff's fixed seeds and takes σ of the first row's tail error. The run gave 2.10%, against 1.97% from ``sizing.tail_error_sigma``. tests/test_sizing.py runs its own 40-sample Monte Carlo of the reference branch and one tail chain in schematic and holds the equation within a factor of 1.5 of it, and outside that factor when the equation is doubled or halved.
-
+The row tail_mismatch samples the bias testbench 40 times at tt with signoff's fixed seeds and takes σ of the first row's tail error. The run gave 1.69%, against 1.97% from ``sizing.tail_error_sigma``. tests/test_sizing.py runs its own 40-sample Monte Carlo of the reference branch and one tail chain in schematic and holds the equation within a factor of 1.5 of it, and outside that factor when the equation is doubled or halved.

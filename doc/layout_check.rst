@@ -65,7 +65,7 @@ Output
 
 The check prints every quad and ring it finds, then the worst centroid offset and one line per fault, as ``CELL: FAIL SUBCELL at (x, y) um: reason``, and ends each cell with ``pass`` or the number of faults. It exits with 1 when any cell fails. A file that is missing, unreadable, empty or holds more than one top cell ends the run for that file with one line and exit status 1, as does a gate without diffusion on its left and right. Cells placed as arrays are refused for the same reason.
 
-``make check-layout`` in the ``.ci/run`` on a clean clone of revision da48593 gave:
+``make check-layout`` in the ``.ci/run`` on a clean clone of revision 32a7463 gave:
 
 ==========  =============  ================  =======  ====================================
 Cell        Group          Centroid offset   Dummies  Rings
@@ -76,10 +76,10 @@ gm_cell     pair           0                 12
 gm_doublet  tail           0                 12       ptap on vss around 105 NMOS gates,
 gm_doublet  narrow         0                 12       ntap on vdd around 5 PMOS gates
 gm_doublet  wide           0                 12
-bias        mirror         within one pitch  16       ptap on vss around 208 NMOS gates
+bias        mirror         within one pitch  16       ptap on vss around 216 NMOS gates
 ==========  =============  ================  =======  ====================================
 
-The bias mirror's four row pairs read, by output net with the reference as vbn: vbn idis iped ifold vbn ifold idis iped vbn vbn ifold, then idis iped vbn ifold vbn idis iped vbn ifold vbn idis, then iped vbn ifold idis iped vbn ifold vbn idis iped vbn, and ifold vbn idis iped ifold vbn vbn idis iped ifold vbn.
+The bias mirror's four row pairs read, by output net with both reference branches as vbn: vbn vbn idis iped ifold ifold idis iped vbn vbn ifold, then idis iped vbn vbn ifold idis iped vbn vbn ifold idis, then iped vbn vbn ifold idis iped ifold vbn vbn idis iped, and ifold vbn vbn idis iped ifold vbn vbn idis iped ifold.
 
 Tests
 -----

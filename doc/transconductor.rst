@@ -295,23 +295,23 @@ Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tr
 Extracted results
 -----------------
 
-The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision da48593, limited to 2 cores, with RC extraction of every cell. DRC and LVS passed. The gm testbench (benches/gm.sp) takes vbn and vcn from the extracted bias cell with ibias = 50.6 nA, which sets each tail to its 3.05 nA (doc/bias.rst), and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with a 100 ns step and the default solver, on the same bias.
+The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision 32a7463, limited to 2 cores, with RC extraction of every cell. DRC and LVS passed. The gm testbench (benches/gm.sp) takes vbn and vcn from the extracted bias cell with ibias = 50.6 nA, which sets each tail to its 3.05 nA (doc/bias.rst), and sweeps w from -150 mV to +150 mV with vc on the weight common mode. The idle testbench (benches/idle.sp) compares the charge of a 16 T_u pulse at +100 mV weight after 320 T_u of idle with the same pulse from a settled row, with a 100 ns step and the default solver, on the same bias.
 
 ======  ====================  ===========  =========  =================
 Corner  gm.deviation_pct (%)  g0_ns (nS)   vbn (mV)   idle.loss_pct (%)
 ======  ====================  ===========  =========  =================
-tt      0.96                  14.21        107.5      0.187
-ss_wcs  0.39                  14.33        143.3      0.201
-ff_bcs  1.50                  14.46        74.7       0.172
-sf_wcs  0.29                  14.26        125.3      0.188
-fs_bcs  1.23                  14.28        90.9       0.183
+tt      0.95                  14.09        107.5      0.188
+ss_wcs  0.39                  14.28        143.3      0.202
+ff_bcs  1.48                  14.21        74.7       0.174
+sf_wcs  0.28                  14.18        125.3      0.189
+fs_bcs  1.21                  14.11        90.9       0.185
 ======  ====================  ===========  =========  =================
 
 ==================================  ===================================================
 Figure                              Value
 ==================================  ===================================================
-Worst-corner flatness               1.50% at ff_bcs, a margin of 13.5 points on the 15% row
-G_m(0) over the corners             14.21 nS to 14.46 nS, within +1.8% of tt
+Worst-corner flatness               1.48% at ff_bcs, a margin of 13.5 points on the 15% row
+G_m(0) over the corners             14.09 nS to 14.28 nS, within +1.4% of tt
 Cell width, height                  28.30 um, 39.40 um
 gm_cell.area_um2                    1115.0
 gm_cell.wiring_fF                   149.1
@@ -320,7 +320,7 @@ degeneration_one fault              50.8% to 54.8% deviation, caught by spec:gm_
 
 vbn is the bias cell's output in the bias testbench of the same run. The tail gate sits 75 mV above vss at ff_bcs, where the former tail of four parallel 2 um × 5 um units needed -2.7 mV. G_m(0) now follows the bias cell's tail current, which at ff_bcs includes the error of the bias described in doc/bias.rst. The row's currents are a few nanoamperes, so signoff/column8.toml sets abstol to 1 fA for every simulation.
 
-The settled pulse of the idle testbench carries 1.29 fC at tt (first_fc of the same run), against 14.2 nS × 0.1 V × 0.8 us = 1.14 fC from G_m(0) alone. The difference is the large-signal current at +100 mV, which lies above G_m(0) × 100 mV (1.456 nA, di_pos_na of the charge testbench), and the charge of the pwm edges described below. The idle loss of about 0.1% or less is near the resolution of the integrated charge. With KLU in place of the default solver, a copy of the deck gave 0.017% at tt on the extracted cell before the halo was added, and did not finish in 10 minutes on the extracted cell after it, whose devices differ only in order and position. The testbench therefore uses the default solver, which took about 2 s.
+The settled pulse of the idle testbench carries 1.28 fC at tt (first_fc of the same run), against 14.1 nS × 0.1 V × 0.8 us = 1.13 fC from G_m(0) alone. The difference is the large-signal current at +100 mV, which lies above G_m(0) × 100 mV (1.444 nA, di_pos_na of the charge testbench), and the charge of the pwm edges described below. The idle loss is about 0.1 points higher than with the former ideal vbn, which a row sees when its tail bias comes from a cell of finite impedance. It stays far below the 1% row. The idle loss of about 0.1% or less is near the resolution of the integrated charge. With KLU in place of the default solver, a copy of the deck gave 0.017% at tt on the extracted cell before the halo was added, and did not finish in 10 minutes on the extracted cell after it, whose devices differ only in order and position. The testbench therefore uses the default solver, which took about 2 s.
 
 Charge per code
 ---------------
@@ -332,14 +332,14 @@ The same sign-off run gave the errors below, at +100 mV for each code and over e
 ======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
 Corner  ΔI(+100) (nA)  d = 1   d = 2   d = 4   d = 16  d = 64  d = 255  error_counts (counts)  edge_fc (fC)
 ======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
-tt      1.456          0.0800  0.0799  0.0795  0.0763  0.0740  0.0734   0.0860                 0.1126
-ss_wcs  1.462          0.0837  0.0837  0.0792  0.0759  0.0736  0.0772   0.0902                 0.1204
-ff_bcs  1.485          0.0769  0.0768  0.0764  0.0732  0.0711  0.0704   0.0829                 0.1084
-sf_wcs  1.458          0.0794  0.0793  0.0788  0.0756  0.0733  0.0726   0.0855                 0.1115
-fs_bcs  1.465          0.0799  0.0794  0.0809  0.0776  0.0755  0.0781   0.0904                 0.1191
+tt      1.444          0.0800  0.0799  0.0795  0.0763  0.0741  0.0735   0.0860                 0.1126
+ss_wcs  1.457          0.0863  0.0862  0.0859  0.0826  0.0803  0.0798   0.0927                 0.1217
+ff_bcs  1.460          0.0769  0.0768  0.0764  0.0733  0.0712  0.0706   0.0829                 0.1084
+sf_wcs  1.450          0.0759  0.0769  0.0790  0.0758  0.0735  0.0738   0.0866                 0.1132
+fs_bcs  1.447          0.0824  0.0823  0.0818  0.0787  0.0765  0.0759   0.0882                 0.1157
 ======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
 
-At tt, 255 × 1.456 nA × 50 ns = 18.56 fC, and the error of 0.0734 counts at code 255 puts Q(255) 0.103 fC above it. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from the wiring, not from the switches. The schematic of the cell gives 0.0002 fC at tt (``signoff sim signoff/column8.toml charge --corner tt --schematic``), while the extracted netlist of the sign-off run on revision 41f8aea coupled pwm onto dn with 0.16 fF against 0.05 fF onto dp, and pwm_b onto dp with 0.12 fF against 0.04 fF onto dn, so the two edges leave unequal charge on the drains. A layout that routes pwm and pwm_b symmetrically past dp and dn should reduce it, which has not been tried. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.090 counts at fs_bcs, leaves the row with a margin of more than a factor of 10.
+At tt, 255 × 1.444 nA × 50 ns = 18.41 fC, and the error of 0.0735 counts at code 255 puts Q(255) 0.103 fC above it. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from the wiring, not from the switches. The schematic of the cell gives 0.0002 fC at tt (``signoff sim signoff/column8.toml charge --corner tt --schematic``), while the extracted netlist of the sign-off run on revision 41f8aea coupled pwm onto dn with 0.16 fF against 0.05 fF onto dp, and pwm_b onto dp with 0.12 fF against 0.04 fF onto dn, so the two edges leave unequal charge on the drains. A layout that routes pwm and pwm_b symmetrically past dp and dn should reduce it, which has not been tried. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.093 counts at ss_wcs, leaves the row with a margin of more than a factor of 10.
 
 Doublet
 -------

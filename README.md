@@ -59,4 +59,4 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 
 CI runs `bash .ci/run` with an empty HOME. The script installs the Python packages into build/ci-venv, runs `make test` with a limit of 60 minutes and prints signoff/pending. Its exit status is that of `make test`, or 1 when signoff/pending is missing.
 
-A whole run of `bash .ci/run` on a clean clone of da48593 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 31 minutes and ended in SIGNOFF OPEN with every open item on signoff/pending. Of that, pytest took 208 s and signoff's spec check, which runs the testbenches at the five corners and 40 mismatch samples of the bias testbench, took 1544 s. There, each run of the charge testbench on the extracted netlists took about 350 s, and each of the 45 runs of the bias testbench (5 corners and 40 samples) about 12 s.
+A whole run of `bash .ci/run` on a clean clone of 32a7463 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 28 minutes and ended in SIGNOFF OPEN with every open item on signoff/pending. Of that, pytest took 165 s and signoff's spec check, which runs the testbenches at the five corners and 40 mismatch samples of the bias testbench, took 1452 s. In the same check on da48593, each run of the charge testbench on the extracted netlists took about 350 s, and each of the 45 runs of the bias testbench (5 corners and 40 samples) about 12 s.
