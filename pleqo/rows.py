@@ -55,15 +55,21 @@ def add_chain(circuit, name, chain, drain, source="vss"):
                     s=nodes[index + 1], b="vss")
 
 
-def reference_chain(row, name="tail_reference"):
-    """A copy of the tail chain fed by a current into vcn, with every gate on its own drain: the
-    cascode units on vcn and the mirror units on vbn."""
-    chain = row.tail_chain()
+def reference_chain(row, bias=None, name="tail_reference"):
+    """Copies of the tail chain fed by a current into vcn, with every gate on its own drain: the
+    cascode units on vcn and the mirror units on vbn. Without bias one copy as wide as the tail,
+    with it the bias cell's reference branch, doubled cascodes included."""
+    units, doubled, width = (1, 0, None) if bias is None else (bias.reference_units, bias.doubled_cascodes,
+                                                                bias.unit_width)
+    chain = [(gate, width or unit_width, length) for gate, unit_width, length in row.tail_chain()]
+    top = [link for link in chain if link[0] == "vcn"]
+    bottom = [link for link in chain if link[0] == "vbn"]
     circuit = Circuit(name, ["vcn", "vbn", "vss"])
-    top = [unit for unit in chain if unit[0] == "vcn"]
-    bottom = [unit for unit in chain if unit[0] == "vbn"]
-    add_chain(circuit, "c", top, "vcn", "vbn")
-    add_chain(circuit, "m", bottom, "vbn")
+    for unit in range(units):
+        add_chain(circuit, f"c{unit}_", top, "vcn", "vbn")
+        if unit < doubled:
+            add_chain(circuit, f"d{unit}_", top, "vcn", "vbn")
+        add_chain(circuit, f"m{unit}_", bottom, "vbn")
     return circuit
 
 
@@ -283,11 +289,7 @@ def tail_monte_carlo(row, bias, samples=40, seed=spice.SEED, folder=None):
     """Relative error of a tail chain's current against its set value in samples copies of the
     bias cell's reference branch driving one tail, on mos_tt_mismatch, drain at the tail node."""
     currents = bias.currents(row)
-    wide = [(gate, bias.unit_width, length) for gate, _, length in row.tail_chain()]
-    reference = Circuit("reference", ["vcn", "vbn", "vss"])
-    for unit in range(bias.reference_units):
-        add_chain(reference, f"c{unit}_", [link for link in wide if link[0] == "vcn"], "vcn", "vbn")
-        add_chain(reference, f"m{unit}_", [link for link in wide if link[0] == "vbn"], "vbn")
+    reference = reference_chain(row, bias, name="reference")
     tail = Circuit("tail", ["ta", "vbn", "vcn", "vss"])
     add_chain(tail, "t", row.tail_chain(), "ta")
 

@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 
 from . import cli, rows, spice
+from .circuit import Circuit
 from .report import table
 
 BOLTZMANN = 1.380649e-23
@@ -242,10 +243,8 @@ def device_probe(row, source, tail_node, corner="tt", folder=None):
     pair = f"sg13_lv_nmos w={row.pair_width}u l={row.pair_length}u ng=1 m={row.units}"
     degeneration = f"sg13_lv_nmos w={row.degeneration_width}u l={row.degeneration_length}u ng=1 m={row.units}"
     tail_current = row.tail_current / row.tail_count
-    mirror = [(width, length) for gate, width, length in row.tail_chain() if gate == "vbn"]
-    nodes = ["d_t"] + [f"t_{index}" for index in range(1, len(mirror))] + ["0"]
-    tail = [f"xtail_{index} {nodes[index]} g_t {nodes[index + 1]} 0 sg13_lv_nmos w={width}u l={length}u ng=1 m=1"
-            for index, (width, length) in enumerate(mirror)]
+    tail = Circuit("probe_tail", ["d", "vbn", "vss"])
+    rows.add_chain(tail, "t", [link for link in row.tail_chain() if link[0] == "vbn"], "d")
     frequency = 1e3
     omega = 2 * math.pi * frequency
     lines = [
@@ -273,7 +272,8 @@ def device_probe(row, source, tail_node, corner="tt", folder=None):
         f"xdegeneration_e d_e g_e s_e 0 {degeneration}",
         "vgate_t g_t 0 0",
         f"vdrain_t d_t 0 {tail_node:.6g}",
-        *tail,
+        tail.spice().rstrip(),
+        "xtail d_t g_t 0 probe_tail",
         ".control",
         "op",
         "let pair_current = -i(vdrain_a)",

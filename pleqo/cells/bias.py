@@ -5,7 +5,6 @@ from ..circuit import Circuit
 from ..primitives import mirror
 
 PORTS = ["vss", "vbn", "vcn", "idis", "iped", "ifold"]
-METALS = ("Metal1", "Metal2", "Metal3")
 
 
 @dataclass
@@ -45,21 +44,10 @@ def build(layout, bias=None, row=None, name="bias"):
     circuit.include(built.circuit, "mirror", {net: net for net in built.circuit.ports})
 
     # ports again in the top cell, where signoff and the column look for them
-    found = set()
-    for metal in METALS:
-        pins = draw.region(built.cell, metal + ".pin", recursive=False)
-        for shape in built.cell.shapes(draw.index(built.cell, metal + ".text")).each():
-            text = shape.text
-            if text.string not in PORTS:
-                continue
-            for box in pins.each():
-                if box.bbox().contains(text.trans.disp):
-                    cell.shapes(draw.index(cell, metal + ".pin")).insert(box)
-                    cell.shapes(draw.index(cell, metal + ".text")).insert(text)
-                    found.add(text.string)
-                    break
-    missing = set(PORTS) - found
+    missing = set(PORTS) - set(built.pins)
     if missing:
-        raise ValueError(f"{name}: the mirror labels no pin for {', '.join(sorted(missing))}")
+        raise ValueError(f"{name}: the mirror has no pin for {', '.join(sorted(missing))}")
+    for net in PORTS:
+        draw.pin(cell, net, "Metal3", *built.pins[net])
     box = cell.dbbox()
     return BiasCell(layout, cell, circuit, box.width(), box.height(), built)

@@ -318,8 +318,8 @@ def check_quad(result, name, origin, members, islands, local):
         devices = [device_name(first), device_name(second)]
     else:
         gates = sorted({gate.net for unit in units for gate in unit.gates if not gate.net.startswith("$")})
-        first = min(units, key=lambda unit: (unit.box.bottom, unit.box.left))
-        devices = [f"chain {'-'.join(gates) or 'unlabelled'} at {point(first.box)}"]
+        lowest = min(units, key=lambda unit: (unit.box.bottom, unit.box.left))
+        devices = [f"chain {'-'.join(gates) or 'unlabelled'} at {point(lowest.box)}"]
     if offset > CENTROID_LIMIT:
         result.fail(name, origin, f"off-centroid: {device_name(first)} and {device_name(second)} "
                                   f"centroids {offset:.4f} um apart, limit {CENTROID_LIMIT:.5f} um")

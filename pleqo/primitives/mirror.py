@@ -108,7 +108,8 @@ class MirrorSpec:
 @dataclass
 class Mirror:
     """A built mirror. units holds (branch name, row, placed stack) for every active unit, where
-    row 2k is the mirror row of pair k and 2k + 1 its cascode row, counted from the bottom."""
+    row 2k is the mirror row of pair k and 2k + 1 its cascode row, counted from the bottom. pins
+    maps each port to its Metal3 pin box (x1, y1, x2, y2)."""
 
     spec: MirrorSpec
     cell: object
@@ -117,6 +118,7 @@ class Mirror:
     height: float
     rows: list
     units: list
+    pins: dict
 
 
 def _spread(counts):
@@ -317,6 +319,7 @@ def build(layout, spec):
     # One trunk per net, its pin at the top edge of the cell. The Via2 cuts have no pads, because
     # draw.via2's 0.32 um pads would come within 0.19 um of the next track (Mn.b is 0.21 um).
     shortest = tech.rule("Mn_d") / draw.WIRE["Metal3"]
+    pins = {}
     for net, x in plan["trunks"].items():
         ys = sorted(y for name, y in tracks if name == net)
         bottom = ys[0] - END
@@ -325,7 +328,8 @@ def build(layout, spec):
         for y in ys:
             draw.square(cell, "Via2", x, y, draw.VIA_SIZE)
         if net in circuit.ports:
-            draw.pin(cell, net, "Metal3", x - 0.1, top - PIN, x + 0.1, top)
+            pins[net] = (x - 0.1, top - PIN, x + 0.1, top)
+            draw.pin(cell, net, "Metal3", *pins[net])
 
     if spec.ring:
         kind = TAPS[spec.kind][0]
@@ -334,4 +338,4 @@ def build(layout, spec):
         circuit.include(ring.circuit, kind[:4], {spec.source: spec.source, spec.body: spec.body})
     if spec.kind == "pmos":
         draw.box(cell, "NWell", 0, 0, plan["width"], plan["height"])
-    return Mirror(spec, cell, circuit, plan["width"], plan["height"], rows, units)
+    return Mirror(spec, cell, circuit, plan["width"], plan["height"], rows, units, pins)
