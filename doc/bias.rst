@@ -38,7 +38,7 @@ The sizes are those of ``sizing.bias_design()`` and the tail chain of ``sizing.d
 
 The units are 2.8 um wide against the tail's 2.7 um. With whole units, i_dis then comes to 9.33 tail currents, close to the 9.28 that the plan's 28.3 nA gives at a 3.05 nA tail. In schematic runs the same 4% step in width also moved the tails by about -1.5% at ss and -1.1% at ff against the reference, which centres their error over the corners. The set currents in the table scale the tail current by width alone.
 
-The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.47% with the tail chain's n of 1.238, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 1.97%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``). Both figures are from ``python3 -m pleqo.sizing`` on revision da48593, whose own 40-sample Monte Carlo of the reference and one tail gave 1.78%.
+The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.47% with the tail chain's n of 1.238, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 1.97%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``). Both figures are from ``python3 -m pleqo.sizing`` on revision 54dfaf9, whose own 40-sample Monte Carlo of the reference branch, doubled cascodes included, and one tail gave 1.64%.
 
 The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage, and the gate voltage of the fold cascodes, are drawn with the subtractor, whose fold and cascode units they must match.
 

@@ -254,7 +254,7 @@ The row G_m follows from the output span, the integration capacitor, the count p
 
    G_m = \frac{500\ \mathrm{mV} \times 634\ \mathrm{fF}}{408\ \mathrm{V\,counts} \times 50\ \mathrm{ns}} = 15.54\ \mathrm{nS}.
 
-``python3 -m pleqo.sizing`` prints the equations' figures beside a simulation of the schematic row at tt with an ideal tail of 3.05 nA. n and L_eff come from single devices biased at the row's node voltages. The table is from a run on revision da48593.
+``python3 -m pleqo.sizing`` prints the equations' figures beside a simulation of the schematic row at tt with an ideal tail of 3.05 nA. n and L_eff come from single devices biased at the row's node voltages. The table is from a run on revision 54dfaf9.
 
 ============================================  ============  ================
 Quantity                                      Equation      Simulation
@@ -273,7 +273,7 @@ Offset σ with the tail chain                  2.89 mV       3.26 mV
 G_m(0) σ, ideal tail                          1.88%         1.89%
 Tail σ(ΔI/I)                                  1.91%
 Bias reference σ(ΔI/I)                        0.47%
-Tail against its set value, σ                 1.97%         1.78%
+Tail against its set value, σ                 1.97%         1.64%
 Row gain σ with the tail chain                2.69%         1.85%
 +FS error from the offset, 8 rows             0.51% of FS   0.58% of FS
 +FS error from the row gain, 8 rows           0.47% of FS   0.33% of FS
