@@ -2,13 +2,15 @@
 
 vvdd vdd 0 {vdd}
 iref vdd vcn 50.6n
-xbias 0 vbn vcn idis iped ifold bias
+xbias vdd 0 vbn vcn vcp idis iped ifold ihold bias
 
-* discharge and pedestal outputs swept over the out range, fold output near the summing nets
+* discharge and pedestal outputs swept over the out range, fold output near the summing nets,
+* hold output near the dump holder's level
 vout out 0 0.3
 vdis out idis 0
 vped out iped 0
 vfold ifold 0 1.0
+vhold ihold 0 0.7
 
 * eight rows steered to their own summing sources, weights at the common mode
 vcm cm 0 0.7
@@ -53,12 +55,14 @@ let tail7 = -i(vp7) - i(vn7)
 let discharge = i(vdis)
 let pedestal = i(vped)
 let fold = -i(vfold)
+let hold = -i(vhold)
 let vbn = v(vbn)
 let vcn = v(vcn)
+let vcp = v(vcp)
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata bias_currents.txt out tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 discharge pedestal fold vbn vcn
+wrdata bias_currents.txt out tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 discharge pedestal fold hold vbn vcn vcp
 .endc
 
 .end

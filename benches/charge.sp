@@ -13,10 +13,11 @@ vdump dump 0 1.0
 
 * tail bias from the bias cell, its other outputs held near their working levels
 iref vdd vcn 50.6n
-xbias 0 vbn vcn idis iped ifold bias
+xbias vdd 0 vbn vcn vcp idis iped ifold ihold bias
 vdis idis 0 0.6
 vped iped 0 0.6
 vfold ifold 0 1.0
+vhold ihold 0 0.7
 
 * The operating points take the dc level (row on the sums). The transient runs a warm-up conversion
 * at code 255, then codes 1, 2, 4, 16, 64 and 255, each 592 T_u long. Every edge and both ends of

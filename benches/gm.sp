@@ -15,10 +15,11 @@ vdump dump 0 1.0
 
 * tail bias from the bias cell, its other outputs held near their working levels
 iref vdd vcn 50.6n
-xbias 0 vbn vcn idis iped ifold bias
+xbias vdd 0 vbn vcn vcp idis iped ifold ihold bias
 vdis idis 0 0.6
 vped iped 0 0.6
 vfold ifold 0 1.0
+vhold ihold 0 0.7
 
 * vc sits on cm itself. A separate source would put any difference to the weight common mode
 * straight into G_m (about 2.3 % per mV).

@@ -12,10 +12,11 @@ vdump dump 0 1.0
 
 * tail bias from the bias cell, its other outputs held near their working levels
 iref vdd vcn 50.6n
-xbias 0 vbn vcn idis iped ifold bias
+xbias vdd 0 vbn vcn vcp idis iped ifold ihold bias
 vdis idis 0 0.6
 vped iped 0 0.6
 vfold ifold 0 1.0
+vhold ihold 0 0.7
 
 * a 16 T_u pulse at 800 ns from a settled row, and the same pulse again after 320 T_u idle.
 * Every edge and every measuring instant is a corner of the pwl, so the 100 ns step lands on them.

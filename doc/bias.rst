@@ -1,7 +1,7 @@
 Bias and cascode mirror
 =======================
 
-The bias cell derives the column's currents from ibias, which the column sinks at vcn. Every current is an NMOS cascode sink mirrored from one reference branch, so an error of the reference moves the tails, i_dis and i_ped together and cancels in the count. The cell is one cascode mirror drawn by the mirror primitive inside a ptap ring on vss.
+The bias cell derives the column's currents and cascode gate voltages from ibias, which the column sinks at vcn. Every current is an NMOS cascode sink mirrored from one reference branch, so an error of the reference moves the tails, i_dis and i_ped together and cancels in the count. The column currents come from one cascode mirror drawn by the mirror primitive inside a ptap ring on vss. A second, smaller mirror on the same gates sinks the dump holder's hold current and the current of the vcp diode, a PMOS in an ntap ring beside it.
 
 Each unit of the mirror is cut like a row's tail chain (doc/transconductor.rst): three mirror gates of 5 um in series on vbn and one cascode gate of 5 um on vcn above them. The reference branch is a stacked diode. Its cascode gates sit on its own drain (vcn, where ibias enters) and its mirror gates on the node between mirror and cascode (vbn). A row's tail cascode, on vcn, then holds its mirror's drain near vbn, which is where the reference's mirror drain sits, so each tail carries its share whatever its tail node does. A plain diode reference in a first schematic trial, with the tail drains at 0.45 V to 0.65 V, left the tails 6% to 10% above their set current at tt.
 
@@ -35,12 +35,22 @@ The sizes are those of ``sizing.bias_design()`` and the tail chain of ``sizing.d
      - 10
      - ifold
      - 31.63 nA
+   * - Hold, side mirror
+     - 8
+     - ihold
+     - 25.30 nA
+   * - vcp diode, side mirror
+     - 4
+     - vcp
+     - 12.65 nA
 
 The units are 2.8 um wide against the tail's 2.7 um. With whole units, i_dis then comes to 9.33 tail currents, close to the 9.28 that the plan's 28.3 nA gives at a 3.05 nA tail. In schematic runs the same 4% step in width also moved the tails by about -1.5% at ss and -1.1% at ff against the reference, which centres their error over the corners. The set currents in the table scale the tail current by width alone.
 
 The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.47% with the tail chain's n of 1.238, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 1.97%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``). Both figures are from ``python3 -m pleqo.sizing`` on revision 54dfaf9, whose own 40-sample Monte Carlo of the reference branch, doubled cascodes included, and one tail gave 1.64%.
 
-The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage, and the gate voltage of the fold cascodes, are drawn with the subtractor, whose fold and cascode units they must match.
+The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage is drawn with the subtractor, among the fold sources it must match. The gate voltage of the subtractor mirror's NMOS cascodes is not made yet. vcn, at 0.12 V to 0.26 V over the corners, is too low for a mirror at 13 nA to 32 nA, and that gate is sized together with the mirror.
+
+vcp, the gate of the summing nets' PMOS cascodes and of the dump holder's sense device, is a diode of one 0.3 um wide PMOS strip with four 10 um gates in series, on 4 units of the side mirror (12.65 nA). Its long gate puts vcp about 0.2 V further below vdd than a 4 um / 1 um cascode unit needs at the summing nets' current, so a summing net, one cascode V_SG above vcp, sits near 1.0 V and its fold source keeps about 0.2 V of drain voltage. In a schematic trial with the plan's fold sources and cascode units, the summing nets came to 0.98 V to 1.03 V over the five corners with 0 to 20 nA drawn from them. The hold output, 8 units (25.30 nA), biases the dump holder (doc/dump_holder.rst).
 
 Ports
 -----
@@ -51,6 +61,9 @@ Ports
    * - Port
      - Kind
      - Description
+   * - vdd
+     - supply
+     - 1.2 V, the ntap ring of the vcp diode
    * - vss
      - supply
      - Ground, the ptap ring
@@ -69,8 +82,14 @@ Ports
    * - ifold
      - analog output
      - i_fold, sunk from the subtractor's PMOS fold diode
+   * - ihold
+     - analog output
+     - Hold current, sunk from the dump holder
+   * - vcp
+     - analog output
+     - Gate voltage of the summing nets' PMOS cascodes and of the dump holder's sense device
 
-Every port is a Metal3 pin at the top edge of the cell.
+vdd is a Metal1 pin on the ntap ring. Every other port is a Metal3 pin, at the top edge of the main mirror, of the side mirror (ihold), or on the Metal3 above the side mirror that carries vcp into the diode's ring.
 
 Mirror primitive
 ----------------
@@ -79,7 +98,7 @@ Mirror primitive
 
 Each row pair holds a mirror row with the cascode row above it. Each cascode unit stands on its mirror unit at the same x, with a Metal1 jumper across the row gap that joins the two. A branch whose mid net is a port (the reference's vbn) also has that net on tracks, and only such a branch may give each unit more than one cascode strip (``Branch.cascodes``), side by side above its mirror unit and joined through the tracks. Each row has one dummy unit at each end, tied to the source net. Column nets run on Metal2 tracks across each row and gate nets on a Metal2 track in the row's contact channel, and one Metal3 trunk at the left or right side joins each net's tracks over all rows and carries its pin to the top edge. A closed guard ring surrounds the mirror, ptap on the source net for NMOS, and ntap with NWell over the whole cell for PMOS. The cell and its circuit come from the one description, and the circuit has one device for every drawn gate, dummies included.
 
-The bias cell's mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, with the plain and the doubled reference units as two branches on the same nets. It is 225.2 um × 35.5 um with 216 transistors, of which 32 are dummy gates. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
+The bias cell's main mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, with the plain and the doubled reference units as two branches on the same nets. It is 225.2 um × 35.5 um with 216 transistors, of which 32 are dummy gates. The hold and vcp sinks sit in a side mirror of 4 row pairs of 3 units, because seven output nets do not fit the tracks of a 2.8 um row. Its gate, cascode gate and source nets reach the main mirror's trunks on Metal2 above the main mirror. With the vcp diode, the bias cell is 363.9 um × 37.4 um with 300 transistors. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
 
 Choice of the reference
 -----------------------

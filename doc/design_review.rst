@@ -34,7 +34,7 @@ Round 1
      - Gating the tail alone lost the charge of the tail drain and the source node at every pulse, so small codes read short.
      - major
      - The drain currents are steered into the summing nets only during the pulse and into a dump otherwise. The tail conducts all the time (second review, case 1).
-     - benches/idle.sp with its own row idle_loss (figure idle.loss_pct), and benches/charge.sp with its own row charge_per_code (figure charge.error_counts), which measures the charge of codes 1, 2, 4, 16, 64 and 255 at +100 mV, 0 and -100 mV on the extracted gm_cell, each conversion after a complete one. The largest error was 0.089 counts (ss_wcs) in ``signoff run signoff/column8.toml`` on revision 41f8aea. The single-row code vectors of the column are held by column8:spec:rms_error.
+     - benches/idle.sp with its own row idle_loss (figure idle.loss_pct), and benches/charge.sp with its own row charge_per_code (figure charge.error_counts), which measures the charge of codes 1, 2, 4, 16, 64 and 255 at +100 mV, 0 and -100 mV on the extracted gm_cell, each conversion after a complete one. The largest error was 0.089 counts (ss_wcs) in ``signoff run signoff/column8.toml`` on revision 41f8aea. The single-row code vectors of the column are held by column8:spec:rms_error. benches/dump.sp with its own row dump_hold (figure dump.offset_mv) holds the dump within 10 mV of the summing nets with zero to eight rows dumped at zero weight (doc/dump_holder.rst).
    * - R5
      - A 140 um² mirror device gives τ = 2.3 us at 6.2 nA, so the -FS vector trips with charge still missing.
      - major

@@ -80,6 +80,15 @@ class Circuit:
             self.add(device.kind, f"{prefix}_{device.name}", device.params,
                      **{t: net(n) for t, n in device.pins.items()})
 
+    def join(self, net, into):
+        """Renames net to into on every device, for two inner nets that the layout makes one."""
+        if net in self.ports:
+            raise CircuitError(f"{self.name}: {net} is a port and cannot be joined into {into}")
+        if net not in self.nets():
+            raise CircuitError(f"{self.name}: no net {net} to join into {into}")
+        for device in self.devices:
+            device.pins = {terminal: into if name == net else name for terminal, name in device.pins.items()}
+
     def nets(self):
         seen = []
         for device in self.devices:

@@ -32,6 +32,10 @@ CHARGE_COLUMNS = ("time", "w", "pwm", "q_p", "q_n", "q_dump")
 # bias bench: rows it drives
 BIAS_ROWS = 8
 
+# dump bench: rows it steers onto the summing nets, from none to all
+DUMP_ROWS = 8
+DUMP_COLUMNS = ("k", "idump", "dump", "sum_p", "sum_n")
+
 # slack of a pwl corner among the time points, and of a pulse width in T_u
 TIME_SLACK = 5e-12
 CODE_SLACK = 0.01
@@ -254,6 +258,7 @@ class BiasErrors:
     discharge: np.ndarray
     pedestal: np.ndarray
     fold: np.ndarray
+    hold: np.ndarray
 
     @staticmethod
     def worst(errors):
@@ -271,7 +276,7 @@ class BiasErrors:
 def bias_errors(path, rows=BIAS_ROWS, bias=None, row=None):
     """Errors of the bias testbench's currents against the set values of sizing.Bias."""
     currents = (bias or sizing.bias_design()).currents(row or sizing.design())
-    names = ["out"] + [f"tail{index}" for index in range(rows)] + ["discharge", "pedestal", "fold"]
+    names = ["out"] + [f"tail{index}" for index in range(rows)] + ["discharge", "pedestal", "fold", "hold"]
     found = read_columns(path, names)
     out = found["out"]
     if out.size < 2 or not np.all(np.diff(out) > 0):
@@ -284,7 +289,8 @@ def bias_errors(path, rows=BIAS_ROWS, bias=None, row=None):
         return found[name] / currents[key] - 1
 
     tails = np.column_stack([error(f"tail{index}", "tail") for index in range(rows)])
-    return BiasErrors(tails, error("discharge", "discharge"), error("pedestal", "pedestal"), error("fold", "fold"))
+    outputs = (error(name, name) for name in ("discharge", "pedestal", "fold", "hold"))
+    return BiasErrors(tails, *outputs)
 
 
 def print_bias(result):
@@ -294,8 +300,80 @@ def print_bias(result):
     print(f"tail_worst_pct = {tail * 100:.4f}")
     print(f"tail_mean_pct = {float(np.mean(result.tails[0])) * 100:.4f}")
     print(f"tail0_pct = {result.tails[0, 0] * 100:.4f}")
-    for name in ("discharge", "pedestal", "fold"):
+    for name in ("discharge", "pedestal", "fold", "hold"):
         print(f"{name}_error_pct = {abs(result.worst(getattr(result, name))) * 100:.4f}")
+
+
+@dataclass(frozen=True)
+class DumpLevels:
+    """Dump voltage against both summing nets at each count of rows steered onto them."""
+
+    rows_on: np.ndarray
+    idump: np.ndarray
+    offset_p: np.ndarray
+    offset_n: np.ndarray
+
+    def offset(self, point):
+        """dump - sum of larger magnitude at one point, sum_p on a tie."""
+        return float(max(self.offset_p[point], self.offset_n[point], key=abs))
+
+    @property
+    def worst(self):
+        """(rows on, "p" or "n", dump - sum) of the largest offset, the earlier point and then sum_p on a tie."""
+        offsets = np.column_stack([self.offset_p, self.offset_n])
+        point, net = divmod(int(np.argmax(np.abs(offsets))), 2)
+        return int(round(self.rows_on[point])), "pn"[net], float(offsets[point, net])
+
+
+def dump_levels(path, rows=DUMP_ROWS, row=None):
+    """Offsets of the dump net from the summing nets over the dump-holder testbench's sweep."""
+    tail = (row or sizing.design()).tail_current
+    found = read_columns(path, DUMP_COLUMNS)
+    rows_on = found["k"]
+
+    # a row is half switched between whole k, so only whole k are column states
+    listed = " ".join(f"{value:g}" for value in rows_on[:12]) + (" ..." if rows_on.size > 12 else "")
+    if (rows_on.size < 2 or np.any(np.diff(rows_on) <= 0) or abs(rows_on[0]) > SLACK
+            or abs(rows_on[-1] - rows) > SLACK):
+        raise MeasureError(f"{path}: k must rise from 0 to {rows}, not {listed or 'empty'}")
+    whole = np.abs(rows_on - np.round(rows_on)) <= SLACK
+    if not np.array_equal(np.round(rows_on[whole]), np.arange(rows + 1, dtype=float)):
+        raise MeasureError(f"{path}: k must pass every whole value from 0 to {rows}, not {listed}")
+    rows_on, idump = np.round(rows_on[whole]), found["idump"][whole]
+
+    # current the rows sink from dump
+    for count, current in zip(rows_on[:-1], idump[:-1]):
+        if current <= 0:
+            raise MeasureError(f"{path}: idump is {current * 1e9:.4g} nA at k = {count:.0f}, "
+                               f"the rows must sink current from dump")
+    steps = np.diff(idump)
+    if np.any(steps >= 0):
+        count = int(np.argmax(steps >= 0))
+        raise MeasureError(f"{path}: idump does not fall from k = {count} to k = {count + 1} "
+                           f"({idump[count] * 1e9:.4g} nA to {idump[count + 1] * 1e9:.4g} nA)")
+
+    # every row dumped at k = 0 and none at k = rows
+    largest = float(np.max(idump))
+    if largest < (rows - 0.5) * tail:
+        raise MeasureError(f"{path}: idump reaches only {largest / tail:.3g} tails ({largest * 1e9:.4g} nA), "
+                           f"the sweep never dumped every row")
+    if abs(idump[-1]) >= 0.5 * tail:
+        raise MeasureError(f"{path}: idump is {idump[-1] * 1e9:.4g} nA at k = {rows}, "
+                           f"it must stay below half a tail ({0.5 * tail * 1e9:.4g} nA)")
+
+    dump = found["dump"][whole]
+    return DumpLevels(rows_on, idump, dump - found["sum_p"][whole], dump - found["sum_n"][whole])
+
+
+def print_dump(result):
+    rows_on, net, offset = result.worst
+    print(f"offset_mv = {abs(offset) * 1e3:.4f}")
+    print(f"offset_signed_mv = {offset * 1e3:.4f}")
+    print(f"worst_rows_on = {rows_on}")
+    print(f"worst_net_p = {int(net == 'p')}")
+    print(f"dump_na_max = {float(np.max(result.idump)) * 1e9:.4f}")
+    print(f"offset_empty_mv = {result.offset(0) * 1e3:.4f}")
+    print(f"offset_full_mv = {result.offset(-1) * 1e3:.4f}")
 
 
 def print_gm(result):
@@ -325,8 +403,11 @@ def main(argv=None):
     command.add_argument("sweep", help="wrdata file with the columns w, isum_p and isum_n")
     command = commands.add_parser("charge", help="charge per code from the charge testbench")
     command.add_argument("folder", help="run folder holding charge_steady.txt and charge_<weight in mV>.txt")
-    command = commands.add_parser("bias", help="tail, discharge, pedestal and fold errors from the bias testbench")
-    command.add_argument("currents", help="wrdata file with out, tail0 to tail7, discharge, pedestal and fold")
+    command = commands.add_parser("bias",
+                                  help="tail, discharge, pedestal, fold and hold errors from the bias testbench")
+    command.add_argument("currents", help="wrdata file with out, tail0 to tail7, discharge, pedestal, fold and hold")
+    command = commands.add_parser("dump", help="dump voltage against the summing nets from the dump-holder testbench")
+    command.add_argument("levels", help="wrdata file with k, idump, dump, sum_p and sum_n")
     args = parser.parse_args(argv)
 
     try:
@@ -334,6 +415,8 @@ def main(argv=None):
             print_gm(gm_file(args.sweep))
         elif args.command == "bias":
             print_bias(bias_errors(args.currents))
+        elif args.command == "dump":
+            print_dump(dump_levels(args.levels))
         else:
             print_charge(charge_folder(args.folder))
     except MeasureError as error:

@@ -128,6 +128,12 @@ class Bias:
     doubled_cascodes of its units therefore carry a second cascode strip, which lowers vcn by about
     as much. The units are wider than the tail's so that i_dis comes to about 9.3 tail currents with
     whole units.
+
+    vcp, the gate of the summing nets' PMOS cascodes, is a PMOS diode of level_width by the sum of
+    level_lengths on level_units of the mirror's current. Its long gate puts it about 0.2 V further
+    from vdd than a cascode unit at the summing nets' current, so the summing nets sit near 1 V.
+    hold_units sink the dump holder's sense current. Both sit in a mirror of their own, side_rows row
+    pairs high.
     """
 
     unit_width: float = 2.8
@@ -136,10 +142,16 @@ class Bias:
     discharge_units: int = 9
     pedestal_units: int = 9
     fold_units: int = 10
+    hold_units: int = 8
+    level_units: int = 4
+    level_width: float = 0.3
+    level_lengths: tuple = (10.0, 10.0, 10.0, 10.0)
     rows: int = 4
+    side_rows: int = 4
 
     def __post_init__(self):
-        for name in ("unit_width", "reference_units", "discharge_units", "pedestal_units", "fold_units", "rows"):
+        for name in ("unit_width", "reference_units", "discharge_units", "pedestal_units", "fold_units",
+                     "hold_units", "level_units", "level_width", "rows", "side_rows"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
         if not 0 <= self.doubled_cascodes <= self.reference_units:
@@ -155,11 +167,36 @@ class Bias:
         unit = self.unit_current(row)
         return dict(ibias=self.reference_units * unit, tail=row.tail_current,
                     discharge=self.discharge_units * unit, pedestal=self.pedestal_units * unit,
-                    fold=self.fold_units * unit)
+                    fold=self.fold_units * unit, hold=self.hold_units * unit, level=self.level_units * unit)
 
 
 def bias_design():
     return Bias()
+
+
+@dataclass(frozen=True)
+class Holder:
+    """Sizes of the dump holder, a flipped voltage follower on the dump net.
+
+    The sense device is a summing-net cascode unit on vcp and carries the bias cell's hold current,
+    which lies between the cascode currents of the summing nets with no row and with every row on
+    them. The source device feeds the sense current and the dump current from vdd, and its long gate
+    keeps the sense device's drain at least 0.2 V below dump.
+    """
+
+    cascode_width: float = 4.0
+    cascode_length: float = 1.0
+    source_width: float = 0.3
+    source_length: float = 10.0
+
+    def __post_init__(self):
+        for name in ("cascode_width", "cascode_length", "source_width", "source_length"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+
+
+def holder_design():
+    return Holder()
 
 
 def thermal_voltage(celsius=TEMPERATURE):

@@ -19,11 +19,14 @@ def test_set_currents_by_hand():
     assert currents["ibias"] == pytest.approx(16 * 3.16296e-9, rel=1e-5)
     assert currents["discharge"] == currents["pedestal"] == pytest.approx(9 * 3.16296e-9, rel=1e-5)
     assert currents["fold"] == pytest.approx(10 * 3.16296e-9, rel=1e-5)
+    assert currents["hold"] == pytest.approx(8 * 3.16296e-9, rel=1e-5)
+    assert currents["level"] == pytest.approx(4 * 3.16296e-9, rel=1e-5)
     assert currents["ibias"] > 8 * currents["tail"]
 
 
 @pytest.mark.parametrize("field", ["unit_width", "reference_units", "discharge_units", "pedestal_units",
-                                   "fold_units", "rows"])
+                                   "fold_units", "hold_units", "level_units", "level_width", "rows",
+                                   "side_rows"])
 def test_sizes_must_be_positive(field):
     with pytest.raises(ValueError, match=field):
         replace(sizing.bias_design(), **{field: 0})
@@ -36,15 +39,28 @@ def test_doubled_cascodes_within_the_reference(doubled):
 
 
 def test_ports_labelled_in_the_top_cell(built):
-    assert set(draw.labels(built.cell)) == set(bias.PORTS)
-    assert set(draw.labels(built.cell).values()) == {"Metal3"}
+    labels = draw.labels(built.cell)
+    assert set(labels) == set(bias.PORTS)
+    assert labels.pop("vdd") == "Metal1"
+    assert set(labels.values()) == {"Metal3"}
+
+
+def test_vcp_diode(built):
+    sizes = sizing.bias_design()
+    diode = [device for device in built.circuit.devices if device.kind == "pmos"]
+    assert [device.params["l"] for device in diode] == list(sizes.level_lengths)
+    assert {device.params["w"] for device in diode} == {sizes.level_width}
+    assert {device.pins["g"] for device in diode} == {"vcp"}
+    ends = [net for device in diode for net in (device.pins["d"], device.pins["s"])]
+    assert ends.count("vdd") == 1 and ends.count("vcp") == 1
 
 
 def test_units_follow_the_tail_chain(built):
     row, sizes = sizing.design(), sizing.bias_design()
-    branches = {"ref": ("vcn", "vbn"), "dis": ("idis", None), "ped": ("iped", None), "fold": ("ifold", None)}
+    branches = {"ref": ("vcn", "vbn"), "dis": ("idis", None), "ped": ("iped", None), "fold": ("ifold", None),
+                "hold": ("ihold", None), "level": ("vcp", None)}
     units = {"ref": sizes.reference_units, "dis": sizes.discharge_units, "ped": sizes.pedestal_units,
-             "fold": sizes.fold_units}
+             "fold": sizes.fold_units, "hold": sizes.hold_units, "level": sizes.level_units}
     transistors = [device for device in built.circuit.devices if device.kind == "nmos"]
     active = [device for device in transistors if {device.pins[t] for t in "dgs"} != {"vss"}]
 
@@ -60,4 +76,4 @@ def test_units_follow_the_tail_chain(built):
         assert len(outputs) == units[name] + (doubled if name == "ref" else 0)
         if mid:
             assert all({device.pins["d"], device.pins["s"]} == {out, mid} for device in outputs)
-    assert len(transistors) - len(active) == 2 * sizes.rows * (3 + 1)
+    assert len(transistors) - len(active) == 2 * (sizes.rows + sizes.side_rows) * (3 + 1)

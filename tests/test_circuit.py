@@ -109,3 +109,15 @@ def test_port_listed_twice(writer):
     circuit.ports.append("out")
     with pytest.raises(CircuitError, match="twice"):
         getattr(circuit, writer)()
+
+
+def test_join_merges_two_inner_nets():
+    circuit = Circuit("top", ["a"])
+    circuit.add("nmos", "m1", dict(w=1, l=1), d="a", g="a", s="x", b="sub1")
+    circuit.add("nmos", "m2", dict(w=1, l=1), d="a", g="a", s="x", b="sub2")
+    circuit.join("sub2", "sub1")
+    assert {device.pins["b"] for device in circuit.devices} == {"sub1"}
+    with pytest.raises(CircuitError, match="is a port"):
+        circuit.join("a", "sub1")
+    with pytest.raises(CircuitError, match="no net"):
+        circuit.join("sub2", "sub1")

@@ -119,3 +119,16 @@ def test_off_centroid_clean_copy_passes(tmp_path):
     _copy(tmp_path)
     done = _layout_check(tmp_path)
     assert done.returncode == 0, done.stdout
+
+
+def test_holder_half_sense(tmp_path):
+    _copy(tmp_path)
+    _apply(os.path.join(FAULTS, "holder_half_sense.patch"), tmp_path,
+           "diff -u the edited pleqo/sizing.py against the current one, below the patch's header")
+    probe = "from pleqo import sizing; print(sizing.__file__); print(sizing.holder_design().cascode_width)"
+    env = dict(os.environ, PYTHONPATH=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    module, width = done.stdout.split()
+    assert module.startswith(str(tmp_path))
+    assert float(width) == sizing.holder_design().cascode_width / 2

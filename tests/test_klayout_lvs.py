@@ -134,6 +134,11 @@ def bias_run(views, runs):
 
 
 @pytest.fixture(scope="module")
+def dump_holder_run(views, runs):
+    return run_lvs(views / "gds" / "dump_holder.gds", views / "cdl" / "dump_holder.cdl", runs / "dump_holder")
+
+
+@pytest.fixture(scope="module")
 def widened_run(views, runs):
     cdl = runs / "gm_cell_widened.cdl"
     cdl.write_text(widened((views / "cdl" / "gm_cell.cdl").read_text()))
@@ -152,6 +157,10 @@ def test_gm_doublet_matches(gm_doublet_run):
 
 def test_bias_matches(bias_run):
     assert verdict(bias_run)
+
+
+def test_dump_holder_matches(dump_holder_run):
+    assert verdict(dump_holder_run)
 
 
 def test_wider_device_is_a_mismatch(widened_run):

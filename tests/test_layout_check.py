@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from pleqo import pdk, sizing, tech
-from pleqo.cells import bias, gm_cell, gm_doublet
+from pleqo.cells import bias, dump_holder, gm_cell, gm_doublet
 from pleqo.checks import layout as check
 from pleqo.primitives import guard, quad
 
@@ -16,7 +16,8 @@ STEP = round(tech.GRID / tech.DBU)
 def views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
     paths = {}
-    for name, module in (("gm_cell", gm_cell), ("gm_doublet", gm_doublet), ("bias", bias)):
+    for name, module in (("gm_cell", gm_cell), ("gm_doublet", gm_doublet), ("bias", bias),
+                         ("dump_holder", dump_holder)):
         paths[name] = folder / f"{name}.gds"
         layout = pdk.new_layout()
         module.build(layout).cell.write(str(paths[name]))
@@ -138,11 +139,21 @@ def test_pair_devices_found(views):
 def test_bias_mirror_passes(views):
     result = check.check(str(views["bias"]))
     assert result.faults == [] and result.quads == []
-    (found,) = result.mirrors
+    found, side = result.mirrors
     assert len(found.rows) == sizing.bias_design().rows
     assert sorted(" ".join(found.rows).split()) == sorted(
         ["vbn"] * 16 + ["idis"] * 9 + ["iped"] * 9 + ["ifold"] * 10)
-    assert {(ring.kind, ring.net) for ring in result.rings} == {("ptap", "vss")}
+    assert len(side.rows) == sizing.bias_design().side_rows
+    assert sorted(" ".join(side.rows).split()) == sorted(["ihold"] * 8 + ["vcp"] * 4)
+    assert sorted((ring.kind, ring.net) for ring in result.rings) == [("ntap", "vdd"), ("ptap", "vss"),
+                                                                        ("ptap", "vss")]
+
+
+def test_dump_holder_passes(views):
+    result = check.check(str(views["dump_holder"]))
+    assert result.faults == [] and result.quads == [] and result.mirrors == []
+    (ring,) = result.rings
+    assert (ring.kind, ring.net, ring.gates) == ("ntap", "vdd", {"pmos": 2})
 
 
 # planted copies

@@ -1,0 +1,59 @@
+* pleqo dump holder against the summing nets, zero to eight rows on the sums
+
+vvdd vdd 0 {vdd}
+iref vdd vcn 50.6n
+xbias vdd 0 vbn vcn vcp idis iped ifold ihold bias
+vdis idis 0 0.6
+vped iped 0 0.6
+
+* Summing nets from kit devices until the subtractor is drawn: its fold diode on the bias cell's
+* i_fold, two fold sources and two cascode units on vcp, the mirror input held at 0.5 V.
+xfold vbp vbp vdd vdd sg13_lv_pmos w=2u l=20u
+xfold_p sum_p vbp vdd vdd sg13_lv_pmos w=2u l=20u
+xfold_n sum_n vbp vdd vdd sg13_lv_pmos w=2u l=20u
+vfold vbp ifold 0
+xcasc_p mirror vcp sum_p vdd sg13_lv_pmos w=4u l=1u
+xcasc_n mirror vcp sum_n vdd sg13_lv_pmos w=4u l=1u
+vmirror mirror 0 0.5
+
+xhold vdd vcp ihold dump dump_holder
+vdi dump rows_dump 0
+
+* k rows on the summing nets, the others on the dump, weights at the common mode. Row i switches
+* over k from i to i + 1 in small steps, because whole steps of one row made the operating point
+* fall back to gmin and source stepping, which settled on wrong points.
+vk k 0 0
+vcm cm 0 0.7
+bpwm0 pwm0 0 v = {vdd} * min(max(v(k) - 0, 0), 1)
+bpwm1 pwm1 0 v = {vdd} * min(max(v(k) - 1, 0), 1)
+bpwm2 pwm2 0 v = {vdd} * min(max(v(k) - 2, 0), 1)
+bpwm3 pwm3 0 v = {vdd} * min(max(v(k) - 3, 0), 1)
+bpwm4 pwm4 0 v = {vdd} * min(max(v(k) - 4, 0), 1)
+bpwm5 pwm5 0 v = {vdd} * min(max(v(k) - 5, 0), 1)
+bpwm6 pwm6 0 v = {vdd} * min(max(v(k) - 6, 0), 1)
+bpwm7 pwm7 0 v = {vdd} * min(max(v(k) - 7, 0), 1)
+xrow0 vdd 0 cm cm cm vbn vcn pwm0 sum_p sum_n rows_dump gm_cell
+xrow1 vdd 0 cm cm cm vbn vcn pwm1 sum_p sum_n rows_dump gm_cell
+xrow2 vdd 0 cm cm cm vbn vcn pwm2 sum_p sum_n rows_dump gm_cell
+xrow3 vdd 0 cm cm cm vbn vcn pwm3 sum_p sum_n rows_dump gm_cell
+xrow4 vdd 0 cm cm cm vbn vcn pwm4 sum_p sum_n rows_dump gm_cell
+xrow5 vdd 0 cm cm cm vbn vcn pwm5 sum_p sum_n rows_dump gm_cell
+xrow6 vdd 0 cm cm cm vbn vcn pwm6 sum_p sum_n rows_dump gm_cell
+xrow7 vdd 0 cm cm cm vbn vcn pwm7 sum_p sum_n rows_dump gm_cell
+
+.control
+dc vk 0 8 0.05
+let k = v(k)
+let idump = i(vdi)
+let dump = v(dump)
+let sum_p = v(sum_p)
+let sum_n = v(sum_n)
+let vcp = v(vcp)
+let hold = v(ihold)
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata dump_levels.txt k idump dump sum_p sum_n vcp hold
+.endc
+
+.end
