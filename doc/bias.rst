@@ -48,7 +48,7 @@ The units are 2.8 um wide against the tail's 2.7 um. With whole units, i_dis the
 
 The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.47% with the tail chain's n of 1.238, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 1.97%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``). Both figures are from ``python3 -m pleqo.sizing`` on revision 54dfaf9, whose own 40-sample Monte Carlo of the reference branch, doubled cascodes included, and one tail gave 1.64%.
 
-The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage is drawn with the subtractor, among the fold sources it must match. The gate voltage of the subtractor mirror's NMOS cascodes is not made yet. vcn, at 0.12 V to 0.26 V over the corners, is too low for a mirror at 13 nA to 32 nA, and that gate is sized together with the mirror.
+The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage is drawn with the subtractor, among the fold sources it must match. The subtractor's NMOS mirror takes no gate voltage from the bias cell. vcn, at 0.12 V to 0.26 V over the corners, is too low for a mirror at 13 nA to 32 nA, so the mirror is planned as a stacked diode like the reference, with its cascode gates on its own input. In a schematic trial with 3 units of 2.8 um × 8 gates of 5 um per side, two cascode gates of 5 um, the plan's fold sources and the cascode units on vcp, the mirror's output current stayed within 58 pA of I_p - I_n at the five corners for out from 0.3 V to 0.9 V, both sums from 0 to 12 nA and their difference up to ±11.6 nA. One cascode gate gave up to 105 pA at ff_bcs, and 2.8 um × 3 gates of 5 um per unit with 8 units per side, two cascode gates, up to 595 pA.
 
 vcp, the gate of the summing nets' PMOS cascodes and of the dump holder's sense device, is a diode of one 0.3 um wide PMOS strip with four 10 um gates in series, on 4 units of the side mirror (12.65 nA). Its long gate puts vcp about 0.2 V further below vdd than a 4 um / 1 um cascode unit needs at the summing nets' current, so a summing net, one cascode V_SG above vcp, sits near 1.0 V and its fold source keeps about 0.2 V of drain voltage. In a schematic trial with the plan's fold sources and cascode units, the summing nets came to 0.98 V to 1.03 V over the five corners with 0 to 20 nA drawn from them. The hold output, 8 units (25.30 nA), biases the dump holder (doc/dump_holder.rst).
 
@@ -156,22 +156,22 @@ Eight extra strips, one on every other reference unit, give the smallest worst e
 Results
 -------
 
-The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, and the fold output at 1.0 V. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision 32a7463, limited to 2 cores. DRC, LVS and RC extraction of the bias cell passed in the same run.
+The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, the fold output at 1.0 V and the hold output at 0.7 V. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision a3c2e42. DRC, LVS and RC extraction of the bias cell passed in the same run.
 
-======  ==========  ==========  ===============  ================  ==============  ==========
-Corner  vbn (mV)    vcn (mV)    Worst tail (%)   i_dis, i_ped (%)  i_dis change    i_fold (%)
-======  ==========  ==========  ===============  ================  ==============  ==========
-tt      107.5       183.7       -1.11            -0.75 to +0.23    +0.99%          0.33
-ss_wcs  143.3       258.8       -1.77            -0.40 to +0.02    +0.42%          0.06
-ff_bcs  74.7        117.6       +1.44            -0.40 to +1.82    +2.23%          2.05
-sf_wcs  125.3       220.8       -0.95            -0.56 to +0.07    +0.64%          0.14
-fs_bcs  90.9        149.6       -0.90            -0.82 to +0.65    +1.49%          0.80
-======  ==========  ==========  ===============  ================  ==============  ==========
+======  ========  ========  ========  ==============  ================  =============  ========  ========
+Corner  vbn (mV)  vcn (mV)  vcp (mV)  Worst tail (%)  i_dis, i_ped (%)  i_dis change   i_fold    Hold
+======  ========  ========  ========  ==============  ================  =============  ========  ========
+tt      107.5     183.7     691.3     -1.11           -0.75 to +0.23    +0.99%         +0.32%    -0.01%
+ss_wcs  143.3     258.8     633.1     -1.77           -0.40 to +0.02    +0.42%         +0.06%    -0.09%
+ff_bcs  74.7      117.5     755.3     +1.45           -0.39 to +1.83    +2.23%         +2.00%    +1.29%
+sf_wcs  125.3     220.8     724.1     -0.95           -0.56 to +0.07    +0.64%         +0.13%    -0.08%
+fs_bcs  90.9      149.6     662.0     -0.90           -0.82 to +0.66    +1.49%         +0.78%    +0.30%
+======  ========  ========  ========  ==============  ================  =============  ========  ========
 
-The i_dis and i_ped column gives the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells. The tails, i_dis and i_ped hold ±2% at every corner, the own rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, with 0.2 points to spare at ss_wcs for the tails and at ff_bcs for i_dis.
+The i_dis and i_ped column gives the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The i_fold and hold columns give the error at out = 0.3 V, and vcp is the diode's level. The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells. The tails, i_dis and i_ped hold ±2% at every corner, the own rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, with 0.2 points to spare at ss_wcs for the tails and at ff_bcs for i_dis.
 
 The tails read at ff_bcs include a current that is not the tail's. The two steering switches that connect a row to its summing nets have their gates at 0 V and their channels at 1.0 V, and at ff their gate current, 54 pA per row in a schematic probe, is drawn from the summing nets on top of the tail. That adds 1.8% to the row's current there. It is a common-mode current of a pulsed row.
 
 i_dis and i_ped rise by up to 2.2% from out = 0.3 V to 0.9 V at ff_bcs, through the output conductance of their single 5 um cascode unit. That slope acts during the discharge, so the discharge and pedestal cells need more output resistance than this sink gives, for example a second cascode. At out = 0.3 V, i_dis comes to 9.17 tail currents at ff_bcs, where the tails carry the switches' gate current, and to 9.34 to 9.46 at the other corners.
 
-The row tail_mismatch samples the bias testbench 40 times at tt with signoff's fixed seeds and takes σ of the first row's tail error. The run gave 1.69%, against 1.97% from ``sizing.tail_error_sigma``. tests/test_sizing.py runs its own 40-sample Monte Carlo of the reference branch and one tail chain in schematic and holds the equation within a factor of 1.5 of it, and outside that factor when the equation is doubled or halved.
+The row tail_mismatch samples the bias testbench 40 times at tt with signoff's fixed seeds and takes σ of the first row's tail error. The run gave 1.96%, against 1.97% from ``sizing.tail_error_sigma``. The same row gave 1.69% on revision 32a7463, before the side mirror and the vcp diode were added, which changed the draws of every sample. tests/test_sizing.py runs its own 40-sample Monte Carlo of the reference branch and one tail chain in schematic and holds the equation within a factor of 1.5 of it, and outside that factor when the equation is doubled or halved.

@@ -46,7 +46,7 @@ Results
 
 The dump testbench (benches/dump.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell, with the extracted dump holder on their dump net. Until the subtractor is drawn, the summing nets come from kit devices in the testbench, which are the plan's input half of the subtractor: a PMOS fold diode on the bias cell's i_fold, two fold sources of 2 um / 20 um and two cascode units of 4 um / 1 um on vcp, whose drains are held at 0.5 V. A DC sweep moves k, the number of rows on the summing nets, from 0 to 8. Row i switches over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point fall back to gmin and source stepping, which settled on wrong points in a schematic trial. ``python3 -m pleqo.measure dump`` reads the whole values of k only and prints the largest difference between dump and either summing net.
 
-The figures below are from a ``signoff run signoff/column8.toml`` on the change that added the dump holder, before two DRC repairs that added metal only. LVS and RC extraction of the dump holder passed in that run, and DRC after the repairs.
+The figures below are from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision a3c2e42. DRC, LVS and RC extraction of the dump holder passed in the same run.
 
 ======  =====================  ============  ============  ============
 Corner  Dump current, k = 0    k = 0 (mV)    k = 4 (mV)    k = 8 (mV)
