@@ -6,15 +6,12 @@ xbias vdd 0 vbn vcn vcp idis iped ifold ihold bias
 vdis idis 0 0.6
 vped iped 0 0.6
 
-* Summing nets from kit devices until the subtractor is drawn: its fold diode on the bias cell's
-* i_fold, two fold sources and two cascode units on vcp, the mirror input held at 0.5 V.
-xfold vbp vbp vdd vdd sg13_lv_pmos w=2u l=20u
-xfold_p sum_p vbp vdd vdd sg13_lv_pmos w=2u l=20u
-xfold_n sum_n vbp vdd vdd sg13_lv_pmos w=2u l=20u
-vfold vbp ifold 0
-xcasc_p mirror vcp sum_p vdd sg13_lv_pmos w=4u l=1u
-xcasc_n mirror vcp sum_n vdd sg13_lv_pmos w=4u l=1u
-vmirror mirror 0 0.5
+* summing nets held by the subtractor, its output on out at the middle of the out range
+vchop chop 0 0
+vdisable dis 0 0
+vout out 0 0.6
+vpark park 0 0.6
+xsub vdd 0 vcp ifold sum_p sum_n chop dis out park subtractor
 
 xhold vdd vcp ihold dump dump_holder
 vdi dump rows_dump 0

@@ -24,7 +24,7 @@ Round 1
      - Fold and mirror mismatch integrated until the crossing, 2.6% of FS on the +FS vector before the other terms were added.
      - critical
      - The subtractor is steered off out for the whole discharge, and the total mismatch is budgeted at 1.5% of FS.
-     - Not built yet, held by column8:spec:mismatch.
+     - The subtractor's steering onto the park node is drawn (doc/subtractor.rst). The park holder is held by pleqo:cells:park_holder, the subtractor's mismatch samples by pleqo:benches:subtractor_mismatch and the row by column8:spec:mismatch.
    * - R3
      - L was defined as the bridge device over the pair device, so cutting it to 1 improved flatness and the fault could not fail.
      - critical
@@ -39,7 +39,7 @@ Round 1
      - A 140 um² mirror device gives τ = 2.3 us at 6.2 nA, so the -FS vector trips with charge still missing.
      - major
      - A settle phase of 64 T_u runs before discharge, and the plan's sizing holds the residue at 0.2% of FS.
-     - Not built yet. The -FS vector is held by column8:spec:rms_error and the residue test by pleqo:cells:subtractor.
+     - Not built yet. The -FS vector is held by column8:spec:rms_error and the residue test by pleqo:benches:residue.
    * - R6
      - No linearization candidate of the plan reached a G_m ratio of 0.85 at tt. The two-diode legs give 0.796 (form c of ``python3 -m pleqo.study doublet``).
      - major
@@ -99,7 +99,7 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
      - With every mismatch term at its budget, the root sum square on the +FS vector exceeded the plan's 1.5% of FS and the 2% mismatch row. The fold sources and the mirror, which integrate over the whole 320 T_u window, were the largest terms, and the reference shared by all eight tails had no line. With sum_n on the mirror's diode side, out received I_n - I_p and +FS read as -FS.
      - critical
      - sum_p is placed on the mirror's diode side. The fold sources are chopped at T_u 160, which cancels their constant mismatch, and the mirror is sized for σ(ΔI/I) ≤ 0.7% per device. The shared tail reference gets its own line (σ ≤ 0.5%), and the plan's sizing gives the root sum square.
-     - Not built yet, held by pleqo:cells:subtractor, pleqo:sizing:budget and column8:spec:mismatch.
+     - The subtractor (doc/subtractor.rst) places sum_p on the mirror's diode side and chops the fold sources. benches/subtractor.sp with its own row subtractor_error (figure subtractor.error_pct), the swapped_mirror fault and tests/test_subtractor.py check the sign of out. The chopped fold's offset charge is held by pleqo:benches:chop_offset, the mismatch samples by pleqo:benches:subtractor_mismatch, the budget by pleqo:sizing:budget and the row by column8:spec:mismatch.
    * - V2
      - All eight pwm lines and ped rise together on the +FS vector, and each edge couples onto vbn, a high-impedance node shared by every tail. In the plan's schematic runs a 1.2 V step coupled onto vbn through 1 fF cost about 1.45% of FS at out. The dis and ped edges disturb the i_dis and i_ped lines in the same way. The gm and idle testbenches drive vbn from an ideal source and cannot show it.
      - major

@@ -44,7 +44,7 @@ Both devices sit on one row inside an ntap ring in one NWell, the sense device o
 Results
 -------
 
-The dump testbench (benches/dump.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell, with the extracted dump holder on their dump net. Until the subtractor is drawn, the summing nets come from kit devices in the testbench, which are the plan's input half of the subtractor: a PMOS fold diode on the bias cell's i_fold, two fold sources of 2 um / 20 um and two cascode units of 4 um / 1 um on vcp, whose drains are held at 0.5 V. A DC sweep moves k, the number of rows on the summing nets, from 0 to 8. Row i switches over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point fall back to gmin and source stepping, which settled on wrong points in a schematic trial. ``python3 -m pleqo.measure dump`` reads the whole values of k only and prints the largest difference between dump and either summing net.
+The dump testbench (benches/dump.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell, with the extracted dump holder on their dump net and the extracted subtractor holding the summing nets, its output on out at 0.6 V. A DC sweep moves k, the number of rows on the summing nets, from 0 to 8. Row i switches over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point fall back to gmin and source stepping, which settled on wrong points in a schematic trial. ``python3 -m pleqo.measure dump`` reads the whole values of k only and prints the largest difference between dump and either summing net.
 
 The figures below are from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision a3c2e42. DRC, LVS and RC extraction of the dump holder passed in the same run.
 
@@ -58,6 +58,6 @@ sf_wcs  24.16 nA               -5.70         +0.12         +7.48
 fs_bcs  24.17 nA               -5.80         -0.01         +7.29
 ======  =====================  ============  ============  ============
 
-The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV.
+The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV. The hold_fourfold fault raises the bias cell's hold output from 8 to 32 units and must fail dump_hold. A schematic run of the testbench at tt with that fault put the dump 45.8 mV above the summing nets.
 
 Away from zero weight the two summing nets part, because each cascode carries i_fold less its own net's current. With every row on the sums at ±100 mV, one net carries about 18.5 nA and the other about 5.8 nA, and the nets lie about 23 mV apart in weak inversion, so the dump cannot lie within 10 mV of both. The testbench measures zero weight only. Holding both summing nets still, for example with regulated cascodes, is a matter of the subtractor.

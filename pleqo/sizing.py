@@ -23,6 +23,7 @@ DISCHARGE_CURRENT = 28e-9
 # kit figures in weak inversion (F/um2, V.um)
 GATE_CAPACITANCE = 1.57e-15
 AVT_NMOS = 3.9e-3
+AVT_PMOS = 2.2e-3
 
 # row budgets
 OFFSET_LIMIT = 4e-3
@@ -197,6 +198,52 @@ class Holder:
 
 def holder_design():
     return Holder()
+
+
+@dataclass(frozen=True)
+class Subtractor:
+    """Sizes of the folded subtractor.
+
+    A fold unit is one long PMOS on vbp, fold_lengths in series, and each fold source and the fold
+    diode take fold_units of them. The NMOS mirror is a stacked diode like the bias reference: each
+    unit has mirror_lengths in series on the mirror gate under mirror_cascode_lengths on the input
+    node, and each side takes mirror_units. Its long narrow units lift the mirror gate above the
+    leakage floor at ff, which held the output error to 89 pA at ff_bcs in a schematic trial, where
+    units cut like the row's tail gave 595 pA. The summing cascodes are the dump holder's sense unit. The
+    chop and output switches are PMOS, off with their gates at vdd.
+    """
+
+    fold_width: float = 2.8
+    fold_lengths: tuple = (5.0, 5.0, 5.0, 5.0)
+    fold_units: int = 4
+    fold_rows: int = 2
+    mirror_width: float = 2.1
+    mirror_lengths: tuple = (10.0,) * 4
+    mirror_cascode_lengths: tuple = (5.0, 5.0)
+    mirror_units: int = 4
+    mirror_rows: int = 4
+    switch_width: float = 1.0
+    switch_length: float = 0.13
+    inverter_width: float = 0.3
+    inverter_length: float = 0.13
+
+    def __post_init__(self):
+        for name in ("fold_width", "fold_units", "fold_rows", "mirror_width", "mirror_units", "mirror_rows",
+                     "switch_width", "switch_length", "inverter_width", "inverter_length"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+
+    @property
+    def fold_area(self):
+        return self.fold_units * self.fold_width * sum(self.fold_lengths)
+
+    @property
+    def mirror_area(self):
+        return self.mirror_units * self.mirror_width * sum(self.mirror_lengths)
+
+
+def subtractor_design():
+    return Subtractor()
 
 
 def thermal_voltage(celsius=TEMPERATURE):

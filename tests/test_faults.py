@@ -121,14 +121,29 @@ def test_off_centroid_clean_copy_passes(tmp_path):
     assert done.returncode == 0, done.stdout
 
 
-def test_holder_half_sense(tmp_path):
+def test_hold_fourfold(tmp_path):
     _copy(tmp_path)
-    _apply(os.path.join(FAULTS, "holder_half_sense.patch"), tmp_path,
+    _apply(os.path.join(FAULTS, "hold_fourfold.patch"), tmp_path,
            "diff -u the edited pleqo/sizing.py against the current one, below the patch's header")
-    probe = "from pleqo import sizing; print(sizing.__file__); print(sizing.holder_design().cascode_width)"
+    probe = "from pleqo import sizing; print(sizing.__file__); print(sizing.bias_design().hold_units)"
     env = dict(os.environ, PYTHONPATH=str(tmp_path))
     done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    module, width = done.stdout.split()
+    module, units = done.stdout.split()
     assert module.startswith(str(tmp_path))
-    assert float(width) == sizing.holder_design().cascode_width / 2
+    assert int(units) == 4 * sizing.bias_design().hold_units
+
+
+def test_swapped_mirror(tmp_path):
+    _copy(tmp_path)
+    _apply(os.path.join(FAULTS, "swapped_mirror.patch"), tmp_path,
+           "diff -u the edited pleqo/cells/subtractor.py against the current one, below the patch's header")
+    probe = ("from pleqo.cells import subtractor; from pleqo import sizing; "
+             "pmos, _ = subtractor.stacks(sizing.subtractor_design(), sizing.holder_design()); "
+             "print(subtractor.__file__); print(*[' '.join(stack.cols) for stack in pmos[:2]], sep=',')")
+    env = dict(os.environ, PYTHONPATH=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    module, cascodes = done.stdout.split("\n")[:2]
+    assert module.startswith(str(tmp_path))
+    assert cascodes == "so sum_p,sum_n mp"

@@ -139,6 +139,11 @@ def dump_holder_run(views, runs):
 
 
 @pytest.fixture(scope="module")
+def subtractor_run(views, runs):
+    return run_lvs(views / "gds" / "subtractor.gds", views / "cdl" / "subtractor.cdl", runs / "subtractor")
+
+
+@pytest.fixture(scope="module")
 def widened_run(views, runs):
     cdl = runs / "gm_cell_widened.cdl"
     cdl.write_text(widened((views / "cdl" / "gm_cell.cdl").read_text()))
@@ -161,6 +166,12 @@ def test_bias_matches(bias_run):
 
 def test_dump_holder_matches(dump_holder_run):
     assert verdict(dump_holder_run)
+
+
+@pytest.mark.xfail(strict=True, reason="the deck pairs the fold outputs fa and fb, which are alike, by their fold "
+                   "units and then reports the four chop switches as mismatched; signoff's LVS matches the cell")
+def test_subtractor_matches(subtractor_run):
+    assert verdict(subtractor_run)
 
 
 def test_wider_device_is_a_mismatch(widened_run):

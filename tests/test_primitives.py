@@ -76,3 +76,49 @@ def test_ring_fit_puts_ring_and_halo_on_the_grid(inner, outer):
     assert (x1, y1) == inner[:2]
     assert (x2 + 0.8, y2 + 0.8) == pytest.approx(outer)
     assert [round((size + 2 * guard.HALO) / tech.PLACEMENT_GRID, 6) % 1 for size in outer] == [0, 0]
+
+
+def test_island_rejects_a_stack_of_the_other_kind():
+    from pleqo.primitives import island
+    from pleqo.primitives.stack import Stack
+
+    stack = Stack("m", "nmos", 1.0, [0.13], ["g"], ["a", "b"], "sub")
+    with pytest.raises(ValueError, match="not a pmos on nw"):
+        island.build(pdk.new_layout(), "island", "pmos", [stack], "vdd", ["g", "a", "b"])
+
+
+def test_island_row_and_ring():
+    from pleqo.primitives import island
+    from pleqo.primitives.stack import Stack
+
+    stacks = [Stack("a", "pmos", 1.0, [0.5], ["g"], ["x", "y"], "nw"),
+              Stack("b", "pmos", 2.0, [1.0], ["g"], ["y", "vdd"], "nw")]
+    layout = pdk.new_layout()
+    built = island.build(layout, "island", "pmos", stacks, "vdd", ["g", "x", "y"], footroom=2.0)
+    assert built.circuit.ports == ["g", "nw", "vdd", "x", "y"]
+    assert {placed.y for placed in built.placed.values()} == {built.row_y}
+    assert built.row_y == pytest.approx(built.ring.inner[1] + 2.0)
+    assert guard.is_closed(built.ring)
+    assert built.placed["b"].x > built.placed["a"].x + stacks[0].span
+
+
+def test_channel_joins_pins_and_refuses_crossings():
+    from pleqo import draw, route
+
+    layout = pdk.new_layout()
+    cell = layout.create_cell("channel")
+    pins = [route.Pin("a", 1.0, 0.0, "below"), route.Pin("a", 5.0, 3.0, "above"),
+            route.Pin("b", 2.0, 0.0, "below"), route.Pin("b", 8.0, 3.0, "above"), route.Pin("c", 9.0, 0.0, "below")]
+    height = route.channel(cell, pins, 0.0, order=["a", "b", "c"])
+    assert height == pytest.approx(2 * route.EDGE + route.PITCH)
+    assert draw.region(cell, "Via2").count() == 4
+    assert draw.region(cell, "Metal2").merged().count() == 2
+
+    crossing = [route.Pin("a", 1.0, 0.0, "below"), route.Pin("a", 4.0, 3.0, "above"),
+                route.Pin("b", 1.2, 3.0, "above"), route.Pin("b", 6.0, 0.0, "below")]
+    with pytest.raises(route.RouteError, match="cross"):
+        route.channel(layout.create_cell("crossing"), crossing, 0.0, order=["b", "a"])
+    with pytest.raises(route.RouteError, match="leaves out c"):
+        route.channel(layout.create_cell("short"), pins, 0.0, order=["a", "b"])
+    with pytest.raises(route.RouteError, match="side"):
+        route.channel(layout.create_cell("side"), [route.Pin("a", 0.0, 0.0, "left")], 0.0)

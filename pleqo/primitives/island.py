@@ -25,10 +25,14 @@ class Island:
     row_y: float
 
 
-def build(layout, name, kind, stacks, supply, ports, gap=GAP, margin=MARGIN, headroom=HEADROOM):
+def build(layout, name, kind, stacks, supply, ports, gap=GAP, margin=MARGIN, headroom=HEADROOM, footroom=None,
+          left=None):
     """stacks left to right with their Activ bottoms level and gate contacts on top, in a ptap ring on
     supply for nmos or an ntap ring on supply in an NWell for pmos. ports are the nets the island
-    shows besides supply and the well."""
+    shows besides supply and the well. footroom is the room below the row and left the room left of
+    it, margin by default."""
+    footroom = margin if footroom is None else footroom
+    left = margin if left is None else left
     tap, well = {"nmos": ("ptap1", "sub"), "pmos": ("ntap1", "nw")}[kind]
     for stack in stacks:
         if stack.kind != kind or stack.body != well:
@@ -38,12 +42,12 @@ def build(layout, name, kind, stacks, supply, ports, gap=GAP, margin=MARGIN, hea
     span = sum(stack.span for stack in stacks) + gap * (len(stacks) - 1)
     tallest = max(stack.width for stack in stacks)
     x1 = y1 = over + ring_width
-    inner = guard.fit((x1, y1, x1 + span + 2 * margin, y1 + tallest + margin + headroom), tap)
+    inner = guard.fit((x1, y1, x1 + span + left + margin, y1 + tallest + footroom + headroom), tap)
 
     cell = layout.create_cell(name)
     circuit = Circuit(name, sorted(set(ports) | {supply, well}))
     placed = {}
-    x, y = inner[0] + margin, inner[1] + margin
+    x, y = inner[0] + left, inner[1] + footroom
     for stack in stacks:
         circuit.include(stack.circuit(), stack.name, {net: net for net in stack.circuit().ports})
         placed[stack.name] = draw_stack(cell, stack, x, y, 1)

@@ -75,6 +75,7 @@ class MirrorSpec:
     rows: int = 1
     body: str = None
     ring: bool = True
+    pins: str = "top"
 
     def __post_init__(self):
         if not self.name.endswith("_mirror"):
@@ -100,6 +101,8 @@ class MirrorSpec:
             raise ValueError(f"mirror {self.name}: order must be interdigitated or centroid, not {self.order!r}")
         if not isinstance(self.rows, int) or self.rows < 1:
             raise ValueError(f"mirror {self.name}: rows must be a whole number from 1, not {self.rows!r}")
+        if self.pins not in ("top", "bottom"):
+            raise ValueError(f"mirror {self.name}: pins must be top or bottom, not {self.pins!r}")
         if self.body is None:
             self.body = TAPS[self.kind][1]
         order(self)
@@ -207,6 +210,9 @@ def _plan(spec):
         y = base + MARGIN + pair * (2 * spec.width + ROW_GAP + PAIR_GAP)
         rows += [y, y + spec.width + ROW_GAP]
     inner_top = rows[-1] + spec.width + MARGIN
+    if spec.ring:
+        # whole grid steps, so that the ring's pieces get whole contact pitches
+        _, _, inner_right, inner_top = guard.fit((base, base, inner_right, inner_top), TAPS[spec.kind][0])
     return dict(units=units, rows=rows, trunks=trunks, frames=(frame_left, frame_right),
                 tracks=(base + TRUNK_EDGE - 0.3, inner_right - TRUNK_EDGE + 0.3),
                 inner=(base, base, inner_right, inner_top),
@@ -316,19 +322,22 @@ def build(layout, spec):
     for x in plan["frames"]:
         draw.box(cell, "Metal1", x, y1 + reach, x + FRAME, y2 - reach)
 
-    # One trunk per net, its pin at the top edge of the cell. The Via2 cuts have no pads, because
-    # draw.via2's 0.32 um pads would come within 0.19 um of the next track (Mn.b is 0.21 um).
+    # One trunk per net, its pin at the top or bottom edge of the cell. The Via2 cuts have no pads,
+    # because draw.via2's 0.32 um pads would come within 0.19 um of the next track (Mn.b is 0.21 um).
     shortest = tech.rule("Mn_d") / draw.WIRE["Metal3"]
     pins = {}
     for net, x in plan["trunks"].items():
         ys = sorted(y for name, y in tracks if name == net)
-        bottom = ys[0] - END
-        top = plan["height"] if net in circuit.ports else max(ys[-1] + END, bottom + shortest)
+        bottom, top = ys[0] - END, max(ys[-1] + END, ys[0] - END + shortest)
+        if net in circuit.ports and spec.pins == "top":
+            top = plan["height"]
+        elif net in circuit.ports:
+            bottom = 0.0
         draw.vwire(cell, "Metal3", x, bottom, top)
         for y in ys:
             draw.square(cell, "Via2", x, y, draw.VIA_SIZE)
         if net in circuit.ports:
-            pins[net] = (x - 0.1, top - PIN, x + 0.1, top)
+            pins[net] = (x - 0.1, top - PIN, x + 0.1, top) if spec.pins == "top" else (x - 0.1, 0.0, x + 0.1, PIN)
             draw.pin(cell, net, "Metal3", *pins[net])
 
     if spec.ring:
