@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS = gm_cell gm_doublet bias dump_holder subtractor
+CELLS = gm_cell gm_doublet bias dump_holder subtractor reset
 
 # the kit's .spiceinit finds its models through $PDK_ROOT/$PDK
 export PDK = ihp-sg13g2

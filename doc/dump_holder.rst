@@ -58,6 +58,6 @@ sf_wcs  24.16 nA               -5.70         +0.12         +7.48
 fs_bcs  24.17 nA               -5.80         -0.01         +7.29
 ======  =====================  ============  ============  ============
 
-The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV. The hold_fourfold fault raises the bias cell's hold output from 8 to 32 units and must fail dump_hold. A schematic run of the testbench at tt with that fault put the dump 45.8 mV above the summing nets.
+The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV. The hold_double fault raises the bias cell's hold output from 8 to 16 units and must fail dump_hold. Schematic runs of the testbench with that fault put the dump 25.9 mV to 26.7 mV above the summing nets at the five corners. With 32 units the source device could not carry the sense current at ff, and the operating point took minutes to converge.
 
 Away from zero weight the two summing nets part, because each cascode carries i_fold less its own net's current. With every row on the sums at ±100 mV, one net carries about 18.5 nA and the other about 5.8 nA, and the nets lie about 23 mV apart in weak inversion, so the dump cannot lie within 10 mV of both. The testbench measures zero weight only. Holding both summing nets still, for example with regulated cascodes, is a matter of the subtractor.

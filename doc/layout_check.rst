@@ -1,7 +1,7 @@
 Layout check
 ============
 
-Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet, bias, dump_holder and subtractor), and ``make test`` runs it before the unit tests.
+Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet, bias, dump_holder, subtractor and reset), and ``make test`` runs it before the unit tests.
 
 .. code-block:: text
 

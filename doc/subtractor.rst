@@ -46,7 +46,7 @@ Every port is a Metal3 pin, vss at the top edge of the NMOS mirror and the other
 Layout
 ------
 
-The NMOS mirror (centroid order, 4 row pairs of 2 units) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes, the chop switches, the output steering and the inverters' PMOS in an ntap ring, and the inverters' NMOS with the NMOS half of the out switch in a ptap ring beside it. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it. Metal3 trunks at its left join the two and carry the ports to the top edge, and two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors. The cell is 184.4 um × 69.1 um with 177 devices, rings included.
+The NMOS mirror (centroid order, 4 row pairs of 2 units) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes, the chop switches, the output steering and the inverters' PMOS in an ntap ring, and the inverters' NMOS with the NMOS half of the out switch in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it. Metal3 trunks at its left join the two and carry the ports to the top edge, and two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors. The cell is 184.4 um × 69.1 um with 177 devices, rings included.
 
 The kit's KLayout LVS deck, run by tests/test_klayout_lvs.py, reports the cell as mismatched. The fold outputs fa and fb are alike, and the deck pairs them through the fold units before it reaches the chop switches, which it then finds with their gates exchanged. signoff's LVS matches the cell. The test stays in as a listed miss.
 
@@ -60,4 +60,4 @@ A schematic run of the same testbench at tt, in tests/test_subtractor.py, checks
 Not built yet
 -------------
 
-The holder of the park node, the residue testbench of a mirror step after the 64 T_u settle phase, the testbench of the chopped fold's offset charge, the fixed-seed mismatch samples of the fold and the mirror and their comparison with the sizing code, and the discharge, pedestal and reset cells each have a row on signoff/pending.
+The holder of the park node, the residue testbench of a mirror step after the 64 T_u settle phase, the testbench of the chopped fold's offset charge, the fixed-seed mismatch samples of the fold and the mirror and their comparison with the sizing code, and the discharge and pedestal cells each have a row on signoff/pending.

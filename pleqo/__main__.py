@@ -5,10 +5,10 @@ import sys
 import tempfile
 
 from . import cli, pdk
-from .cells import bias, dump_holder, gm_cell, gm_doublet, subtractor
+from .cells import bias, dump_holder, gm_cell, gm_doublet, reset, subtractor
 
 CELLS = {"gm_cell": gm_cell.build, "gm_doublet": gm_doublet.build, "bias": bias.build,
-         "dump_holder": dump_holder.build, "subtractor": subtractor.build}
+         "dump_holder": dump_holder.build, "subtractor": subtractor.build, "reset": reset.build}
 VIEWS = ("gds", "spice", "cdl")
 
 

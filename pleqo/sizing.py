@@ -246,6 +246,26 @@ def subtractor_design():
     return Subtractor()
 
 
+@dataclass(frozen=True)
+class Reset:
+    """Sizes of the reset switch, a transmission gate from out to vreset, and of its inverter. The
+    gate is of minimum size, because its channel charge lands on out when rst falls."""
+
+    switch_width: float = 0.3
+    switch_length: float = 0.13
+    inverter_width: float = 0.3
+    inverter_length: float = 0.13
+
+    def __post_init__(self):
+        for name in ("switch_width", "switch_length", "inverter_width", "inverter_length"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+
+
+def reset_design():
+    return Reset()
+
+
 def thermal_voltage(celsius=TEMPERATURE):
     return BOLTZMANN * (celsius + 273.15) / CHARGE
 

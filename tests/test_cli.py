@@ -12,7 +12,7 @@ from pleqo import doublet, sizing, spice
 from pleqo.cells import gm_cell
 
 ROOT = Path(__file__).parents[1]
-VIEWS = [f"{view}/{name}.{view}" for name in ("gm_cell", "gm_doublet", "bias", "dump_holder", "subtractor") for view in ("gds", "spice", "cdl")]
+VIEWS = [f"{view}/{name}.{view}" for name in ("gm_cell", "gm_doublet", "bias", "dump_holder", "subtractor", "reset") for view in ("gds", "spice", "cdl")]
 
 
 def run(args, cwd, **env_changes):

@@ -121,9 +121,9 @@ def test_off_centroid_clean_copy_passes(tmp_path):
     assert done.returncode == 0, done.stdout
 
 
-def test_hold_fourfold(tmp_path):
+def test_hold_double(tmp_path):
     _copy(tmp_path)
-    _apply(os.path.join(FAULTS, "hold_fourfold.patch"), tmp_path,
+    _apply(os.path.join(FAULTS, "hold_double.patch"), tmp_path,
            "diff -u the edited pleqo/sizing.py against the current one, below the patch's header")
     probe = "from pleqo import sizing; print(sizing.__file__); print(sizing.bias_design().hold_units)"
     env = dict(os.environ, PYTHONPATH=str(tmp_path))
@@ -131,7 +131,7 @@ def test_hold_fourfold(tmp_path):
     assert done.returncode == 0, done.stderr
     module, units = done.stdout.split()
     assert module.startswith(str(tmp_path))
-    assert int(units) == 4 * sizing.bias_design().hold_units
+    assert int(units) == 2 * sizing.bias_design().hold_units
 
 
 def test_swapped_mirror(tmp_path):

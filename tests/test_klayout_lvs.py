@@ -144,6 +144,11 @@ def subtractor_run(views, runs):
 
 
 @pytest.fixture(scope="module")
+def reset_run(views, runs):
+    return run_lvs(views / "gds" / "reset.gds", views / "cdl" / "reset.cdl", runs / "reset")
+
+
+@pytest.fixture(scope="module")
 def widened_run(views, runs):
     cdl = runs / "gm_cell_widened.cdl"
     cdl.write_text(widened((views / "cdl" / "gm_cell.cdl").read_text()))
@@ -166,6 +171,10 @@ def test_bias_matches(bias_run):
 
 def test_dump_holder_matches(dump_holder_run):
     assert verdict(dump_holder_run)
+
+
+def test_reset_matches(reset_run):
+    assert verdict(reset_run)
 
 
 @pytest.mark.xfail(strict=True, reason="the deck pairs the fold outputs fa and fb, which are alike, by their fold "

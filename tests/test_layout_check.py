@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from pleqo import pdk, sizing, tech
-from pleqo.cells import bias, dump_holder, gm_cell, gm_doublet, subtractor
+from pleqo.cells import bias, dump_holder, gm_cell, gm_doublet, reset, subtractor
 from pleqo.checks import layout as check
 from pleqo.primitives import guard, quad
 
@@ -17,7 +17,7 @@ def views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
     paths = {}
     for name, module in (("gm_cell", gm_cell), ("gm_doublet", gm_doublet), ("bias", bias),
-                         ("dump_holder", dump_holder), ("subtractor", subtractor)):
+                         ("dump_holder", dump_holder), ("subtractor", subtractor), ("reset", reset)):
         paths[name] = folder / f"{name}.gds"
         layout = pdk.new_layout()
         module.build(layout).cell.write(str(paths[name]))
@@ -157,6 +157,13 @@ def test_subtractor_mirrors_pass(views):
     assert sorted(" ".join(nmos.rows).split()) == sorted(["mg", "so"] * 4)
     assert fold.rows[0].split() == fold.rows[-1].split()[::-1]
     assert sorted((ring.kind, ring.net) for ring in result.rings) == [("ntap", "vdd")] * 2 + [("ptap", "vss")] * 2
+
+
+def test_reset_passes(views):
+    result = check.check(str(views["reset"]))
+    assert result.faults == [] and result.quads == [] and result.mirrors == []
+    assert sorted((ring.kind, ring.net, ring.gates.get("pmos", 0) + ring.gates.get("nmos", 0))
+                  for ring in result.rings) == [("ntap", "vdd", 2), ("ptap", "vss", 2)]
 
 
 def test_dump_holder_passes(views):

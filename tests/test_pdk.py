@@ -218,7 +218,7 @@ def test_builds_at_once_in_one_temporary_folder(tmp_path):
         first, second = outs[pair, "a"], outs[pair, "b"]
         files = sorted(path.relative_to(first) for path in first.rglob("*") if path.is_file())
         assert files == sorted(path.relative_to(second) for path in second.rglob("*") if path.is_file())
-        assert len(files) == 15
+        assert len(files) == 18
         for path in files:
             if path.suffix == ".gds":
                 # the GDS header holds the time of writing, so the layouts are compared

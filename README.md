@@ -1,6 +1,6 @@
 # Pleqo
 
-Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a differential pair in sub-threshold with voltage-controlled degeneration, whose drain currents are steered onto the column by a pulse-width-coded input while its tail conducts all the time. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell, the bias cell, the dump holder and the subtractor are built so far. The row built first, a doublet of diode-degenerated pairs, is kept as gm_doublet for comparison and is not used by the column.
+Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a differential pair in sub-threshold with voltage-controlled degeneration, whose drain currents are steered onto the column by a pulse-width-coded input while its tail conducts all the time. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell, the bias cell, the dump holder, the subtractor and the reset switch are built so far. The row built first, a doublet of diode-degenerated pairs, is kept as gm_doublet for comparison and is not used by the column.
 
 ## Requirements
 
@@ -27,7 +27,7 @@ The library is also run directly:
 
 | Command | Result |
 | --- | --- |
-| `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell, gm_doublet, bias, dump_holder and subtractor, and the size of each cell |
+| `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell, gm_doublet, bias, dump_holder, subtractor and reset, and the size of each cell |
 | `python3 -m pleqo.checks.layout GDS...` | The layout check: each quad's and mirror's centroids and dummies and each device group's guard ring, read from the GDS |
 | `python3 -m pleqo.study` | The study of the voltage-controlled degeneration: both arrangements, sweeps of L over length pairs at the five process corners, Monte Carlo of offset and gain, the chosen sizes, vc tolerance and the split of gate area, printed as RST tables |
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
@@ -45,13 +45,13 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 | Path | Contents |
 | --- | --- |
 | pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, the doublet, drawing helpers, the routing channel, the linearization study |
-| pleqo/primitives/ | Common-centroid quad, cascode mirror, device stacks, device islands in a guard ring, guard rings |
+| pleqo/primitives/ | Common-centroid quad, cascode mirror, device stacks, device islands in a guard ring, switch rows, guard rings |
 | pleqo/checks/ | The layout check |
-| pleqo/cells/ | gm_cell, gm_doublet, the steering island they share, the bias cell, the dump holder, the subtractor and, later, the other cells of the column |
+| pleqo/cells/ | gm_cell, gm_doublet, the steering island they share, the bias cell, the dump holder, the subtractor, the reset switch and, later, the other cells of the column |
 | benches/ | Testbenches run by signoff |
 | tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design documents (transconductor, bias and mirror, dump holder, subtractor, layout check), kit access and the design review table |
+| doc/ | Design documents (transconductor, bias and mirror, dump holder, subtractor, reset switch, layout check), kit access and the design review table |
 | pyproject.toml | Package metadata for `pip install -e .` |
 | .ci/run | CI entry point, which installs requirements.txt, runs `make test` and prints signoff/pending |
 
