@@ -48,7 +48,7 @@ The units are 2.8 um wide against the tail's 2.7 um. With whole units, i_dis the
 
 The reference carries 16 units, 1.66 times the total tail current of eight rows. Its mirror gates hold 672 um², so A_VT = 3.9 mV um gives σ(ΔI/I) = 0.47% with the tail chain's n of 1.238, within the 0.5% budget of the shared reference (``sizing.reference_sigma``). A tail against its set value then has σ = 1.97%, from its own 40.5 um² of mirror gate and the reference (``sizing.tail_error_sigma``). Both figures are from ``python3 -m pleqo.sizing`` on revision 54dfaf9, whose own 40-sample Monte Carlo of the reference branch, doubled cascodes included, and one tail gave 1.64%.
 
-The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage is drawn with the subtractor, among the fold sources it must match. The subtractor's NMOS mirror takes no gate voltage from the bias cell. vcn, at 0.12 V to 0.26 V over the corners, is too low for a mirror at 13 nA to 32 nA, so the mirror is planned as a stacked diode like the reference, with its cascode gates on its own input. In a schematic trial with 3 units of 2.8 um × 8 gates of 5 um per side, two cascode gates of 5 um, the plan's fold sources and the cascode units on vcp, the mirror's output current stayed within 58 pA of I_p - I_n at the five corners for out from 0.3 V to 0.9 V, both sums from 0 to 12 nA and their difference up to ±11.6 nA. One cascode gate gave up to 105 pA at ff_bcs, and 2.8 um × 3 gates of 5 um per unit with 8 units per side, two cascode gates, up to 595 pA.
+The fold output is an NMOS sink. The PMOS diode that turns it into the fold sources' gate voltage is drawn with the subtractor, among the fold sources it must match. The subtractor's NMOS mirror takes no gate voltage from the bias cell. vcn, at 0.12 V to 0.26 V over the corners, is too low for a mirror at 13 nA to 32 nA, so the mirror is a stacked diode like the reference, with its cascode gates on its own input (doc/subtractor.rst).
 
 vcp, the gate of the summing nets' PMOS cascodes and of the dump holder's sense device, is a diode of one 0.3 um wide PMOS strip with four 10 um gates in series, on 4 units of the side mirror (12.65 nA). Its long gate puts vcp about 0.2 V further below vdd than a 4 um / 1 um cascode unit needs at the summing nets' current, so a summing net, one cascode V_SG above vcp, sits near 1.0 V and its fold source keeps about 0.2 V of drain voltage. In a schematic trial with the plan's fold sources and cascode units, the summing nets came to 0.98 V to 1.03 V over the five corners with 0 to 20 nA drawn from them. The hold output, 8 units (25.30 nA), biases the dump holder (doc/dump_holder.rst).
 

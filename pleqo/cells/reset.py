@@ -6,7 +6,9 @@ from ..primitives import switches
 from ..primitives.stack import Stack
 
 PORTS = ["vdd", "vss", "rst", "vreset", "out"]
-TRUNK_NETS = ("rst", "vreset", "out", "rst_b")
+# out next to the quiet vreset only, and far from rst_b, whose edge would otherwise couple onto it
+TRUNK_NETS = ("rst_b", "rst", "vreset", "out")
+TRACKS = ("out", "vreset")
 PIN = 0.6
 
 
@@ -35,11 +37,11 @@ def build(layout, reset=None, name="reset"):
     cell = layout.create_cell(name)
     circuit = Circuit(name, PORTS)
     pmos, nmos = stacks(reset)
-    row = switches.build(layout, cell, circuit, name, pmos, nmos, TRUNK_NETS, up=TRUNK_NETS[:3],
-                         prefixes=("upper", "lower"))
+    row = switches.build(layout, cell, circuit, name, pmos, nmos, TRUNK_NETS, up=TRUNK_NETS[1:],
+                         prefixes=("upper", "lower"), order=TRACKS)
 
     # pins: Metal3 at the top edge, Metal1 on the rings
-    for net in TRUNK_NETS[:3]:
+    for net in TRUNK_NETS[1:]:
         x = row.trunks[net]
         draw.pin(cell, net, "Metal3", x - 0.1, row.high - PIN, x + 0.1, row.high)
     for net, ring, dx in (("vdd", row.pmos.ring.outer, 0.0), ("vss", row.nmos.ring.outer, row.width - row.nmos.width)):

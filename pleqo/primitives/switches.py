@@ -50,12 +50,13 @@ def _connections(placed_stacks):
 
 
 def build(layout, cell, circuit, name, pmos, nmos, trunk_nets, down=(), up=(), y=0.0,
-          prefixes=("switches", "inverters")):
+          prefixes=("switches", "inverters"), order=()):
     """PMOS stacks in an ntap ring on vdd and NMOS stacks in a ptap ring on vss beside it, placed at
     height y in cell and added to circuit. Column nets run on Metal2 tracks below the row and gate
     nets on tracks above it. Each of trunk_nets gets a Metal3 trunk at the row's left, in that order,
     which joins its tracks and runs to the row's bottom edge for the nets in down and to its top
-    edge for those in up."""
+    edge for those in up. Tracks go in alphabetical order outwards from the row, after the nets
+    in order, so that a quiet net can be put between a sensitive one and an edge."""
     column_nets = {net for stack in pmos + nmos for net in stack.cols} - {"vdd", "vss"}
     gate_nets = {net for stack in pmos + nmos for net in stack.gates}
     base = guard.WIDTH["ntap1"]
@@ -92,9 +93,12 @@ def build(layout, cell, circuit, name, pmos, nmos, trunk_nets, down=(), up=(), y
     # column nets on tracks below the row, gate nets on tracks above it
     row_y = y + upper.row_y
     columns, gates = _connections(placed)
-    below = {net: row_y - 0.6 - index * TRACK_STEP for index, net in enumerate(sorted(columns))}
+    def ranked(nets):
+        return [net for net in order if net in nets] + sorted(net for net in nets if net not in order)
+
+    below = {net: row_y - 0.6 - index * TRACK_STEP for index, net in enumerate(ranked(columns))}
     top = row_y + tall + CONTACT_GAP
-    above = {net: top + 0.3 + index * TRACK_STEP for index, net in enumerate(sorted(gates))}
+    above = {net: top + 0.3 + index * TRACK_STEP for index, net in enumerate(ranked(gates))}
     trunks = {net: 0.6 + base + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
     for net, points in columns.items():
         for x, point_y in points:
