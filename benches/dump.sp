@@ -17,8 +17,9 @@ xhold vdd vcp ihold dump dump_holder
 vdi dump rows_dump 0
 
 * k rows on the summing nets, the others on the dump, weights at the common mode. Row i switches
-* over k from i to i + 1 in small steps, because whole steps of one row made the operating point
-* fall back to gmin and source stepping, which settled on wrong points.
+* over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point
+* fall back to gmin and source stepping, which settled on wrong points, and steps of 0.1 still fell
+* back to the transient operating point at ss_wcs.
 vk k 0 0
 vcm cm 0 0.7
 bpwm0 pwm0 0 v = {vdd} * min(max(v(k) - 0, 0), 1)

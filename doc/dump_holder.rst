@@ -46,16 +46,16 @@ Results
 
 The dump testbench (benches/dump.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell, with the extracted dump holder on their dump net and the extracted subtractor holding the summing nets, its output on out at 0.6 V. A DC sweep moves k, the number of rows on the summing nets, from 0 to 8. Row i switches over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point fall back to gmin and source stepping, which settled on wrong points in a schematic trial. ``python3 -m pleqo.measure dump`` reads the whole values of k only and prints the largest difference between dump and either summing net.
 
-The figures below are from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision a3c2e42. DRC, LVS and RC extraction of the dump holder passed in the same run.
+The figures below are from ``signoff run signoff/column8.toml`` on revision a111a88. DRC, LVS and RC extraction of the dump holder passed in the same run. With the summing nets from kit devices in the testbench instead of the subtractor, the CI run of revision a3c2e42 gave figures within 0.1 mV of these.
 
 ======  =====================  ============  ============  ============
 Corner  Dump current, k = 0    k = 0 (mV)    k = 4 (mV)    k = 8 (mV)
 ======  =====================  ============  ============  ============
-tt      24.12 nA               -5.75         +0.05         +7.37
-ss_wcs  23.97 nA               -5.77         -0.04         +7.20
-ff_bcs  24.74 nA               -5.71         +0.19         +7.67
-sf_wcs  24.16 nA               -5.70         +0.12         +7.48
-fs_bcs  24.17 nA               -5.80         -0.01         +7.29
+tt      24.12 nA               -5.74         +0.04         +7.34
+ss_wcs  23.97 nA               -5.82         -0.10         +7.11
+ff_bcs  24.74 nA               -5.63         +0.26         +7.72
+sf_wcs  24.16 nA               -5.68         +0.13         +7.48
+fs_bcs  24.17 nA               -5.79         -0.03         +7.23
 ======  =====================  ============  ============  ============
 
 The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV. The hold_double fault raises the bias cell's hold output from 8 to 16 units and must fail dump_hold. Schematic runs of the testbench with that fault put the dump 25.9 mV to 26.7 mV above the summing nets at the five corners. With 32 units the source device could not carry the sense current at ff, and the operating point took minutes to converge.

@@ -55,6 +55,20 @@ Results
 
 The subtractor testbench (benches/subtractor.sp) drives the extracted subtractor from the extracted bias cell and sinks the row currents from the summing nets with ideal sources, in nine cases: zero weight with 0, 2, 4, 6 and 8 rows on the sums, 8 rows at +100 mV and at -100 mV, and one row at each. out is swept from 0.3 V to 0.9 V in steps of 0.1 V, park is held at 0.6 V, dis is low and chop is first low and then high. ``python3 -m pleqo.measure subtractor`` compares the current into out with I_p - I_n and expresses the error as charge over the 320 T_u in which the subtractor drives out, against the full-scale span of 0.5 V on 634 fF (1% is 198 pA). The own row subtractor_error of signoff/column8.toml holds the largest error to 1%.
 
+The figures below are from ``signoff run signoff/column8.toml`` on revision a111a88. DRC, LVS and RC extraction of the subtractor passed in the same run.
+
+======  ================  ==============  ==================  ==============  ================
+Corner  Worst error (%)   Worst (pA)      Where (case, out)   Rows off (%)    Chop change (%)
+======  ================  ==============  ==================  ==============  ================
+tt      0.141             -27.9           5, 0.9 V            0.104           0.0003
+ss_wcs  0.104             -20.6           0, 0.9 V            0.104           0.0003
+ff_bcs  0.409             -81.0           5, 0.9 V            0.266           0.0003
+sf_wcs  0.140             -27.7           5, 0.9 V            0.136           0.0003
+fs_bcs  0.192             -38.0           5, 0.9 V            0.163           0.0003
+======  ================  ==============  ==================  ==============  ================
+
+The worst error lies at out = 0.9 V, where the PMOS cascode on sum_n has only about 0.1 V across it, and mostly with 8 rows at +100 mV, where the mirror carries the least current. The rows-off column is the error with no row current, and the chop column the largest change of the error when chop swaps the fold sources. An earlier extraction of the same circuit gave 0.22% at ss_wcs, with chop changing the error by 0.14% at out = 0.3 V in the case with 8 rows at -100 mV, where the mirror output sits close to the end of its range. The first version of the testbench, with out as the inner sweep, ended there on a wrong operating point after ngspice's transient fallback, so the cases are now the inner sweep.
+
 A schematic run of the same testbench at tt, in tests/test_subtractor.py, checks the sign by hand: 8 rows at +100 mV sink 18.04 nA from sum_p and 6.36 nA from sum_n, and out receives +11.68 nA within 1%. The swapped_mirror fault of signoff/column8.toml exchanges the drains of the two summing cascodes, which puts sum_n on the mirror's diode side, and must fail subtractor_error.
 
 Not built yet

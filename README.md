@@ -59,4 +59,4 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 
 CI runs `bash .ci/run` with an empty HOME. The script installs the Python packages into build/ci-venv, runs `make test` with a limit of 60 minutes and prints signoff/pending. Its exit status is that of `make test`, or 1 when signoff/pending is missing.
 
-A whole run of `bash .ci/run` on a clean clone of 32a7463 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 28 minutes and ended in SIGNOFF OPEN with every open item on signoff/pending. Of that, pytest took 165 s and signoff's spec check, which runs the testbenches at the five corners and 40 mismatch samples of the bias testbench, took 1452 s. In the same check on da48593, each run of the charge testbench on the extracted netlists took about 350 s, and each of the 45 runs of the bias testbench (5 corners and 40 samples) about 12 s.
+A whole run of `bash .ci/run` on a clean clone of a111a88 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 53 minutes and ended in SIGNOFF OPEN with every open item on signoff/pending. Of that, pytest took 577 s, while for its first 7 minutes a stopped CI run's signoff was still running on the same 2 cores, signoff's spec check took 2180 s and its faults check 418 s. The spec check runs the testbenches at the five corners and 40 mismatch samples of the bias testbench. In a full run on 6 cores on the same revision, the five runs of the charge testbench took 2121 s together, the 45 of the bias testbench 691 s, the dump testbench 328 s and the subtractor testbench 166 s. The same CI on a8cf91f, before the subtractor and the reset switch, took 41 minutes, so the margin to the 60-minute limit is now small, and the dump testbench, whose sweep needs steps of 0.05 of a row, and the charge testbench are the first to make cheaper.
