@@ -36,6 +36,13 @@ CELL_HEIGHT = 40.0
 SLOPE_FACTOR = 1.22
 
 
+def require_positive(sizes, names):
+    """Raises ValueError naming the first of names that is not positive on sizes."""
+    for name in names:
+        if getattr(sizes, name) <= 0:
+            raise ValueError(f"{name} must be positive, not {getattr(sizes, name)}")
+
+
 @dataclass(frozen=True)
 class Row:
     """Sizes of one row in the voltage-controlled degeneration form (gm_cell).
@@ -151,10 +158,8 @@ class Bias:
     side_rows: int = 4
 
     def __post_init__(self):
-        for name in ("unit_width", "reference_units", "discharge_units", "pedestal_units", "fold_units",
-                     "hold_units", "level_units", "level_width", "rows", "side_rows"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+        require_positive(self, ("unit_width", "reference_units", "discharge_units", "pedestal_units", "fold_units",
+                                "hold_units", "level_units", "level_width", "rows", "side_rows"))
         if not 0 <= self.doubled_cascodes <= self.reference_units:
             raise ValueError(f"doubled_cascodes must lie from 0 to the {self.reference_units} reference units, "
                              f"not {self.doubled_cascodes}")
@@ -191,9 +196,7 @@ class Holder:
     source_length: float = 10.0
 
     def __post_init__(self):
-        for name in ("cascode_width", "cascode_length", "source_width", "source_length"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+        require_positive(self, ("cascode_width", "cascode_length", "source_width", "source_length"))
 
 
 def holder_design():
@@ -228,10 +231,8 @@ class Subtractor:
     inverter_length: float = 0.13
 
     def __post_init__(self):
-        for name in ("fold_width", "fold_units", "fold_rows", "mirror_width", "mirror_units", "mirror_rows",
-                     "switch_width", "switch_length", "inverter_width", "inverter_length"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+        require_positive(self, ("fold_width", "fold_units", "fold_rows", "mirror_width", "mirror_units",
+                                "mirror_rows", "switch_width", "switch_length", "inverter_width", "inverter_length"))
 
     @property
     def fold_area(self):
@@ -257,9 +258,7 @@ class Reset:
     inverter_length: float = 0.13
 
     def __post_init__(self):
-        for name in ("switch_width", "switch_length", "inverter_width", "inverter_length"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
+        require_positive(self, ("switch_width", "switch_length", "inverter_width", "inverter_length"))
 
 
 def reset_design():

@@ -119,33 +119,25 @@ def runs(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def gm_cell_run(views, runs):
-    return run_lvs(views / "gds" / "gm_cell.gds", views / "cdl" / "gm_cell.cdl", runs / "gm_cell")
+def built_run(views, runs):
+    """The deck on one built cell against its CDL, run once for each cell."""
+    done = {}
+
+    def run(name):
+        if name not in done:
+            done[name] = run_lvs(views / "gds" / f"{name}.gds", views / "cdl" / f"{name}.cdl", runs / name)
+        return done[name]
+    return run
 
 
 @pytest.fixture(scope="module")
-def gm_doublet_run(views, runs):
-    return run_lvs(views / "gds" / "gm_doublet.gds", views / "cdl" / "gm_doublet.cdl", runs / "gm_doublet")
+def gm_cell_run(built_run):
+    return built_run("gm_cell")
 
 
 @pytest.fixture(scope="module")
-def bias_run(views, runs):
-    return run_lvs(views / "gds" / "bias.gds", views / "cdl" / "bias.cdl", runs / "bias")
-
-
-@pytest.fixture(scope="module")
-def dump_holder_run(views, runs):
-    return run_lvs(views / "gds" / "dump_holder.gds", views / "cdl" / "dump_holder.cdl", runs / "dump_holder")
-
-
-@pytest.fixture(scope="module")
-def subtractor_run(views, runs):
-    return run_lvs(views / "gds" / "subtractor.gds", views / "cdl" / "subtractor.cdl", runs / "subtractor")
-
-
-@pytest.fixture(scope="module")
-def reset_run(views, runs):
-    return run_lvs(views / "gds" / "reset.gds", views / "cdl" / "reset.cdl", runs / "reset")
+def gm_doublet_run(built_run):
+    return built_run("gm_doublet")
 
 
 @pytest.fixture(scope="module")
@@ -165,22 +157,15 @@ def test_gm_doublet_matches(gm_doublet_run):
     assert verdict(gm_doublet_run)
 
 
-def test_bias_matches(bias_run):
-    assert verdict(bias_run)
-
-
-def test_dump_holder_matches(dump_holder_run):
-    assert verdict(dump_holder_run)
-
-
-def test_reset_matches(reset_run):
-    assert verdict(reset_run)
+@pytest.mark.parametrize("name", ["bias", "dump_holder", "reset"])
+def test_cell_matches(built_run, name):
+    assert verdict(built_run(name))
 
 
 @pytest.mark.xfail(strict=True, reason="the deck pairs the fold outputs fa and fb, which are alike, by their fold "
                    "units and then reports the four chop switches as mismatched; signoff's LVS matches the cell")
-def test_subtractor_matches(subtractor_run):
-    assert verdict(subtractor_run)
+def test_subtractor_matches(built_run):
+    assert verdict(built_run("subtractor"))
 
 
 def test_wider_device_is_a_mismatch(widened_run):

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .. import draw, sizing
+from .. import draw, route, sizing
 from ..circuit import Circuit
 from ..primitives import island, mirror
 from ..primitives.stack import CONTACT_GAP, Stack, gate_via, track
@@ -9,8 +9,6 @@ PORTS = ["vdd", "vss", "vbn", "vcn", "vcp", "idis", "iped", "ifold", "ihold"]
 # island to the mirror, and the vcp jog above the mirror
 ISLAND_GAP = 1.5
 JOG = 0.6
-# metal past a Via2 at a wire's end, above Mn.c1
-END = 0.2
 
 
 @dataclass
@@ -62,7 +60,7 @@ def side_spec(bias, row, name="bias"):
 
 
 def _lift(cell, x, y_from, y_to):
-    draw.vwire(cell, "Metal3", x, y_from, y_to + END)
+    draw.vwire(cell, "Metal3", x, y_from, y_to + route.END)
     draw.square(cell, "Via2", x, y_to, draw.VIA_SIZE)
 
 
@@ -95,7 +93,7 @@ def build(layout, bias=None, row=None, name="bias"):
         main_x, side_x_pin = _centre(built.pins[net]), side_x + _centre(side.pins[net])
         _lift(cell, main_x, built.height - 0.6, y)
         _lift(cell, side_x_pin, side.height - 0.6, y)
-        draw.hwire(cell, "Metal2", main_x - END, side_x_pin + END, y)
+        draw.hwire(cell, "Metal2", main_x - route.END, side_x_pin + route.END, y)
 
     # vcp diode beside the side mirror, its top level with the mirror's
     level = island.build(layout, f"{name}_level", "pmos", [level_stack(bias)], "vdd", ["vcp"])
@@ -120,8 +118,8 @@ def build(layout, bias=None, row=None, name="bias"):
     jog_y = side.height + JOG
     entry_x = level_x + level.ring.inner[0] + 0.5
     _lift(cell, trunk_x, side.height - 0.6, jog_y)
-    draw.hwire(cell, "Metal2", trunk_x - END, entry_x + END, jog_y)
-    _lift(cell, entry_x, level_y + vcp_y - END, jog_y)
+    draw.hwire(cell, "Metal2", trunk_x - route.END, entry_x + route.END, jog_y)
+    _lift(cell, entry_x, level_y + vcp_y - route.END, jog_y)
     draw.square(cell, "Via2", entry_x, level_y + vcp_y, draw.VIA_SIZE)
 
     # ports again in the top cell, where signoff and the column look for them

@@ -14,7 +14,7 @@ HEADROOM = 1.8
 @dataclass
 class Island:
     """Stacks of one kind in a row inside a tap ring. placed maps each stack's name to its Placed;
-    ring is the guard ring, whose outer box starts at well_over from the origin."""
+    ring is the guard ring, whose outer box starts NW_e from the origin for pmos and at it for nmos."""
 
     cell: object
     circuit: Circuit
