@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pleqo import draw, measure, pdk, sizing, spice
+from pleqo import draw, pdk, sizing, spice
 from pleqo.cells import subtractor
+from pleqo.measure import subtractor as measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
