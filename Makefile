@@ -4,15 +4,25 @@ CELLS = gm_cell gm_doublet bias dump_holder subtractor reset
 # the kit's .spiceinit finds its models through $PDK_ROOT/$PDK
 export PDK = ihp-sg13g2
 
-.PHONY: all check-layout test clean
+.PHONY: all reduced check-layout charge-settings test clean
 
 all:
 	$(PYTHON) -m pleqo build --out build
 
+# RC extraction of every cell with its wire resistors merged, the netlists that signoff simulates
+reduced: all
+	signoff extract signoff/column8.toml -D reduced= $(CELLS)
+	$(PYTHON) -m pleqo.reduce $(CELLS:%=build/extracted/%.spice) --out build/reduced
+
 check-layout: all
 	$(PYTHON) -m pleqo.checks.layout $(CELLS:%=build/gds/%.gds)
 
-test: check-layout
+# the charge testbench at its own settings against tight ones, at tt
+charge-settings: reduced
+	signoff sim signoff/column8.toml charge --corner tt
+	$(PYTHON) -m pleqo.settings build/signoff/column8.sim.charge/spec/charge/tt
+
+test: check-layout reduced
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/column8.toml
 

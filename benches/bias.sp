@@ -41,28 +41,38 @@ xrow5 vdd 0 cm cm cm vbn vcn pwm p5 n5 dump gm_cell
 xrow6 vdd 0 cm cm cm vbn vcn pwm p6 n6 dump gm_cell
 xrow7 vdd 0 cm cm cm vbn vcn pwm p7 n7 dump gm_cell
 
+* 10 fA in place of signoff's 1 fA, because at 1 fA one mismatch sample at out = 0.9 V went through failed
+* gmin stepping; every current moved by less than 0.004 % of its set value
+.options abstol=1e-14
+
 .control
-dc vout 0.3 0.9 0.6
-let out = v(out)
-let tail0 = -i(vp0) - i(vn0)
-let tail1 = -i(vp1) - i(vn1)
-let tail2 = -i(vp2) - i(vn2)
-let tail3 = -i(vp3) - i(vn3)
-let tail4 = -i(vp4) - i(vn4)
-let tail5 = -i(vp5) - i(vn5)
-let tail6 = -i(vp6) - i(vn6)
-let tail7 = -i(vp7) - i(vn7)
-let discharge = i(vdis)
-let pedestal = i(vped)
-let fold = -i(vfold)
-let hold = -i(vhold)
-let vbn = v(vbn)
-let vcn = v(vcn)
-let vcp = v(vcp)
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata bias_currents.txt out tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 discharge pedestal fold hold vbn vcn vcp
+* each out level is an operating point of its own from the nodesets, because the 0.6 V step of a sweep
+* sent some mismatch samples through gmin and source stepping
+foreach level 0.3 0.9
+  dc vout $level $level 1
+  let out = v(out)
+  let tail0 = -i(vp0) - i(vn0)
+  let tail1 = -i(vp1) - i(vn1)
+  let tail2 = -i(vp2) - i(vn2)
+  let tail3 = -i(vp3) - i(vn3)
+  let tail4 = -i(vp4) - i(vn4)
+  let tail5 = -i(vp5) - i(vn5)
+  let tail6 = -i(vp6) - i(vn6)
+  let tail7 = -i(vp7) - i(vn7)
+  let discharge = i(vdis)
+  let pedestal = i(vped)
+  let fold = -i(vfold)
+  let hold = -i(vhold)
+  let vbn = v(vbn)
+  let vcn = v(vcn)
+  let vcp = v(vcp)
+  wrdata bias_currents.txt out tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 discharge pedestal fold hold vbn vcn vcp
+  set appendwrite
+  unset wr_vecnames
+end
 .endc
 
 .end

@@ -21,7 +21,7 @@ vhold ihold 0 0.7
 
 * The operating points take the dc level (row on the sums). The transient runs a warm-up conversion
 * at code 255, then codes 1, 2, 4, 16, 64 and 255, each 592 T_u long. Every edge and both ends of
-* each 320 T_u window (integrate and settle) are corners of the pwl, so the 100 ns step lands on them.
+* each 320 T_u window (integrate and settle) are corners of the pwl, so that time points land on them.
 vpwm pwm 0 dc {vdd} pwl(
 + 0n 0 800n 0 801n {vdd} 13550n {vdd} 13551n 0 16800n 0
 + 29600n 0 30400n 0 30401n {vdd} 30450n {vdd} 30451n 0 46400n 0
@@ -34,10 +34,11 @@ vpwm pwm 0 dc {vdd} pwl(
 
 xdut vdd 0 wp wn cm vbn vcn pwm sum_p sum_n dump gm_cell
 
-* the default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell
-* Gear and a 1e-18 C charge tolerance, because the default 1e-14 C and the trapezoidal rule's ringing on
-* the extracted RC nets put the edge charge 0.02 fC high against a run with a 10 ns step.
-.options method=gear chgtol=1e-18
+* The default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell.
+* Gear, because the trapezoidal rule rings on the extracted RC nets. The default charge tolerance and a
+* 2 us step keep every window's charge within 0.05 count of gear, chgtol = 1e-18 and a 100 ns step,
+* which make charge-settings checks.
+.options method=gear
 
 .control
 * steps after an edge can be below 1 fs, so the files keep 15 digits
@@ -56,7 +57,7 @@ wrdata charge_steady.txt w isum_p isum_n
 foreach weight_mv 100 0 -100
   let weight = $weight_mv / 1000
   alter vw dc = $&weight
-  tran 100n 207200n 0 100n
+  tran 2u 207200n 0 2u
   let w = v(w)
   let pwm = v(pwm)
   let q_p = integ(-i(vsum_p))

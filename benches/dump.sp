@@ -16,10 +16,9 @@ xsub vdd 0 vcp ifold sum_p sum_n chop dis out park subtractor
 xhold vdd vcp ihold dump dump_holder
 vdi dump rows_dump 0
 
-* k rows on the summing nets, the others on the dump, weights at the common mode. Row i switches
-* over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point
-* fall back to gmin and source stepping, which settled on wrong points, and steps of 0.1 still fell
-* back to the transient operating point at ss_wcs.
+* k rows on the summing nets, the others on the dump, weights at the common mode. Each whole k is an
+* operating point of its own, started from the nodesets, because a sweep through a row's half-switched
+* steering sent ngspice through gmin and source stepping and at ss_wcs and sf_wcs to its transient fallback.
 vk k 0 0
 vcm cm 0 0.7
 bpwm0 pwm0 0 v = {vdd} * min(max(v(k) - 0, 0), 1)
@@ -40,18 +39,22 @@ xrow6 vdd 0 cm cm cm vbn vcn pwm6 sum_p sum_n rows_dump gm_cell
 xrow7 vdd 0 cm cm cm vbn vcn pwm7 sum_p sum_n rows_dump gm_cell
 
 .control
-dc vk 0 8 0.05
-let k = v(k)
-let idump = i(vdi)
-let dump = v(dump)
-let sum_p = v(sum_p)
-let sum_n = v(sum_n)
-let vcp = v(vcp)
-let hold = v(ihold)
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-wrdata dump_levels.txt k idump dump sum_p sum_n vcp hold
+foreach rows 0 1 2 3 4 5 6 7 8
+  dc vk $rows $rows 1
+  let k = v(k)
+  let idump = i(vdi)
+  let dump = v(dump)
+  let sum_p = v(sum_p)
+  let sum_n = v(sum_n)
+  let vcp = v(vcp)
+  let hold = v(ihold)
+  wrdata dump_levels.txt k idump dump sum_p sum_n vcp hold
+  set appendwrite
+  unset wr_vecnames
+end
 .endc
 
 .end

@@ -27,6 +27,9 @@ xdut vdd 0 wp wn cm vbn vcn pwm sum_p sum_n dump gm_cell
 
 * the default solver, because KLU with abstol 1e-15 stalled the transient of the extracted cell
 * when only the order of its devices changed
+* A relative tolerance of 1e-4, because at the default 1e-3 the operating point that the first pulse
+* starts from depends on where Newton's method starts, and the nodesets moved the loss from 0.19 % to 0.27 %.
+.options reltol=1e-4
 
 .control
 tran 100n 19200n 0 100n

@@ -51,17 +51,20 @@ def ready():
         raise SpiceError("ngspice is not on PATH")
 
 
-def run(deck, folder=None, name="deck", keep=False):
-    """Runs one deck with ngspice -b in a fresh run folder under folder and returns its stdout."""
-    # the kit's .spiceinit loads the OSDI models and must sit beside the deck
+def write_init(folder):
+    """The kit's .spiceinit, which loads the OSDI models and must sit beside the deck, on one thread."""
     with open(spiceinit()) as handle:
         init = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(init + "\nset num_threads=1\n")
 
+
+def run(deck, folder=None, name="deck", keep=False):
+    """Runs one deck with ngspice -b in a fresh run folder under folder and returns its stdout."""
     if folder is not None:
         os.makedirs(folder, exist_ok=True)
     run_folder = tempfile.mkdtemp(prefix=f"{name}_", dir=folder)
-    with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
-        handle.write(init + "\nset num_threads=1\n")
+    write_init(run_folder)
     deck_path = os.path.join(run_folder, name + ".cir")
     with open(deck_path, "w") as handle:
         handle.write(deck)
