@@ -44,8 +44,8 @@ def worst(found):
     return key, found[key]
 
 
-def write_summary(path, reference, trial, count):
-    lines = [f"# written by python3 -m pleqo.settings, charge in counts of {count * 1e15:.4f} fC",
+def write_summary(path, reference, trial, count, corner):
+    lines = [f"# written by python3 -m pleqo.settings at {corner}, charge in counts of {count * 1e15:.4f} fC",
              "weight_mv code reference trial"]
     lines += [f"{weight} {code} {reference[weight, code] / count:.6f} {trial[weight, code] / count:.6f}"
               for weight, code in sorted(reference)]
@@ -116,7 +116,7 @@ def main(argv=None):
     except (SettingsError, MeasureError, bench.BenchError, levels.LevelsError, *cli.ERRORS) as error:
         cli.stop(parser, error)
 
-    write_summary(os.path.join(args.folder, SUMMARY), reference.charges, trial.charges, reference.count)
+    write_summary(os.path.join(args.folder, SUMMARY), reference.charges, trial.charges, reference.count, args.corner)
     lines, verdict = report(differences(reference.charges, trial.charges, reference.count))
     print("\n".join(lines))
     return 0 if verdict else 1
