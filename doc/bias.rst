@@ -156,7 +156,7 @@ Eight extra strips, one on every other reference unit, give the smallest worst e
 Results
 -------
 
-The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, the fold output at 1.0 V and the hold output at 0.7 V. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision a3c2e42. DRC, LVS and RC extraction of the bias cell passed in the same run.
+The bias testbench (benches/bias.sp) drives eight extracted gm_cells at zero weight, with pwm high and their summing nets and dump held at 1.0 V, from the extracted bias cell with ibias = 50.6 nA. The discharge and pedestal outputs are held at out = 0.3 V and then 0.9 V, each level a DC analysis of its own from the nodesets of the corner (doc/simulation.rst), the fold output at 1.0 V and the hold output at 0.7 V. The testbench runs at an absolute tolerance of 10 fA, because at signoff's 1 fA one mismatch sample failed its gmin stepping. ``python3 -m pleqo.measure bias`` compares each current with its set value. A tail is read as the current its row sinks from its summing nets. The figures below come from the ``signoff run signoff/column8.toml`` that ``.ci/run`` made on a clean clone of revision a3c2e42. DRC, LVS and RC extraction of the bias cell passed in the same run.
 
 ======  ========  ========  ========  ==============  ================  =============  ========  ========
 Corner  vbn (mV)  vcn (mV)  vcp (mV)  Worst tail (%)  i_dis, i_ped (%)  i_dis change   i_fold    Hold
@@ -168,7 +168,7 @@ sf_wcs  125.3     220.8     724.1     -0.95           -0.56 to +0.07    +0.64%  
 fs_bcs  90.9      149.6     662.0     -0.90           -0.82 to +0.66    +1.49%         +0.78%    +0.30%
 ======  ========  ========  ========  ==============  ================  =============  ========  ========
 
-The i_dis and i_ped column gives the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The i_fold and hold columns give the error at out = 0.3 V, and vcp is the diode's level. The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells. The tails, i_dis and i_ped hold ±2% at every corner, the own rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, with 0.2 points to spare at ss_wcs for the tails and at ff_bcs for i_dis.
+The i_dis and i_ped column gives the error at out = 0.3 V and 0.9 V, and the change column how much i_dis rises between the two. The i_fold and hold columns give the error at out = 0.3 V, and vcp is the diode's level. The CI run of revision 9f27e97 on the reduced extraction moved every one of these rows by less than 0.006 points (doc/simulation.rst). The eight tails of each corner agree within 0.06%, because at zero weight they differ only by the extracted wiring of identical cells. The tails, i_dis and i_ped hold ±2% at every corner, the own rows tail_bias, discharge_bias and pedestal_bias of signoff/column8.toml, with 0.2 points to spare at ss_wcs for the tails and at ff_bcs for i_dis.
 
 The tails read at ff_bcs include a current that is not the tail's. The two steering switches that connect a row to its summing nets have their gates at 0 V and their channels at 1.0 V, and at ff their gate current, 54 pA per row in a schematic probe, is drawn from the summing nets on top of the tail. That adds 1.8% to the row's current there. It is a common-mode current of a pulsed row.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings on the column8 plan come in two rounds. Round 1 dates from before design work began, and Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. The figures of a failing case are those of the plan, unless a command of this project is named with them. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
+The findings on the column8 plan come in rounds. Round 1 dates from before design work began, Round 2 covers the plan as changed for the voltage-controlled degeneration and the always-on tail, and Round 4 the simulation of the parts in conversions. Every finding has its fix in the plan and names the test or signoff run of this project that covers it. The figures of a failing case are those of the plan, unless a command of this project is named with them. A finding whose coverage is not built yet is held by the row of signoff/pending that is named in the last column.
 
 Round 1
 -------
@@ -120,3 +120,25 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
      - minor
      - Each corner runs one chained transient of 33 conversions, in which a first conversion is followed by the 32 vectors back to back.
      - Not built yet. The CI time is recorded in README.md once the column exists, and the chained testbench is held by pleqo:cells:column8.
+
+Round 4
+-------
+
+A proxy of the column was simulated from the parts of revision c973d2a, each as its schematic or its extraction, and its cost and charge were read. The findings below are those that this project has acted on. The others of that round (X1 and X3 to X9) concern the subtractor, the column and its testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - X2
+     - The extracted proxy took 23.7 s for its operating point and 76.8 s for two conversions on one core, against 3 s and 10 s that the column's testbenches can afford. The own-row testbenches already took 33 of the 44 minutes of a 2-core CI run of c973d2a, 60% of that in the charge testbench. Operating points went through failed gmin and source stepping at random, and one landed on a wrong point.
+     - The testbenches run on the reduced extraction (X10). Every testbench that holds the bias cell starts from .nodeset cards of its corner, written from the table of ``python3 -m pleqo.levels``, and the bias and dump testbenches take each level as an operating point of their own. The charge testbench runs at gear, the default chgtol and a 2 us step, held against the former settings by ``make charge-settings``.
+     - doc/simulation.rst gives the trials and the operating point of each testbench before and after. The own-row testbenches and the own faults took 7.8 minutes of a 2-core run of revision 9f27e97 (README.md, CI), and three whole runs of that revision showed no failed stepping in any run log. tests/test_levels.py, tests/test_bench.py and tests/test_settings.py test the nodeset writer, the testbench command and the settings comparison. The column's own budget of 3 s and 10 s is held by pleqo:cells:column8.
+   * - X10
+     - The extraction's wire resistance, which moves no count, took three quarters of every simulation. Keeping the resistors above 100 ohm still moved the counts, and letting node 0 take another name inside a cell left the dump holder's substrate floating.
+     - ``make reduced`` merges every wire resistor of each cell's extraction into its nodes, keeping node 0, the ports and every capacitor and device, and signoff simulates that netlist after its lvs and pex checks.
+     - tests/test_reduce.py on a made-up cell and signoff's lvs and pex in every run. The own rows' figures agree with the full extraction (doc/simulation.rst). The comparison of counts in chained conversions is held by pleqo:benches:reduction.

@@ -44,7 +44,7 @@ Both devices sit on one row inside an ntap ring in one NWell, the sense device o
 Results
 -------
 
-The dump testbench (benches/dump.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell, with the extracted dump holder on their dump net and the extracted subtractor holding the summing nets, its output on out at 0.6 V. A DC sweep moves k, the number of rows on the summing nets, from 0 to 8. Row i switches over k from i to i + 1 in steps of 0.05, because whole steps of one row made the operating point fall back to gmin and source stepping, which settled on wrong points in a schematic trial. ``python3 -m pleqo.measure dump`` reads the whole values of k only and prints the largest difference between dump and either summing net.
+The dump testbench (benches/dump.sp) drives eight extracted gm_cells at zero weight from the extracted bias cell, with the extracted dump holder on their dump net and the extracted subtractor holding the summing nets, its output on out at 0.6 V. k, the number of rows on the summing nets, takes every whole value from 0 to 8, each as a DC analysis of its own that starts from the nodesets of the corner (doc/simulation.rst). A sweep through the half-switched steering of each row in steps of 0.05 row, used before, went through gmin and source stepping and, on the reduced extraction, through ngspice's transient fallback at ss_wcs and sf_wcs. ``python3 -m pleqo.measure dump`` prints the largest difference between dump and either summing net.
 
 The figures below are from ``signoff run signoff/column8.toml`` on revision a111a88. DRC, LVS and RC extraction of the dump holder passed in the same run. With the summing nets from kit devices in the testbench instead of the subtractor, the CI run of revision a3c2e42 gave figures within 0.1 mV of these.
 
@@ -58,6 +58,6 @@ sf_wcs  24.16 nA               -5.68         +0.13         +7.48
 fs_bcs  24.17 nA               -5.79         -0.03         +7.23
 ======  =====================  ============  ============  ============
 
-The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV. The hold_double fault raises the bias cell's hold output from 8 to 16 units and must fail dump_hold. Schematic runs of the testbench with that fault put the dump 25.9 mV to 26.7 mV above the summing nets at the five corners. With 32 units the source device could not carry the sense current at ff, and the operating point took minutes to converge.
+The CI run of revision 9f27e97, with each k an operating point of its own on the reduced extraction, gave dump_hold within 0.002 mV of the same run of revision 3902243 at every corner (doc/simulation.rst). The figures are dump less the summing nets, which agree at zero weight. The own row dump_hold of signoff/column8.toml takes the largest magnitude, against 10 mV. The hold_double fault raises the bias cell's hold output from 8 to 16 units and must fail dump_hold. Schematic runs of the testbench with that fault put the dump 25.9 mV to 26.7 mV above the summing nets at the five corners. With 32 units the source device could not carry the sense current at ff, and the operating point took minutes to converge.
 
 Away from zero weight the two summing nets part, because each cascode carries i_fold less its own net's current. With every row on the sums at ±100 mV, one net carries about 18.5 nA and the other about 5.8 nA, and the nets lie about 23 mV apart in weak inversion, so the dump cannot lie within 10 mV of both. The testbench measures zero weight only. Holding both summing nets still, for example with regulated cascodes, is a matter of the subtractor.

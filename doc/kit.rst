@@ -25,4 +25,4 @@ On an 8-core machine, ten pairs of ``python3 -m pleqo build`` started together w
 Other kit code
 --------------
 
-The unit tests run the kit's KLayout DRC and LVS decks (run_drc.py and run_lvs.py). Both start ``klayout -b``, which runs no autorun macro and so never registers SG13_dev, even where KLAYOUT_PATH names the kit's KLayout folder. They write their fixed file names only into the run folder that each test passes. Every ngspice run of the study, the sizing commands and the testbenches has a run folder of its own from ``tempfile.mkdtemp``, with a copy of the kit's .spiceinit beside the deck, and writes nothing outside it.
+The unit tests run the kit's KLayout DRC and LVS decks (run_drc.py and run_lvs.py). Both start ``klayout -b``, which runs no autorun macro and so never registers SG13_dev, even where KLAYOUT_PATH names the kit's KLayout folder. They write their fixed file names only into the run folder that each test passes. Every ngspice run of the study and the sizing commands has a run folder of its own from ``tempfile.mkdtemp``, with a copy of the kit's .spiceinit beside the deck, and writes nothing outside it. The testbenches run in signoff's run folders with signoff's own .spiceinit, and the reference run of ``python3 -m pleqo.settings`` runs in a folder inside signoff's run folder with a copy of the kit's.

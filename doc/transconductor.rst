@@ -320,12 +320,12 @@ degeneration_one fault              50.8% to 54.8% deviation, caught by spec:gm_
 
 vbn is the bias cell's output in the bias testbench of the same run. The tail gate sits 75 mV above vss at ff_bcs, where the former tail of four parallel 2 um × 5 um units needed -2.7 mV. G_m(0) now follows the bias cell's tail current, which at ff_bcs includes the error of the bias described in doc/bias.rst. The row's currents are a few nanoamperes, so signoff/column8.toml sets abstol to 1 fA for every simulation.
 
-The settled pulse of the idle testbench carries 1.28 fC at tt (first_fc of the same run), against 14.1 nS × 0.1 V × 0.8 us = 1.13 fC from G_m(0) alone. The difference is the large-signal current at +100 mV, which lies above G_m(0) × 100 mV (1.444 nA, di_pos_na of the charge testbench), and the charge of the pwm edges described below. The idle loss is about 0.1 points higher than with the former ideal vbn, which a row sees when its tail bias comes from a cell of finite impedance. It stays far below the 1% row. The idle loss of about 0.1% or less is near the resolution of the integrated charge. With KLU in place of the default solver, a copy of the deck gave 0.017% at tt on the extracted cell before the halo was added, and did not finish in 10 minutes on the extracted cell after it, whose devices differ only in order and position. The testbench therefore uses the default solver, which took about 2 s.
+The settled pulse of the idle testbench carries 1.28 fC at tt (first_fc of the same run), against 14.1 nS × 0.1 V × 0.8 us = 1.13 fC from G_m(0) alone. The difference is the large-signal current at +100 mV, which lies above G_m(0) × 100 mV (1.444 nA, di_pos_na of the charge testbench), and the charge of the pwm edges described below. The idle loss is about 0.1 points higher than with the former ideal vbn, which a row sees when its tail bias comes from a cell of finite impedance. It stays far below the 1% row. The idle loss of about 0.1% or less is near the resolution of the integrated charge. With KLU in place of the default solver, a copy of the deck gave 0.017% at tt on the extracted cell before the halo was added, and did not finish in 10 minutes on the extracted cell after it, whose devices differ only in order and position. The testbench therefore uses the default solver, which took about 2 s. Since revision 9f27e97 it runs at a relative tolerance of 1e-4, because at the default 1e-3 the loss depended on where the operating point's Newton iteration started (doc/simulation.rst). In the CI run of that revision the settled pulse carried 1.255 fC at tt and the loss was 0.21% to 0.23% over the five corners.
 
 Charge per code
 ---------------
 
-The charge testbench (benches/charge.sp) measures what a pulse of d T_u delivers to the summing nets. It holds sum_p, sum_n and dump at 1.0 V, takes vbn and vcn from the bias cell as the gm testbench does, and takes the steady difference current ΔI = I(sum_p) - I(sum_n) with pwm high at weights of +100 mV, 0 and -100 mV. At each weight one transient runs a complete conversion at code 255 and then one conversion each at codes 1, 2, 4, 16, 64 and 255, each 592 T_u long, with pwm high for d T_u from the start of integration. The control script integrates the currents of the three sources, and ``python3 -m pleqo.measure charge`` takes the differential charge Q(d) over each conversion's 320 T_u of integration and settling and compares it with d ΔI T_u. The error is given in counts of the column, one count being i_dis T_u = 1.40 fC with the plan's i_dis of 28 nA (``sizing.count_charge``) until the discharge cell is sized. Its largest magnitude over every code and weight is the own row charge_per_code, with a limit of 1 count. The deck integrates with Gear's method and a charge tolerance of 1e-18 C, because with the trapezoidal rule and the default tolerance the edge charge read about 0.02 fC higher than in a copy of the deck run with a 10 ns step.
+The charge testbench (benches/charge.sp) measures what a pulse of d T_u delivers to the summing nets. It holds sum_p, sum_n and dump at 1.0 V, takes vbn and vcn from the bias cell as the gm testbench does, and takes the steady difference current ΔI = I(sum_p) - I(sum_n) with pwm high at weights of +100 mV, 0 and -100 mV. At each weight one transient runs a complete conversion at code 255 and then one conversion each at codes 1, 2, 4, 16, 64 and 255, each 592 T_u long, with pwm high for d T_u from the start of integration. The control script integrates the currents of the three sources, and ``python3 -m pleqo.measure charge`` takes the differential charge Q(d) over each conversion's 320 T_u of integration and settling and compares it with d ΔI T_u. The error is given in counts of the column, one count being i_dis T_u = 1.40 fC with the plan's i_dis of 28 nA (``sizing.count_charge``) until the discharge cell is sized. Its largest magnitude over every code and weight is the own row charge_per_code, with a limit of 1 count. The deck integrates with Gear's method, because the trapezoidal rule rings on the extracted RC nets, at the default charge tolerance and a 2 us largest step. Until revision 9f27e97 it ran at a charge tolerance of 1e-18 C and a 100 ns step, and ``make charge-settings`` holds every window's charge within 0.05 count of those settings (largest change 0.026 counts over the five corners, doc/simulation.rst) at a fifth of the time.
 
 The same sign-off run gave the errors below, at +100 mV for each code and over every code and weight for charge.error_counts.
 
@@ -339,7 +339,7 @@ sf_wcs  1.450          0.0759  0.0769  0.0790  0.0758  0.0735  0.0738   0.0866  
 fs_bcs  1.447          0.0824  0.0823  0.0818  0.0787  0.0765  0.0759   0.0882                 0.1157
 ======  =============  ======  ======  ======  ======  ======  =======  =====================  ============
 
-At tt, 255 × 1.444 nA × 50 ns = 18.41 fC, and the error of 0.0735 counts at code 255 puts Q(255) 0.103 fC above it. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from the wiring, not from the switches. The schematic of the cell gives 0.0002 fC at tt (``signoff sim signoff/column8.toml charge --corner tt --schematic``), while the extracted netlist of the sign-off run on revision 41f8aea coupled pwm onto dn with 0.16 fF against 0.05 fF onto dp, and pwm_b onto dp with 0.12 fF against 0.04 fF onto dn, so the two edges leave unequal charge on the drains. A layout that routes pwm and pwm_b symmetrically past dp and dn should reduce it, which has not been tried. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.093 counts at ss_wcs, leaves the row with a margin of more than a factor of 10.
+At tt, 255 × 1.444 nA × 50 ns = 18.41 fC, and the error of 0.0735 counts at code 255 puts Q(255) 0.103 fC above it. The error is almost entirely the charge of the pwm edge pair (edge_fc, the error at zero weight and code 255), which is nearly the same at every code and for both signs of the weight and is positive at every corner. It comes from the wiring, not from the switches. The schematic of the cell gives 0.0002 fC at tt (``signoff sim signoff/column8.toml charge --corner tt --schematic``), while the extracted netlist of the sign-off run on revision 41f8aea coupled pwm onto dn with 0.16 fF against 0.05 fF onto dp, and pwm_b onto dp with 0.12 fF against 0.04 fF onto dn, so the two edges leave unequal charge on the drains. A layout that routes pwm and pwm_b symmetrically past dp and dn should reduce it, which has not been tried. Small codes therefore read as well as large ones, and no code is lost. A row with code zero has no edges, so the column sees about 0.08 counts for each row with a non-zero code, up to 0.7 counts with all eight rows pulsed. The nominal constants that map a count back to the dot product do not include it, and the column's dot testbench will show it. The largest error, 0.093 counts at ss_wcs, leaves the row with a margin of more than a factor of 10. At the new settings, in the CI run of revision 9f27e97, charge.error_counts lay between 0.068 (ss_wcs) and 0.099 counts (fs_bcs), and edge_fc between 0.086 fC and 0.128 fC.
 
 Doublet
 -------

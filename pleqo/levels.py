@@ -163,7 +163,7 @@ def main(argv=None):
     rows = []
     for cell, nets in NETS.items():
         for net in nets:
-            rows.append(f"{cell}.{net:<6}" + "".join(f" {table[corner][cell][net]:8.4f}" for corner in CORNERS))
+            rows.append(f"{cell + '.' + net:<18}" + "".join(f" {table[corner][cell][net]:8.4f}" for corner in CORNERS))
     print(f"{'net':<18}" + "".join(f" {corner:>8}" for corner in CORNERS))
     print("\n".join(rows))
     if args.write:

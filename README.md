@@ -21,7 +21,7 @@ signoff is a required tool. A run is signed off only when its last line is `SIGN
 
 ## Use
 
-`make` builds every view of what exists into build/ from source. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make clean` removes build/.
+`make` builds every view of what exists into build/ from source. `make reduced` also extracts every cell with `signoff extract` and merges its wire resistors into its nodes (build/reduced, doc/simulation.rst), which are the netlists that signoff simulates. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, extracts, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make charge-settings` runs the charge testbench at tt at its own simulator settings and at the tight ones it is held against (doc/simulation.rst). `make clean` removes build/.
 
 The library is also run directly:
 
@@ -33,6 +33,11 @@ The library is also run directly:
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
 | `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo, and the bias reference's sigma and a tail's sigma against its set value with their own Monte Carlo |
 | `python3 -m pleqo.doublet` | The same figures for gm_doublet |
+| `python3 -m pleqo.levels [--write]` | The bias levels of the column at rest at each corner from the schematics, against pleqo/levels.toml, from which the testbenches take their nodesets; `--write` rewrites that table |
+| `python3 -m pleqo.reduce NETLIST... --out DIR` | Extracted netlists with every wire resistor merged into its nodes (`--threshold OHMS` merges only those below it) |
+| `python3 -m pleqo.bench NAME` | One run of a testbench that holds the bias cell, as signoff starts it: benches/NAME.sp with the nodesets of its corner, then its post step |
+| `python3 -m pleqo.measure NAME FILE` | The post step of a testbench on the data it wrote |
+| `python3 -m pleqo.settings FOLDER` | The charge testbench of a signoff run folder rerun at gear, chgtol = 1e-18 and a 100 ns step, every window's charge within 0.05 count |
 
 --out is required. The views are drawn and written into a temporary folder beside DIR and moved into place only when every one of them is written, so DIR holds either all new views or the old ones. Other files in DIR are left alone, and builds into different folders can run at the same time, also where they share a parent folder that does not exist yet. Every command checks its arguments, and the kit and ngspice where it needs them, before it draws or simulates anything, and a failure ends with one line that names the cause and a non-zero exit status.
 
@@ -44,14 +49,15 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 
 | Path | Contents |
 | --- | --- |
-| pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, the doublet, drawing helpers, the routing channel, the linearization study |
+| pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, bias levels and nodesets, the testbench command, the netlist reduction, the settings comparison, the doublet, drawing helpers, the routing channel, the linearization study |
+| pleqo/measure/ | The post step of each testbench, one module per testbench |
 | pleqo/primitives/ | Common-centroid quad, cascode mirror, device stacks, device islands in a guard ring, switch rows, guard rings |
 | pleqo/checks/ | The layout check |
 | pleqo/cells/ | gm_cell, gm_doublet, the steering island they share, the bias cell, the dump holder, the subtractor, the reset switch and, later, the other cells of the column |
 | benches/ | Testbenches run by signoff |
-| tests/ | Unit tests, with hand-written expected netlists in tests/cases and fault patches in tests/faults |
+| tests/ | Unit tests, with hand-written expected netlists and stored results in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design documents (transconductor, bias and mirror, dump holder, subtractor, reset switch, layout check), kit access and the design review table |
+| doc/ | Design documents (transconductor, bias and mirror, dump holder, subtractor, reset switch, layout check), kit access, simulation and the design review table |
 | pyproject.toml | Package metadata for `pip install -e .` |
 | .ci/run | CI entry point, which installs requirements.txt, runs `make test` and prints signoff/pending |
 
@@ -59,4 +65,33 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 
 CI runs `bash .ci/run` with an empty HOME. The script installs the Python packages into build/ci-venv, runs `make test` with a limit of 60 minutes and prints signoff/pending. Its exit status is that of `make test`, or 1 when signoff/pending is missing.
 
-A whole run of `bash .ci/run` on a clean clone of a111a88 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 53 minutes and ended in SIGNOFF OPEN with every open item on signoff/pending. Of that, pytest took 577 s, while for its first 7 minutes a stopped CI run's signoff was still running on the same 2 cores, signoff's spec check took 2180 s and its faults check 418 s. The spec check runs the testbenches at the five corners and 40 mismatch samples of the bias testbench. In a full run on 6 cores on the same revision, the five runs of the charge testbench took 2121 s together, the 45 of the bias testbench 691 s, the dump testbench 328 s and the subtractor testbench 166 s. The same CI on a8cf91f, before the subtractor and the reset switch, took 41 minutes, so the margin to the 60-minute limit is now small, and the dump testbench, whose sweep needs steps of 0.05 of a row, and the charge testbench are the first to make cheaper.
+`make test` first builds every cell and writes its reduced extraction (`make reduced`), so signoff's pex takes the project's netlists and its drc, lvs and pex checks take seconds. The own-row testbenches that hold the bias cell run as commands of the project, `python3 -m pleqo.bench NAME`, which start each operating point from the nodesets of its corner (doc/simulation.rst).
+
+A whole run of `bash .ci/run` on a clean clone of 9f27e97 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 790 s (13 minutes) and ended in SIGNOFF OPEN with every open item on signoff/pending. The build and extraction took 66 s, pytest 251 s (554 passed, 2 expected failures) and `signoff run` 467 s. Two more runs of the same revision, each on 2 other cores of the same machine at the same time, took 13 minutes each. The checks of that run:
+
+| Check | Time | Result |
+| --- | --- | --- |
+| lock | 0 s | pass |
+| drc | 34 s | pass, 6 cells |
+| lvs | 18 s | pass, 6 cells |
+| pex | 18 s | pass, 6 cells |
+| spec | 291 s | open, 14 of 20 rows met, the 6 others on signoff/pending |
+| faults | 176 s | pass, 4 of 4 caught |
+
+The core-seconds of each testbench, from the first and last file written in each run folder of the same run:
+
+| Testbench | Runs | Core-seconds | Per run | 3902243, core-seconds |
+| --- | --- | --- | --- | --- |
+| bias | 45 | 298 | 6.6 s | 621 |
+| charge | 5 | 76 | 15.2 s | 2483 |
+| dump | 5 | 61 | 12.2 s | 335 |
+| gm | 5 | 43 | 8.5 s | 114 |
+| idle | 5 | 23 | 4.6 s | 150 |
+| subtractor | 5 | 23 | 4.6 s | 163 |
+| gm_doublet | 5 | 7 | 1.4 s | 16 |
+| reset | 5 | 6 | 1.1 s | 8 |
+| gm under degeneration_one | 5 | 38 | 7.7 s | 258 |
+| dump under hold_double | 5 | 152 | 30.5 s | 832 |
+| subtractor under swapped_mirror | 5 | 52 | 10.4 s | 314 |
+
+The own-row testbenches and the own faults took 778 core-seconds, and the spec and faults checks 467 s (7.8 minutes) on 2 cores, within the 15 minutes that the plan gives them. The last column is a run of `make test` on a clean clone of revision 3902243, on the full extraction and at the former settings, limited to 2 cores by `taskset -c 6,7`, which took 53 minutes in all, pytest 346 s, the spec check 2197 s and the faults check 645 s. No run log of the three runs of 9f27e97 shows a failed gmin or source stepping, where the run of 3902243 showed one (in the hold_double fault's dump testbench at fs_bcs) and 85 of its 98 runs went through gmin stepping. Seven runs of each run of 9f27e97 still go through gmin stepping, which completes: six mismatch samples of the bias testbench at out = 0.9 V and gm_doublet at fs_bcs, whose testbench holds no bias cell and takes no nodesets.
