@@ -325,7 +325,7 @@ The settled pulse of the idle testbench carries 1.28 fC at tt (first_fc of the s
 Charge per code
 ---------------
 
-The charge testbench (benches/charge.sp) measures what a pulse of d T_u delivers to the summing nets. It holds sum_p, sum_n and dump at 1.0 V, takes vbn and vcn from the bias cell as the gm testbench does, and takes the steady difference current ΔI = I(sum_p) - I(sum_n) with pwm high at weights of +100 mV, 0 and -100 mV. At each weight one transient runs a complete conversion at code 255 and then one conversion each at codes 1, 2, 4, 16, 64 and 255, each 592 T_u long, with pwm high for d T_u from the start of integration. The control script integrates the currents of the three sources, and ``python3 -m pleqo.measure charge`` takes the differential charge Q(d) over each conversion's 320 T_u of integration and settling and compares it with d ΔI T_u. The error is given in counts of the column, one count being i_dis T_u = 1.40 fC with the plan's i_dis of 28 nA (``sizing.count_charge``) until the discharge cell is sized. Its largest magnitude over every code and weight is the own row charge_per_code, with a limit of 1 count. The deck integrates with Gear's method, because the trapezoidal rule rings on the extracted RC nets, at the default charge tolerance and a 2 us largest step. Until revision 9f27e97 it ran at a charge tolerance of 1e-18 C and a 100 ns step, and ``make charge-settings`` holds every window's charge within 0.05 count of those settings (largest change 0.026 counts over the five corners, doc/simulation.rst) at a fifth of the time.
+The charge testbench (benches/charge.sp) measures what a pulse of d T_u delivers to the summing nets. It holds sum_p, sum_n and dump at 1.0 V, takes vbn and vcn from the bias cell as the gm testbench does, and takes the steady difference current ΔI = I(sum_p) - I(sum_n) with pwm high at weights of +100 mV, 0 and -100 mV. At each weight one transient runs a complete conversion at code 255 and then one conversion each at codes 1, 2, 4, 16, 64 and 255, each 592 T_u long, with pwm high for d T_u from the start of integration. The control script integrates the currents of the three sources, and ``python3 -m pleqo.measure charge`` takes the differential charge Q(d) over each conversion's 320 T_u of integration and settling and compares it with d ΔI T_u. The error is given in counts of the column, one count being i_dis T_u = 1.40 fC with the plan's i_dis of 28 nA (``sizing.count_charge``) until the discharge cell is sized. Its largest magnitude over every code and weight is the own row charge_per_code, with a limit of 1 count. The deck integrates with Gear's method, because the trapezoidal rule rings on the extracted RC nets, at the default charge tolerance and a 2 us largest step. Until revision 9f27e97 it ran at a charge tolerance of 1e-18 C and a 100 ns step. ``make charge-settings`` runs the testbench at tt at both settings and requires every window's charge within 0.05 count. On revision 3344baf the largest change at tt was +0.0080 counts (code 255 at +100 mV), every window of a weight moved by nearly the same amount, and the run took 20 s against 111 s. Over the five corners the largest change was -0.026 counts, at ss_wcs (doc/simulation.rst).
 
 The same sign-off run gave the errors below, at +100 mV for each code and over every code and weight for charge.error_counts.
 
