@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 
 from . import cli, levels, measure, spice
@@ -111,14 +110,6 @@ def compose(deck, corner, header, netlist, table=None):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *nodesets, *body, ".end"]) + "\n"
 
 
-def check(log):
-    """Raises on an error of ngspice or an operating point that it reached only by its last resort."""
-    problems = [line.strip() for line in log.splitlines()
-                if any(pattern.search(line) for pattern in spice.FAILURES + REFUSED)]
-    if problems:
-        raise BenchError("ngspice: " + "; ".join(problems[:3]))
-
-
 def execute(text, folder, environment=os.environ):
     """Runs a composed deck as run.sp in folder and returns ngspice's output, which run.log keeps.
 
@@ -126,18 +117,9 @@ def execute(text, folder, environment=os.environ):
     """
     if not environment.get("SPICE_USERINIT_DIR"):
         spice.write_init(folder)
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(environment, OMP_NUM_THREADS="1"),
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode:
-        raise BenchError(f"ngspice exited with status {done.returncode}; see {folder}/run.log")
-    check(log)
-    return log
+    spice.batch(text, folder, "run.sp", dict(environment, OMP_NUM_THREADS="1"), REFUSED)
+    with open(os.path.join(folder, "run.log")) as handle:
+        return handle.read()
 
 
 def deck_text(name, root="."):

@@ -59,33 +59,42 @@ def write_init(folder):
         handle.write(init + "\nset num_threads=1\n")
 
 
+def check(log, path, refused=()):
+    """Raises on an error line of ngspice, or on a line that matches one of refused."""
+    problems = [line.strip() for line in log.splitlines() if any(pattern.search(line) for pattern in FAILURES + refused)]
+    if problems:
+        raise SpiceError(f"ngspice failed on {path}: {'; '.join(problems[:5])}")
+
+
+def batch(deck, folder, name, env, refused=()):
+    """Runs deck as folder/name with ngspice -b and returns its stdout; name's .log keeps stdout and stderr."""
+    deck_path = os.path.join(folder, name)
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+
+    log = result.stdout + "\n" + result.stderr
+    with open(os.path.splitext(deck_path)[0] + ".log", "w") as handle:
+        handle.write(log)
+    check(log, deck_path, refused)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed on {deck_path}: exit status {result.returncode}")
+    return result.stdout
+
+
 def run(deck, folder=None, name="deck", keep=False):
     """Runs one deck with ngspice -b in a fresh run folder under folder and returns its stdout."""
     if folder is not None:
         os.makedirs(folder, exist_ok=True)
     run_folder = tempfile.mkdtemp(prefix=f"{name}_", dir=folder)
     write_init(run_folder)
-    deck_path = os.path.join(run_folder, name + ".cir")
-    with open(deck_path, "w") as handle:
-        handle.write(deck)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=run_folder,
-                                env=environment(), capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-
-    with open(os.path.join(run_folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    problems = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines()
-                if any(pattern.search(line) for pattern in FAILURES)]
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit status {result.returncode}"
-        raise SpiceError(f"ngspice failed on {deck_path}: {detail}")
-
+    stdout = batch(deck, run_folder, name + ".cir", environment())
     if not keep:
         shutil.rmtree(run_folder, ignore_errors=True)
-    return result.stdout
+    return stdout
 
 
 def values(text, names=()):

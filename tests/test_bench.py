@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pleqo import bench, levels
+from pleqo import bench, levels, spice
 
 ROOT = Path(__file__).parents[1]
 
@@ -82,13 +82,13 @@ def test_compose(tmp_path):
     "Error: unknown subckt: x1 a b nothing",
 ])
 def test_check_refuses(line):
-    with pytest.raises(bench.BenchError):
-        bench.check(f"Note: No compatibility mode selected!\n{line}\n")
+    with pytest.raises(spice.SpiceError, match="run.sp"):
+        spice.check(f"Note: No compatibility mode selected!\n{line}\n", "run.sp", bench.REFUSED)
 
 
 def test_check_passes_stepping():
-    bench.check("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-                "Note: Starting source stepping\nNote: Source stepping completed\n")
+    spice.check("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting source stepping\nNote: Source stepping completed\n", "run.sp", bench.REFUSED)
 
 
 def test_run_needs_signoff(tmp_path):

@@ -32,7 +32,7 @@ class DumpLevels:
 
 
 def dump_levels(path, rows=DUMP_ROWS, row=None):
-    """Offsets of the dump net from the summing nets over the dump-holder testbench's sweep."""
+    """Offsets of the dump net from the summing nets at each k of the dump-holder testbench."""
     tail = (row or sizing.design()).tail_current
     found = read_columns(path, DUMP_COLUMNS)
     rows_on = found["k"]
