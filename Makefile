@@ -4,7 +4,7 @@ CELLS = gm_cell gm_doublet bias dump_holder subtractor reset
 # the kit's .spiceinit finds its models through $PDK_ROOT/$PDK
 export PDK = ihp-sg13g2
 
-.PHONY: all reduced check-layout charge-settings test clean
+.PHONY: all reduced check-layout charge-settings proxy test clean
 
 all:
 	$(PYTHON) -m pleqo build --out build
@@ -21,6 +21,10 @@ check-layout: all
 charge-settings: reduced
 	signoff sim signoff/column8.toml charge --corner tt
 	$(PYTHON) -m pleqo.settings build/signoff/column8.sim.charge/spec/charge/tt
+
+# the subtractor's schematic against its reduced extraction in two chained conversions, at tt
+proxy: reduced
+	$(PYTHON) -m pleqo.proxy
 
 test: check-layout reduced
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,27 @@
 Subtractor
 ==========
 
-The subtractor turns the two summed row currents into one difference current at out. It is a folded cascode. Two PMOS fold sources each deliver i_fold into the summing nets, the rows sink I_p from sum_p and I_n from sum_n, and two PMOS common-gate cascodes on vcp pass what is left, i_fold - I_p and i_fold - I_n, down to an NMOS cascode mirror. sum_p's cascode feeds the mirror's diode side and sum_n's cascode its output, so the subtractor's output node so receives (i_fold - I_n) - (i_fold - I_p) = I_p - I_n, and out rises with the dot product. The summing nets sit one cascode V_SG above vcp, near 1.0 V, whatever out does.
+The subtractor turns the two summed row currents into one difference current at out. It is a folded cascode. Two PMOS fold sources each deliver i_fold into the summing nets, the rows sink I_p from sum_p and I_n from sum_n, and two PMOS common-gate cascodes on vcp pass what is left, i_fold - I_p and i_fold - I_n, down to an NMOS cascode mirror. sum_p's cascode feeds the mirror's diode side, and sum_n's cascode and the mirror's output cascode meet at out, which receives (i_fold - I_n) - (i_fold - I_p) = I_p - I_n and rises with the dot product. The summing nets sit one cascode V_SG above vcp, near 1.0 V, whatever out does.
 
-The fold sources are chopped. Four PMOS switches connect fold source fa to sum_p and fb to sum_n while chop is low, and swap them while chop is high, so a constant mismatch between the two sources cancels over the window in which the subtractor drives out. The mirror is not chopped, because its diode node would have to settle again. Two more PMOS switches, with an NMOS in parallel on the out side, steer so onto out while dis is low and onto the node park while dis is high, so that the subtractor's offsets act only over the integrate and settle phases. Local inverters make chop_b and dis_b.
+The fold sources are chopped. Four PMOS switches connect fold source fa to sum_p and fb to sum_n while chop is low, and swap them while chop is high, so a constant mismatch between the two sources cancels over the window in which the subtractor drives out. The mirror is not chopped, because its diode node would have to settle again. Local inverters make chop_b and dis_b.
 
-The fold diode, on the bias cell's i_fold output, and the two fold sources are one PMOS mirror. Each unit is a single long device, 2.8 um wide with four 5 um gates in series on ifold, and each device has 4 units (224 um² of gate), which puts σ(ΔI/I) near 0.47% with the plan's PMOS A_VT of 2.2 mV um. The NMOS mirror is a stacked diode like the bias cell's reference. Its cascode gates sit on its own input (mp) and its mirror gates on the node between mirror and cascode (mg), so it takes no gate voltage from the bias cell. Each unit is 2.1 um wide with four 10 um mirror gates under two 5 um cascode gates, and each side has 4 units (336 um² of mirror gate, about 0.67% with the NMOS A_VT of 3.9 mV um). The long, narrow units lift the mirror gate above the NMOS leakage floor at ff. In schematic trials at ff_bcs, units cut like the row's tail (2.8 um, three 5 um gates, 8 units per side) left the output up to 595 pA off I_p - I_n with two cascode gates, and the units built here 89 pA. The summing cascodes are the dump holder's sense unit (4 um / 1 um), so the dump follows the summing nets.
+The fold diode, on the bias cell's i_fold output, and the two fold sources are one PMOS mirror. Each unit is a single long device, 2.8 um wide with four 5 um gates in series on ifold, and each device has 4 units (224 um² of gate), which puts σ(ΔI/I) near 0.47% with the plan's PMOS A_VT of 2.2 mV um. The NMOS mirror has no cascode inside its array. Each unit is one device 2.1 um wide with four 10 um gates in series on mg, and each side has 4 units (336 um² of gate, about 0.67% with the NMOS A_VT of 3.9 mV um). The diode side's drain is mg and the output's is mx. The long, narrow units lift the mirror gate above the NMOS leakage floor at ff. In schematic trials at ff_bcs, units cut like the row's tail (2.8 um, three 5 um gates, 8 units per side) left the output up to 595 pA off I_p - I_n, and these units 89 pA. The mirror's cascodes (0.5 um / 2 um) sit in the switch row: a diode cascd from mp down to mg, which sum_p's cascode feeds, and on mx one cascode to out (caso) and one to park (casq), both with their gates on mp. The summing cascodes are the dump holder's sense unit (4 um / 1 um), so the dump follows the summing nets, and sum_n's is split the same way into casco to out and cascq to park.
+
+Steering
+--------
+
+The output is steered at the sources of the cascodes. While dis is low, two switches of minimum size (0.3 um / 0.13 um) join sum_n to the source of casco and mx to the source of caso. While dis is high, two more join the same nodes to the sources of cascq and casq, whose drains are on park. sum_n and mx stay at fixed voltages in both states, and only the cascodes' drains touch out, so no node that follows out is taken away from it when dis rises. The first layout steered the node so (the mirror's output cascode drain and sum_n's cascode drain) between out and park. Its extraction put 214.65 fF of wiring on so, which took the share C_so / (C_int + C_so) of every charge on out and left with it (design review X1). Moving that wire onto out instead would have cut the swing (X3), so out carries only the two cascode drains and 15.5 fF of wiring.
+
+When a steering switch opens, the source of the out cascode it leaves (sop or son) floats and follows out through that cascode until the cascode stops conducting. These nodes carry 1.9 fF and 1.3 fF of wiring. Pinning the park side's floating sources to park at the dis edges, and switching the cascode gates between their bias and the far rail instead of their sources, were drawn and extracted as well. The gate steering took the gate charge of the switched cascodes from vcp or mp at every return to out, which moved vcp by up to 57 mV and took about 150 T_u to settle, and the pinned sources shifted every count by about -0.8 count. Both read worse than the floating sources in the residue testbench.
+
+mx keeps a residue of its own. It carries 150.7 fF of wiring, 113 fF of it beside mg in the mirror's tracks, and it moves with out by the inverse of caso's gain. In the residue testbench at tt the +FS conversions read 0.55 count short, and the same run with the wiring of mx removed from the netlist read within 0.20 count on every conversion. Removing only the coupling from mx to mg moved +FS to +0.83 count, and removing only the rest to -1.37 count, so the two parts act against each other. Longer NMOS cascodes (3 um and 4 um) and a 10 nA larger i_fold did not improve it. ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring of the reduced extraction and the cascodes' gain: 214.65 fF for the first layout (-32.4 counts at zero input, -58.8 at +FS) and 4.0 fF for this one (-0.80 and -1.48). The estimate leaves out the coupling from mx to mg, which is why it is larger than the simulated residue.
+
+Conversion timing
+-----------------
+
+The subtractor drives out from the start of integration to the end of settle, and the settle phase is 320 T_u long, so a conversion is 848 T_u (reset 16, integrate 256, settle 320, discharge 256). The plan's settle phase of 64 T_u left +FS about 10 counts short in the extracted residue testbench, because the mirror's gate (about 1.7 pF with mg's wiring) returns from the +FS current step with a time constant near 1.75 us (design review W4). A 10 nA larger i_fold did not shorten it measurably. The chop edge sits at the middle of the 576 T_u window, at T_u 304, 33 T_u after the longest pulse ends, so that sum_p and sum_n have settled to the same level when fa and fb change places. With a 256 T_u settle phase the chop edge came 1 T_u after the pulses ended, and the charge of fa and fb (145.7 fF and 103.6 fF of wiring) moving between unequal summing nets cost 5 to 7 counts at ±FS. At 288, 320 and 384 T_u the largest residue at tt was 0.69, 0.55 and 0.67 count. The longer window also integrates the mirror's mismatch for 576 T_u instead of 320, which the mismatch budget must carry (design review X9).
+
+dis falls 1 T_u after rst rises, so out is back at vreset when the subtractor returns to it. In the first layout, dis fell while out was near 0 V at the end of the ideal discharge, and so, waiting at park's 0.6 V with its 214.65 fF, was dumped onto out. Its output cascode's gate capacitance pulled mp down by 53 mV at that edge, and mg, the mirror's gate with 588 fF of wiring, was still 14 mV low at the start of integration (the residue testbench on that layout at tt). A conversion that starts from the operating point has no such edge, which is the slow node behind the first conversion's extra counts (design review X5). In this layout mg moves by less than 3 mV at the return. The residue testbench starts its chain in a discharge, so that its first conversion begins with the same edge as the others.
 
 Ports
 -----
@@ -46,32 +62,75 @@ Every port is a Metal3 pin, vss at the top edge of the NMOS mirror and the other
 Layout
 ------
 
-The NMOS mirror (centroid order, 4 row pairs of 2 units) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes, the chop switches, the output steering and the inverters' PMOS in an ntap ring, and the inverters' NMOS with the NMOS half of the out switch in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it. Metal3 trunks at its left join the two and carry the ports to the top edge, and two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors. The cell is 184.4 um × 69.1 um with 177 devices, rings included.
+The NMOS mirror (centroid order, 4 row pairs of 2 units) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes and their steering pair, the chop switches and the inverters' PMOS in an ntap ring, and the mirror's cascodes, their steering pair and the inverters' NMOS in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it. Metal3 trunks at its left join the two and carry the ports to the top edge, and mp, the only net that is both a column and a gate without a trunk, is joined by a Metal3 riser at its first column. Two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors. The cell is 150.9 um × 72.1 um with 150 devices, rings included.
 
-The kit's KLayout LVS deck, run by tests/test_klayout_lvs.py, reports the cell as mismatched. The fold outputs fa and fb are alike, and the deck pairs them through the fold units before it reaches the chop switches, which it then finds with their gates exchanged. signoff's LVS matches the cell. The test stays in as a listed miss.
+The kit's KLayout LVS deck, run by tests/test_klayout_lvs.py, and signoff's LVS both match the cell. The first layout's cell failed the kit's deck, which paired the alike fold outputs fa and fb through the fold units and then found the chop switches with their gates exchanged.
+
+Extracted wiring capacitance of the nets that decide the residue, from the reduced extraction (``make reduced``):
+
+======  ===================  ===========
+Net     First layout (fF)    Now (fF)
+======  ===================  ===========
+so      214.65               (none)
+sop     (none)               1.91
+son     (none)               1.32
+out     12.65                15.47
+mx      (none)               150.73
+mg      588.0                306.96
+mp      366.99               15.32
+======  ===================  ===========
 
 Results
 -------
 
-The subtractor testbench (benches/subtractor.sp) drives the extracted subtractor from the extracted bias cell and sinks the row currents from the summing nets with ideal sources, in nine cases: zero weight with 0, 2, 4, 6 and 8 rows on the sums, 8 rows at +100 mV and at -100 mV, and one row at each. out is swept from 0.3 V to 0.9 V in steps of 0.1 V, park is held at 0.6 V, dis is low and chop is first low and then high. ``python3 -m pleqo.measure subtractor`` compares the current into out with I_p - I_n and expresses the error as charge over the 320 T_u in which the subtractor drives out, against the full-scale span of 0.5 V on 634 fF (1% is 198 pA). The own row subtractor_error of signoff/column8.toml holds the largest error to 1%.
+The subtractor testbench (benches/subtractor.sp) drives the extracted subtractor from the extracted bias cell and sinks the row currents from the summing nets with ideal sources, in nine cases: zero weight with 0, 2, 4, 6 and 8 rows on the sums, 8 rows at +100 mV and at -100 mV, and one row at each. out is swept from 0.3 V to 0.9 V in steps of 0.1 V, park is held at 0.6 V, dis is low and chop is first low and then high. ``python3 -m pleqo.measure subtractor`` compares the current into out with I_p - I_n and expresses the error as charge over the 576 T_u in which the subtractor drives out, against the full-scale span of 0.5 V on 634 fF (1% is 110 pA). The own row subtractor_error of signoff/column8.toml holds the largest error to 1%.
 
-The figures below are from ``signoff run signoff/column8.toml`` on revision a111a88. DRC, LVS and RC extraction of the subtractor passed in the same run.
+The residue testbench (benches/residue.sp) runs the extracted bias cell and subtractor through a chain of five conversions (-FS, +FS, +FS, zero, -FS) with the row currents of eight rows at ±100 mV (18.04 nA and 6.36 nA) as ideal sources on the summing nets, an ideal 634 fF C_int, ideal 28.3 nA pedestal and discharge, an ideal reset switch to vreset = 0.32 V and park held at 0.6 V. The ideal discharge stops 100 mV below vref = 0.30 V, as one that the comparator ends after its crossing, so every conversion leaves out at the same level. After the transient the same run holds each conversion's row currents in steady steps, chop low and high, with out at the conversion's mean level over its window. ``python3 -m pleqo.measure residue`` counts each conversion with an ideal comparator from the rising edge of dis, interpolates the crossing in counts, and compares it with the count that the steady currents give. residue.error_counts is the largest difference, and residue.history_counts the difference between the two +FS conversions, which follow -FS and +FS. The own row residue_history holds the latter to 0.25 count. residue_error, which is to hold the former to 0.5 count, is not a row yet, because the figure is not met (signoff/pending).
+
+The figures below are from ``signoff run signoff/column8.toml`` on revision REV in CI. DRC, LVS and RC extraction of the subtractor passed in the same run.
 
 ======  ================  ==============  ==================  ==============  ================
 Corner  Worst error (%)   Worst (pA)      Where (case, out)   Rows off (%)    Chop change (%)
 ======  ================  ==============  ==================  ==============  ================
-tt      0.141             -27.9           5, 0.9 V            0.104           0.0003
-ss_wcs  0.104             -20.6           0, 0.9 V            0.104           0.0003
-ff_bcs  0.409             -81.0           5, 0.9 V            0.266           0.0003
-sf_wcs  0.140             -27.7           5, 0.9 V            0.136           0.0003
-fs_bcs  0.192             -38.0           5, 0.9 V            0.163           0.0003
+tt      0.397             -43.7           0, 0.9 V            0.397           0.0002
+ss_wcs  0.384             -42.2           0, 0.9 V            0.384           0.0000
+ff_bcs  0.981             -107.9          5, 0.9 V            0.668           0.0000
+sf_wcs  0.417             -45.9           0, 0.9 V            0.417           0.0000
+fs_bcs  0.570             -62.7           5, 0.9 V            0.415           0.0000
 ======  ================  ==============  ==================  ==============  ================
 
-The worst error lies at out = 0.9 V, where the PMOS cascode on sum_n has only about 0.1 V across it, and mostly with 8 rows at +100 mV, where the mirror carries the least current. The rows-off column is the error with no row current, and the chop column the largest change of the error when chop swaps the fold sources. An earlier extraction of the same circuit gave 0.22% at ss_wcs, with chop changing the error by 0.14% at out = 0.3 V in the case with 8 rows at -100 mV, where the mirror output sits close to the end of its range. The first version of the testbench, with out as the inner sweep, ended there on a wrong operating point after ngspice's transient fallback, so the cases are now the inner sweep.
+The worst error lies at out = 0.9 V, where the PMOS cascode to out has only about 0.1 V across it, and with the mirror's output cascode of 2 um it is larger than the first layout's (0.409% at ff_bcs over 320 T_u, 0.74% over 576 T_u). The rows-off column is the error with no row current, and the chop column the largest change of the error when chop swaps the fold sources.
 
-A schematic run of the same testbench at tt, in tests/test_subtractor.py, checks the sign by hand: 8 rows at +100 mV sink 18.04 nA from sum_p and 6.36 nA from sum_n, and out receives +11.68 nA within 1%. The swapped_mirror fault of signoff/column8.toml exchanges the drains of the two summing cascodes, which puts sum_n on the mirror's diode side, and must fail subtractor_error.
+Residue testbench, counts (crossing minus the count of the steady currents), same run:
+
+======  ========  ========  ========  ========  ========  =========  =========
+Corner  -FS (1st) +FS       +FS       zero      -FS       Largest    +FS pair
+======  ========  ========  ========  ========  ========  =========  =========
+tt      +0.238    -0.550    -0.453    -0.188    +0.183    0.550      0.097
+ss_wcs  +0.306    -0.767    -0.639    -0.187    +0.249    0.767      0.128
+ff_bcs  +0.245    -0.063    +0.013    -0.111    +0.227    0.245      0.076
+sf_wcs  +0.270    -0.649    -0.546    -0.167    +0.244    0.649      0.103
+fs_bcs  +0.236    -0.320    -0.230    -0.141    +0.212    0.320      0.090
+======  ========  ========  ========  ========  ========  =========  =========
+
+The ideal counts are 32.0 (-FS), 241.6 (+FS) and 136.8 (zero) at tt. The first layout, in the same testbench at tt with the plan's 592 T_u conversion, read 23.1, 160.5, 161.0, 111.8 and 44.8 counts against 31.9, 242.1, 242.1, 137.0 and 31.9 (tests/cases/residue_first, kept as a test of the post step). Its zero conversion lost 25.2 counts and its +FS conversions 81.6 and 81.1, against 32.4 and 59.0 counts from C_so / (C_int + C_so) with the 214.65 fF of its extraction.
+
+A proxy of the column (``make proxy``: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
+
+==========  ==========  =====  ========  ==================
+Subtractor  Conversion  Count  Crossing  out at T_u 176 (V)
+==========  ==========  =====  ========  ==================
+schematic   first       157    157.780   0.6054
+schematic   second      157    157.731   0.6053
+extraction  first       157    157.331   0.5894
+extraction  second      157    157.263   0.5893
+==========  ==========  =====  ========  ==================
+
+The extraction reads 0.47 count below the schematic in the second conversion. It is 16 mV lower on out at T_u 176, because its mirror follows the row currents more slowly, and makes up most of that charge before the discharge. Its operating point needed source stepping after gmin stepping failed (stepping_failed = 2). The first layout's extraction read 100.0 and 121.4 counts in the plan's proxy where its schematic read 150.9 and 151.9.
+
+A schematic run of the subtractor testbench at tt, in tests/test_subtractor.py, checks the sign by hand: 8 rows at +100 mV sink 18.04 nA from sum_p and 6.36 nA from sum_n, and out receives +11.68 nA within 1%. The swapped_mirror fault of signoff/column8.toml exchanges the summing nets at sum_p's cascode and sum_n's steering pair, which puts sum_n on the mirror's diode side, and must fail subtractor_error. tests/faults/residue_wire.patch gives son a trunk, like the first layout's so, and raised the largest residue at tt from 0.55 to 1.70 count. It becomes a fault of the residue_error row when that row is met.
 
 Not built yet
 -------------
 
-The holder of the park node, the residue testbench of a mirror step after the 64 T_u settle phase, the testbench of the chopped fold's offset charge, the fixed-seed mismatch samples of the fold and the mirror and their comparison with the sizing code, and the discharge and pedestal cells each have a row on signoff/pending.
+The holder of the park node, the residue_error row and its fault, the testbench of the chopped fold's offset charge, the fixed-seed mismatch samples of the fold and the mirror and their comparison with the sizing code, and the discharge and pedestal cells each have a row on signoff/pending. The discharge cell's drain waits at park while dis is low and joins out when dis rises (design review X8), and the residue testbench takes it in once it exists.

@@ -12,6 +12,7 @@ MEASURES = {
     "dump": ["dump", "dump_levels.txt"],
     "subtractor": ["subtractor", "."],
     "idle": None,
+    "residue": ["residue", "."],
 }
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 

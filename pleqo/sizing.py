@@ -207,13 +207,16 @@ def holder_design():
 class Subtractor:
     """Sizes of the folded subtractor.
 
-    A fold unit is one long PMOS on vbp, fold_lengths in series, and each fold source and the fold
-    diode take fold_units of them. The NMOS mirror is a stacked diode like the bias reference: each
-    unit has mirror_lengths in series on the mirror gate under mirror_cascode_lengths on the input
-    node, and each side takes mirror_units. Its long narrow units lift the mirror gate above the
-    leakage floor at ff, which held the output error to 89 pA at ff_bcs in a schematic trial, where
-    units cut like the row's tail gave 595 pA. The summing cascodes are the dump holder's sense unit. The
-    chop and output switches are PMOS, off with their gates at vdd.
+    A fold unit is one long PMOS on ifold, fold_lengths in series, and each fold source and the fold
+    diode take fold_units of them. An NMOS mirror unit is one long device on the mirror gate,
+    mirror_lengths in series, and each side takes mirror_units; its long narrow units lift the mirror
+    gate above the leakage floor at ff. The mirror's cascodes sit in the switch row: a diode on the
+    input node above the mirror's diode and, on the mirror's output, one cascode to out and one to
+    park. sum_n's cascode, the dump holder's sense unit like sum_p's, is split the same way. Steering
+    switches of minimum size join the mirror's output and sum_n to the source of one cascode of each
+    pair. The NMOS cascodes are long for their gain, because the mirror's output node carries the
+    long wire to the mirror and follows out by the inverse of that gain. The chop switches are PMOS,
+    off with their gates at vdd.
     """
 
     fold_width: float = 2.8
@@ -222,9 +225,12 @@ class Subtractor:
     fold_rows: int = 2
     mirror_width: float = 2.1
     mirror_lengths: tuple = (10.0,) * 4
-    mirror_cascode_lengths: tuple = (5.0, 5.0)
     mirror_units: int = 4
     mirror_rows: int = 4
+    cascode_width: float = 0.5
+    cascode_length: float = 2.0
+    steer_width: float = 0.3
+    steer_length: float = 0.13
     switch_width: float = 1.0
     switch_length: float = 0.13
     inverter_width: float = 0.3
@@ -232,7 +238,8 @@ class Subtractor:
 
     def __post_init__(self):
         require_positive(self, ("fold_width", "fold_units", "fold_rows", "mirror_width", "mirror_units",
-                                "mirror_rows", "switch_width", "switch_length", "inverter_width", "inverter_length"))
+                                "mirror_rows", "cascode_width", "cascode_length", "steer_width", "steer_length",
+                                "switch_width", "switch_length", "inverter_width", "inverter_length"))
 
     @property
     def fold_area(self):

@@ -134,16 +134,33 @@ def test_hold_double(tmp_path):
     assert int(units) == 2 * sizing.bias_design().hold_units
 
 
+def _stacks(folder):
+    """Columns of the subtractor's stacks in a patched copy, by name, and the module that gave them."""
+    probe = ("from pleqo.cells import subtractor; from pleqo import sizing; "
+             "pmos, nmos = subtractor.stacks(sizing.subtractor_design(), sizing.holder_design()); "
+             "print(subtractor.__file__); print(*[stack.name + ':' + ' '.join(stack.cols) for stack in pmos + nmos], "
+             "sep=','); print(*subtractor.TRUNK_NETS)")
+    env = dict(os.environ, PYTHONPATH=str(folder))
+    done = subprocess.run([sys.executable, "-c", probe], cwd=folder, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    module, stacks, trunks = done.stdout.split("\n")[:3]
+    assert module.startswith(str(folder))
+    return dict(item.split(":") for item in stacks.split(",")), trunks.split()
+
+
 def test_swapped_mirror(tmp_path):
     _copy(tmp_path)
     _apply(os.path.join(FAULTS, "swapped_mirror.patch"), tmp_path,
            "diff -u the edited pleqo/cells/subtractor.py against the current one, below the patch's header")
-    probe = ("from pleqo.cells import subtractor; from pleqo import sizing; "
-             "pmos, _ = subtractor.stacks(sizing.subtractor_design(), sizing.holder_design()); "
-             "print(subtractor.__file__); print(*[' '.join(stack.cols) for stack in pmos[:2]], sep=',')")
-    env = dict(os.environ, PYTHONPATH=str(tmp_path))
-    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    module, cascodes = done.stdout.split("\n")[:2]
-    assert module.startswith(str(tmp_path))
-    assert cascodes == "so sum_p,sum_n mp"
+    stacks, _ = _stacks(tmp_path)
+    assert stacks["cascp"] == "mp sum_n"
+    assert stacks["steerp"] == "sop sum_p sqp"
+
+
+def test_residue_wire(tmp_path):
+    _copy(tmp_path)
+    _apply(os.path.join(FAULTS, "residue_wire.patch"), tmp_path,
+           "diff -u the edited pleqo/cells/subtractor.py against the current one, below the patch's header")
+    stacks, trunks = _stacks(tmp_path)
+    assert "son" in trunks
+    assert stacks["caso"] == "out son"

@@ -157,15 +157,9 @@ def test_gm_doublet_matches(gm_doublet_run):
     assert verdict(gm_doublet_run)
 
 
-@pytest.mark.parametrize("name", ["bias", "dump_holder", "reset"])
+@pytest.mark.parametrize("name", ["bias", "dump_holder", "subtractor", "reset"])
 def test_cell_matches(built_run, name):
     assert verdict(built_run(name))
-
-
-@pytest.mark.xfail(strict=True, reason="the deck pairs the fold outputs fa and fb, which are alike, by their fold "
-                   "units and then reports the four chop switches as mismatched; signoff's LVS matches the cell")
-def test_subtractor_matches(built_run):
-    assert verdict(built_run("subtractor"))
 
 
 def test_wider_device_is_a_mismatch(widened_run):

@@ -154,7 +154,7 @@ def test_subtractor_mirrors_pass(views):
     assert result.faults == [] and result.quads == []
     fold, nmos = sorted(result.mirrors, key=lambda found: found.cell)
     assert sorted(" ".join(fold.rows).split()) == sorted(["ifold", "fa", "fb"] * 4)
-    assert sorted(" ".join(nmos.rows).split()) == sorted(["mg", "so"] * 4)
+    assert sorted(" ".join(nmos.rows).split()) == sorted(["mg", "mx"] * 4)
     assert fold.rows[0].split() == fold.rows[-1].split()[::-1]
     assert sorted((ring.kind, ring.net) for ring in result.rings) == [("ntap", "vdd")] * 2 + [("ptap", "vss")] * 2
 

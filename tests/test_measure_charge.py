@@ -9,7 +9,8 @@ from pleqo import sizing, spice
 from pleqo.measure import main
 from pleqo.measure.charge import (CHARGE_CODES, CHARGE_COLUMNS, CHARGE_WEIGHTS, CONVERSION_PERIODS, RESET_PERIODS,
                                   STEADY_COLUMNS, STEADY_FILE, WARM_UP_CODE, charge_folder)
-from pleqo.measure.common import SLACK, WINDOW_PERIODS, MeasureError
+from pleqo.measure.charge import WINDOW_PERIODS
+from pleqo.measure.common import SLACK, MeasureError
 
 from test_measure import (ROOT, cards, deck_lines, drop_column, pwl_corners, replace_field, schematics, source_on,
                           spice_number)

@@ -5,7 +5,8 @@ import sys
 import pytest
 
 from pleqo import sizing
-from pleqo.measure.common import WINDOW_PERIODS, MeasureError
+from pleqo.measure.common import MeasureError
+from pleqo.measure.subtractor import WINDOW_PERIODS
 from pleqo.measure.subtractor import span_pct, subtractor_folder
 
 from test_measure import ROOT, drop_column, figures_of
@@ -63,7 +64,7 @@ def test_subtractor_exact(tmp_path):
     assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["wrong_sign"] == 0
     assert figures["chop_pct"] == pytest.approx(0, abs=1e-6)
-    assert span_pct(198.125e-12) == pytest.approx(1.0)
+    assert span_pct(110.07e-12) == pytest.approx(1.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("percent", [1.01, 0.99, -1.01])

@@ -1,3 +1,4 @@
+import klayout.db
 import pytest
 
 from pleqo import pdk, tech
@@ -76,6 +77,25 @@ def test_ring_fit_puts_ring_and_halo_on_the_grid(inner, outer):
     assert (x1, y1) == inner[:2]
     assert (x2 + 0.8, y2 + 0.8) == pytest.approx(outer)
     assert [round((size + 2 * guard.HALO) / tech.PLACEMENT_GRID, 6) % 1 for size in outer] == [0, 0]
+
+
+def _contact_spacing_errors(ring):
+    layout = ring.cell.layout()
+    contacts = klayout.db.Region(ring.cell.begin_shapes_rec(layout.layer(*tech.layer("Cont")))).merged()
+    return contacts.space_check(round(tech.rule("Cnt_b") / tech.DBU)).count()
+
+
+def test_ntap_ring_corner_contacts():
+    """Some ntap1 rings put a side's end contact 0.17 um from the corner piece's (5.1 um and 5.4 um
+    wide inside, among others); every ring that fit sizes keeps Cnt.b."""
+    layout = pdk.new_layout()
+    widths = [round(5.0 + 0.05 * step, 2) for step in range(20)]
+    bare = [_contact_spacing_errors(guard.build(layout, f"bare{index}", "ntap1", (0, 0, width, 5.0), "vdd", "nw"))
+            for index, width in enumerate(widths)]
+    assert bare[2] > 0 and bare[8] > 0
+    for index, width in enumerate(widths):
+        box = guard.fit((0, 0, width, 5.0), "ntap1")
+        assert _contact_spacing_errors(guard.build(layout, f"fitted{index}", "ntap1", box, "vdd", "nw")) == 0
 
 
 def test_island_rejects_a_stack_of_the_other_kind():

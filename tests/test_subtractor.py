@@ -31,18 +31,31 @@ def test_devices(built):
     assert {device.pins["g"] for device in fold} == {"ifold"}
     assert sum(device.params["w"] * device.params["l"] for device in fold) == pytest.approx(3 * sizes.fold_area)
 
-    # mirror: stacked diode on sum_p's cascode, output on so
+    # mirror: long devices on mg, the diode on mg and the output on mx
     mirror = [device for device in devices if device.name.startswith(("mirror_in_", "mirror_out_"))]
-    assert {device.pins["g"] for device in mirror} == {"mg", "mp"}
-    gates = [device for device in mirror if device.pins["g"] == "mg"]
-    assert sum(device.params["w"] * device.params["l"] for device in gates) == pytest.approx(2 * sizes.mirror_area)
+    assert {device.pins["g"] for device in mirror} == {"mg"}
+    assert sum(device.params["w"] * device.params["l"] for device in mirror) == pytest.approx(2 * sizes.mirror_area)
 
-    # summing cascodes: sum_p to the diode side, sum_n to the output
+    # summing cascodes: sum_p to the diode side, sum_n to out or park
     cascodes = {device.name: device for device in devices if device.pins["g"] == "vcp"}
-    assert sorted({device.pins["d"], device.pins["s"]} for device in cascodes.values()) == \
-        sorted([{"mp", "sum_p"}, {"sum_n", "so"}], key=sorted)
+    assert sorted(({device.pins["d"], device.pins["s"]} for device in cascodes.values()), key=sorted) == \
+        sorted([{"mp", "sum_p"}, {"out", "sop"}, {"sqp", "park"}], key=sorted)
     assert {(device.params["w"], device.params["l"]) for device in cascodes.values()} == \
         {(holder.cascode_width, holder.cascode_length)}
+
+
+def test_steering_at_cascode_sources(built):
+    """Only cascode drains touch out and park, and the steering switches join each cascode's source to
+    sum_n or mx, which do not follow out."""
+    devices = [device for device in built.circuit.devices if device.kind in ("nmos", "pmos")]
+    on_out = {device.name for device in devices if "out" in (device.pins["d"], device.pins["s"])}
+    assert on_out == {device.name for device in devices if device.pins["g"] in ("vcp", "mp")
+                      and "out" in (device.pins["d"], device.pins["s"])}
+    assert len(on_out) == 2
+    steer = {(device.pins["g"], frozenset((device.pins["d"], device.pins["s"]))) for device in devices
+             if device.pins["g"] in ("dis", "dis_b") and device.name.startswith(("switches_steer", "inverters_steer"))}
+    assert steer == {("dis", frozenset(("sop", "sum_n"))), ("dis_b", frozenset(("sum_n", "sqp"))),
+                     ("dis_b", frozenset(("son", "mx"))), ("dis", frozenset(("mx", "sqn")))}
 
 
 def test_chop_swaps_the_fold_sources(built):
@@ -77,7 +90,7 @@ def test_output_follows_the_difference(schematic_run):
 
 
 def test_error_in_percent_by_hand(schematic_run):
-    """The percent figure is the error charge over 320 T_u of 50 ns against 0.5 V on 634 fF."""
+    """The percent figure is the error charge over 576 T_u of 50 ns against 0.5 V on 634 fF."""
     chopped, case, out, error = schematic_run.worst
-    assert measure.span_pct(error) == pytest.approx(abs(error) * 320 * 50e-9 / (0.5 * 634e-15) * 100)
-    assert measure.span_pct(198.125e-12) == pytest.approx(1.0)
+    assert measure.span_pct(error) == pytest.approx(abs(error) * 576 * 50e-9 / (0.5 * 634e-15) * 100)
+    assert measure.span_pct(110.07e-12) == pytest.approx(1.0, rel=1e-3)

@@ -7,10 +7,12 @@ from ..primitives.stack import Stack
 
 PORTS = ["vdd", "vss", "vcp", "ifold", "sum_p", "sum_n", "chop", "dis", "out", "park"]
 # nets that leave the switch row, and where
-DOWN = ("mp", "so")
+DOWN = ("mg", "mx")
 UP = ("fa", "fb")
 SPINE = ("sum_p", "sum_n", "vcp", "chop", "dis", "out", "park")
 TRUNK_NETS = ("ifold",) + SPINE + UP + DOWN + ("chop_b", "dis_b")
+# the cascode bias, joined by a riser instead of a trunk
+RISERS = ("mp",)
 PIN = 0.6
 
 
@@ -35,32 +37,47 @@ def fold_spec(sub, name="subtractor"):
 
 
 def mirror_spec(sub, name="subtractor"):
-    """The NMOS mirror, sum_p's cascode on its stacked diode and its output on so."""
-    branches = [mirror.Branch("in", sub.mirror_units, out="mp", mid="mg"),
-                mirror.Branch("out", sub.mirror_units, out="so")]
-    return mirror.MirrorSpec(f"{name}_mirror", "nmos", sub.mirror_width, list(sub.mirror_lengths),
-                             list(sub.mirror_cascode_lengths), branches, gate="mg", cascode="mp", source="vss",
+    """The NMOS mirror without cascodes, its diode on mg and its output on mx; each unit is one long
+    device on mg, its last gate in the primitive's upper row."""
+    branches = [mirror.Branch("in", sub.mirror_units, out="mg"), mirror.Branch("out", sub.mirror_units, out="mx")]
+    return mirror.MirrorSpec(f"{name}_mirror", "nmos", sub.mirror_width, list(sub.mirror_lengths[:-1]),
+                             list(sub.mirror_lengths[-1:]), branches, gate="mg", cascode="mg", source="vss",
                              order="centroid", rows=sub.mirror_rows)
 
 
 def stacks(sub, holder):
-    """Summing cascodes, chop switches, output steering and the PMOS of the two inverters; then the
-    inverters' NMOS and the NMOS half of the switch to out."""
-    switch = dict(kind="pmos", width=sub.switch_width, lengths=[sub.switch_length] * 2, body="nw")
-    cascode = dict(kind="pmos", width=holder.cascode_width, lengths=[holder.cascode_length], body="nw")
+    """PMOS: sum_p's cascode, sum_n's steering pair and its cascodes to out and to park, the chop
+    switches and the inverters' PMOS. NMOS: the mirror's cascodes to out and to park, their steering
+    pair, the input cascode diode and the inverters' NMOS.
+
+    The steering pairs join sum_n and the mirror's output mx, which sit at fixed voltages, to the
+    source of the out cascode or of the park cascode, so that no node that follows out is taken away
+    from it when dis rises."""
+    cascode = dict(kind="pmos", width=holder.cascode_width, body="nw")
+    drive = dict(width=sub.steer_width)
+    lower = dict(kind="nmos", width=sub.cascode_width, body="sub")
     pmos = [
-        Stack("cascp", gates=["vcp"], cols=["mp", "sum_p"], **cascode),
-        Stack("cascn", gates=["vcp"], cols=["sum_n", "so"], **cascode),
-        Stack("chopa", gates=["chop", "chop_b"], cols=["sum_p", "fa", "sum_n"], **switch),
-        Stack("chopb", gates=["chop_b", "chop"], cols=["sum_p", "fb", "sum_n"], **switch),
-        Stack("steer", gates=["dis", "dis_b"], cols=["out", "so", "park"], **switch),
+        Stack("casco", gates=["vcp"], cols=["out", "sop"], lengths=[holder.cascode_length], **cascode),
+        Stack("steerp", "pmos", gates=["dis", "dis_b"], cols=["sop", "sum_n", "sqp"], lengths=[sub.steer_length] * 2,
+              body="nw", **drive),
+        Stack("cascq", gates=["vcp"], cols=["sqp", "park"], lengths=[holder.cascode_length], **cascode),
+        Stack("cascp", gates=["vcp"], cols=["mp", "sum_p"], lengths=[holder.cascode_length], **cascode),
+        Stack("chopa", "pmos", sub.switch_width, [sub.switch_length] * 2, ["chop", "chop_b"],
+              ["sum_p", "fa", "sum_n"], "nw"),
+        Stack("chopb", "pmos", sub.switch_width, [sub.switch_length] * 2, ["chop_b", "chop"],
+              ["sum_p", "fb", "sum_n"], "nw"),
         Stack("invp", "pmos", sub.switch_width, [sub.inverter_length] * 2, ["chop", "dis"],
               ["chop_b", "vdd", "dis_b"], "nw"),
     ]
-    # the NMOS half of the output switch passes the current out sources near 0.3 V
-    nmos = [Stack("invn", "nmos", sub.inverter_width, [sub.inverter_length] * 2, ["chop", "dis"],
-                  ["chop_b", "vss", "dis_b"], "sub"),
-            Stack("steern", "nmos", sub.switch_width, [sub.switch_length], ["dis_b"], ["out", "so"], "sub")]
+    nmos = [
+        Stack("caso", gates=["mp"], cols=["out", "son"], lengths=[sub.cascode_length], **lower),
+        Stack("steern", "nmos", gates=["dis_b", "dis"], cols=["son", "mx", "sqn"], lengths=[sub.steer_length] * 2,
+              body="sub", **drive),
+        Stack("casq", gates=["mp"], cols=["sqn", "park"], lengths=[sub.cascode_length], **lower),
+        Stack("cascd", gates=["mp"], cols=["mp", "mg"], lengths=[sub.cascode_length], **lower),
+        Stack("invn", "nmos", sub.inverter_width, [sub.inverter_length] * 2, ["chop", "dis"],
+              ["chop_b", "vss", "dis_b"], "sub"),
+    ]
     return pmos, nmos
 
 
@@ -79,7 +96,7 @@ def build(layout, sub=None, holder=None, name="subtractor"):
     # switch row, its trunks at the left, between the two mirrors
     pmos, nmos = stacks(sub, holder)
     row = switches.build(layout, cell, circuit, name, pmos, nmos, TRUNK_NETS, down=DOWN, up=UP + SPINE,
-                         y=built.height + 2 * route.EDGE + 2 * route.PITCH)
+                         y=built.height + 2 * route.EDGE + 2 * route.PITCH, risers=RISERS)
     # one substrate under both ptap rings
     circuit.join(f"mirror_{built.spec.body}", "sub")
     trunks, edge_low, edge_high = row.trunks, row.low, row.high

@@ -1,7 +1,7 @@
 import sys
 
 from .. import cli
-from . import bias, charge, dump, gm, reset, subtractor
+from . import bias, charge, dump, gm, reset, residue, subtractor
 from .common import MeasureError
 
 
@@ -21,6 +21,8 @@ def main(argv=None):
     command.add_argument("folder", help="run folder holding subtractor_0.txt and subtractor_1.txt")
     command = commands.add_parser("reset", help="settling, charge injection and leakage of the reset switch")
     command.add_argument("folder", help="run folder holding reset_cycle.txt and reset_hold.txt")
+    command = commands.add_parser("residue", help="counts of chained conversions against the subtractor's steady output")
+    command.add_argument("folder", help="run folder holding residue_tran.txt and residue_steady.txt")
     args = parser.parse_args(argv)
 
     try:
@@ -32,6 +34,8 @@ def main(argv=None):
             dump.print_dump(dump.dump_levels(args.levels))
         elif args.command == "subtractor":
             subtractor.print_subtractor(subtractor.subtractor_folder(args.folder))
+        elif args.command == "residue":
+            residue.print_residue(residue.residue_folder(args.folder))
         elif args.command == "reset":
             reset.print_reset(reset.reset_folder(args.folder))
         else:

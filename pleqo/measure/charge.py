@@ -5,11 +5,13 @@ import numpy as np
 
 from .. import sizing
 from ..sizing import COUNT_PERIOD
-from .common import SLACK, WINDOW_PERIODS, MeasureError, check_time, high_level, read_columns
+from .common import SLACK, MeasureError, check_time, high_level, read_columns
 
 # phases in T_u, codes in the order they run, weights in mV as in the file names
 RESET_PERIODS = 16
 CONVERSION_PERIODS = 592
+# integrate and settle of the charge testbench's conversions
+WINDOW_PERIODS = 320
 WARM_UP_CODE = 255
 CHARGE_CODES = (1, 2, 4, 16, 64, 255)
 CHARGE_WEIGHTS = (100, 0, -100)

@@ -5,8 +5,6 @@ import numpy as np
 # ngspice writes sweep values with rounding, so the ends and windows get 1 uV of slack
 SLACK = 1e-6
 
-# integration window of a conversion in T_u
-WINDOW_PERIODS = 320
 
 
 class MeasureError(ValueError):

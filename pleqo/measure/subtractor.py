@@ -5,7 +5,10 @@ import numpy as np
 
 from .. import sizing
 from ..sizing import COUNT_PERIOD
-from .common import SLACK, WINDOW_PERIODS, MeasureError, read_columns
+from .common import SLACK, MeasureError, read_columns
+
+# T_u in which the subtractor drives out in a conversion: integrate and settle
+WINDOW_PERIODS = 576
 
 # cases of row currents, out range and chop levels in V
 SUBTRACTOR_CASES = 8
@@ -22,7 +25,8 @@ SIGN_CURRENT = 1e-9
 
 
 def span_pct(current):
-    """Charge of a steady current over the 320 T_u window in percent of the full-scale span charge."""
+    """Charge of a steady current over the window in which the subtractor drives out, in percent of the
+    full-scale span charge."""
     charge = abs(current) * WINDOW_PERIODS * COUNT_PERIOD
     return charge / (sizing.SPAN * sizing.INTEGRATION_CAPACITANCE) * 100
 

@@ -12,12 +12,37 @@ METAL_INSET = 0.15
 HALO = 0.15
 
 
+_CLEAR = {}
+
+
+def _clear(kind, width, height):
+    """True when the contacts of a ring around a width x height box keep Cnt.b at its corners. The tap
+    PCell centres its contacts in each piece, so for some lengths a side's end contact comes within
+    0.18 um of the corner piece's."""
+    key = (kind, round(width, 6), round(height, 6))
+    if key not in _CLEAR:
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+        ring = build(layout, "probe", kind, (0, 0, width, height), "net", "well")
+        contacts = db.Region(ring.cell.begin_shapes_rec(layout.layer(*tech.layer("Cont")))).merged()
+        _CLEAR[key] = contacts.space_check(round(tech.rule("Cnt_b") / tech.DBU)).is_empty()
+    return _CLEAR[key]
+
+
 def fit(inner, kind, grid=tech.PLACEMENT_GRID):
-    """inner with its right and top edges raised so that the ring and its halo span whole grid steps."""
+    """inner with its right and top edges raised so that the ring and its halo span whole grid steps,
+    and further, a step at a time, until the ring's corner contacts are clear."""
     width = WIDTH[kind]
     x1, y1, x2, y2 = inner
     outer_width = tech.snap_up(x2 - x1 + 2 * (width + HALO), grid) - 2 * HALO
     outer_height = tech.snap_up(y2 - y1 + 2 * (width + HALO), grid) - 2 * HALO
+    for _ in range(8):
+        inner_width, inner_height = outer_width - 2 * width, outer_height - 2 * width
+        if _clear(kind, inner_width, inner_height):
+            break
+        outer_width += grid
+    else:
+        raise ValueError(f"no {kind} ring around {x2 - x1:.3f} um x {y2 - y1:.3f} um keeps its corner contacts apart")
     return (x1, y1, round(x1 - 2 * width + outer_width, 6), round(y1 - 2 * width + outer_height, 6))
 
 

@@ -10,6 +10,8 @@ TRUNK_PITCH = 0.6
 WELL_GAP = 1.5
 # Metal2 and Metal3 of a via stack, above Mn.d
 STACK_PAD = 0.4
+# a one-point track reaches M2.d's 0.144 um2
+SHORTEST = 0.8
 
 
 @dataclass
@@ -35,6 +37,15 @@ def stack_via(cell, x, y):
     draw.square(cell, "Metal3", x, y, STACK_PAD)
 
 
+def _span(xs):
+    """Ends of a track through every x, at least SHORTEST long."""
+    low, high = min(xs) - route.END, max(xs) + route.END
+    short = SHORTEST - (high - low)
+    if short > 0:
+        low, high = low - short / 2, high + short / 2
+    return low, high
+
+
 def _connections(placed_stacks):
     """Column and gate points of every net in the row, in the parent's coordinates; supply columns
     are left out."""
@@ -50,13 +61,15 @@ def _connections(placed_stacks):
 
 
 def build(layout, cell, circuit, name, pmos, nmos, trunk_nets, down=(), up=(), y=0.0,
-          prefixes=("switches", "inverters"), order=()):
+          prefixes=("switches", "inverters"), order=(), risers=()):
     """PMOS stacks in an ntap ring on vdd and NMOS stacks in a ptap ring on vss beside it, placed at
     height y in cell and added to circuit. Column nets run on Metal2 tracks below the row and gate
     nets on tracks above it. Each of trunk_nets gets a Metal3 trunk at the row's left, in that order,
     which joins its tracks and runs to the row's bottom edge for the nets in down and to its top
     edge for those in up. Tracks go in alphabetical order outwards from the row, after the nets
-    in order, so that a quiet net can be put between a sensitive one and an edge."""
+    in order, so that a quiet net can be put between a sensitive one and an edge. A net in risers that
+    is both a column and a gate net is joined by a Metal3 riser at its first column instead of a trunk,
+    so that its tracks stay short."""
     column_nets = {net for stack in pmos + nmos for net in stack.cols} - {"vdd", "vss"}
     gate_nets = {net for stack in pmos + nmos for net in stack.gates}
     base = guard.WIDTH["ntap1"]
@@ -100,18 +113,27 @@ def build(layout, cell, circuit, name, pmos, nmos, trunk_nets, down=(), up=(), y
     top = row_y + tall + CONTACT_GAP
     above = {net: top + 0.3 + index * TRACK_STEP for index, net in enumerate(ranked(gates))}
     trunks = {net: 0.6 + base + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
+    rise = {}
+    for net in risers:
+        if net in trunks or net not in columns or net not in gates:
+            raise ValueError(f"{name}: riser net {net} must be a column and a gate net without a trunk")
+        rise[net] = min(x for x, _ in columns[net])
     for net, points in columns.items():
         for x, point_y in points:
             draw.vwire(cell, "Metal1", x, below[net], point_y + 0.1)
             draw.square(cell, "Metal1", x, below[net], draw.PAD)
             draw.square(cell, "Via1", x, below[net], draw.VIA_SIZE)
         xs = [x for x, _ in points] + ([trunks[net]] if net in trunks else [])
-        track(cell, below[net], min(xs) - route.END, max(xs) + route.END)
+        track(cell, below[net], *_span(xs))
     for net, points in gates.items():
         for x, point_y in points:
             gate_via(cell, x, point_y, above[net])
-        xs = [x for x, _ in points] + ([trunks[net]] if net in trunks else [])
-        track(cell, above[net], min(xs) - route.END, max(xs) + route.END)
+        xs = [x for x, _ in points] + ([trunks[net]] if net in trunks else []) + ([rise[net]] if net in rise else [])
+        track(cell, above[net], *_span(xs))
+    for net, x in rise.items():
+        draw.vwire(cell, "Metal3", x, below[net] - route.END, above[net] + route.END)
+        for level in (below[net], above[net]):
+            draw.square(cell, "Via2", x, level, draw.VIA_SIZE)
 
     # trunks at the left, out to the edges where asked
     low, high = y, y + max(upper.height, lower.height)

@@ -1,0 +1,151 @@
+import concurrent.futures
+import os
+import sys
+import tempfile
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import bench, cli, levels, spice, tech
+from .measure.common import MeasureError, check_time, read_columns
+from .measure.residue import PERIOD, crossing, phases
+
+CORNER = "tt"
+CELLS = ("bias", "gm_cell", "dump_holder", "subtractor", "reset")
+SCHEMATICS = os.path.join("build", "spice")
+# netlists that replace the schematic in each run
+NETLISTS = {
+    "schematic": {},
+    "extraction": {"subtractor": os.path.join("build", "reduced", "subtractor.spice")},
+}
+MODELS = (
+    ("cornerMOSlv.lib", "mos_tt"),
+    ("cornerMOShv.lib", "mos_tt"),
+    ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
+    ("cornerDIO.lib", "dio_tt"),
+)
+
+TRAN_FILE = "proxy_tran.txt"
+COLUMNS = ("time", "out", "dis", "rst")
+CONVERSIONS = 2
+# out is read this far into integration, T_u 176 of the conversion
+PROBE_PERIODS = 160
+
+
+class ProxyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Conversion:
+    count: int
+    crossing: float
+    probe: float
+
+
+def header():
+    """The kit's tt corner, as signoff writes it."""
+    models = os.path.join(tech.kit_root(), "libs.tech", "ngspice", "models")
+    lines = [f"* {CORNER}"]
+    lines += [f".lib {os.path.join(models, library)} {section}" for library, section in MODELS]
+    lines += [f".include {os.path.join(models, 'sg13g2_bondpad.lib')}",
+              ".option seed=1 abstol=1e-15",
+              ".temp 27",
+              ".param vdd=1.2"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_paths(name, root="."):
+    paths = {cell: os.path.join(root, SCHEMATICS, f"{cell}.spice") for cell in CELLS}
+    paths.update({cell: os.path.join(root, path) for cell, path in NETLISTS[name].items()})
+    missing = [path for path in paths.values() if not os.path.isfile(path)]
+    if missing:
+        raise ProxyError(f"{', '.join(missing)} missing; make reduced writes the schematics and the extraction")
+    return paths
+
+
+def prepare(name, parent, root="."):
+    """A new run folder for one netlist, holding its header and cells, and the deck composed for it."""
+    paths = netlist_paths(name, root)
+    folder = tempfile.mkdtemp(prefix=f"{name}_", dir=parent)
+    header_path = os.path.join(folder, "header.spice")
+    cells_path = os.path.join(folder, "cells.spice")
+    with open(header_path, "w") as handle:
+        handle.write(header())
+
+    cells = []
+    for path in paths.values():
+        with open(path) as handle:
+            cells.append(handle.read().rstrip() + "\n")
+    with open(cells_path, "w") as handle:
+        handle.write("".join(cells))
+
+    deck = bench.compose(bench.deck_text("proxy", root), CORNER, header_path, cells_path)
+    return folder, deck
+
+
+def measure(folder):
+    """Count, crossing and out at PROBE_PERIODS of integration of each conversion of one run."""
+    path = os.path.join(folder, TRAN_FILE)
+    found = read_columns(path, COLUMNS)
+    time = found["time"]
+    if time.size < 2:
+        raise MeasureError(f"{path} holds no transient")
+    check_time(path, time)
+
+    conversions = []
+    for start, edge, end in phases(path, time, found["rst"], found["dis"], CONVERSIONS):
+        count, counts = crossing(time, found["out"], edge, end, path=path)
+        probe = float(np.interp(start + PROBE_PERIODS * PERIOD, time, found["out"]))
+        conversions.append(Conversion(count, counts, probe))
+    return conversions
+
+
+def table(results):
+    """Lines of the comparison, results holding each netlist's conversions."""
+    lines = [f"{'netlist':<12}{'conversion':>11}{'count':>7}{'crossing':>11}{'out at T_u 176 (mV)':>21}"]
+    for name, conversions in results.items():
+        for index, conversion in enumerate(conversions):
+            lines.append(f"{name:<12}{index:>11}{conversion.count:>7}{conversion.crossing:>11.4f}"
+                         f"{conversion.probe * 1e3:>21.3f}")
+
+    schematic, extraction = results["schematic"][-1], results["extraction"][-1]
+    lines.append(f"extraction - schematic, conversion {CONVERSIONS - 1}: "
+                 f"count {extraction.count - schematic.count:+d}, "
+                 f"crossing {extraction.crossing - schematic.crossing:+.4f}, "
+                 f"out at T_u 176 {(extraction.probe - schematic.probe) * 1e3:+.3f} mV")
+    return lines
+
+
+def main(argv=None):
+    parser = cli.Parser(prog="python3 -m pleqo.proxy",
+                        description="the subtractor's schematic against its reduced extraction in two chained "
+                                    "conversions of a mixed vector, at tt")
+    parser.add_argument("--folder", help="parent of the ngspice run folders (a temporary folder by default)")
+    args = parser.parse_args(argv)
+    cli.check_folder(parser, "--folder", args.folder)
+    cli.check_simulator(parser)
+
+    try:
+        if args.folder:
+            os.makedirs(args.folder, exist_ok=True)
+        parent = os.path.abspath(args.folder or tempfile.mkdtemp(prefix="pleqo_proxy_"))
+        runs = {name: prepare(name, parent) for name in NETLISTS}
+        with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+            done = {name: pool.submit(bench.execute, deck, folder, spice.environment())
+                    for name, (folder, deck) in runs.items()}
+            logs = {name: future.result() for name, future in done.items()}
+        results = {name: measure(folder) for name, (folder, _) in runs.items()}
+    except (ProxyError, MeasureError, bench.BenchError, levels.LevelsError, *cli.ERRORS) as error:
+        cli.stop(parser, error)
+
+    print("\n".join(table(results)))
+    for name, (folder, _) in runs.items():
+        print(f"{name:<12}{folder}  stepping_failed = {len(bench.FAILED_STEPPING.findall(logs[name]))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

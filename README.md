@@ -21,7 +21,7 @@ signoff is a required tool. A run is signed off only when its last line is `SIGN
 
 ## Use
 
-`make` builds every view of what exists into build/ from source. `make reduced` also extracts every cell with `signoff extract` and merges its wire resistors into its nodes (build/reduced, doc/simulation.rst), which are the netlists that signoff simulates. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, extracts, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make charge-settings` runs the charge testbench at tt at its own simulator settings and at the tight ones it is held against (doc/simulation.rst). `make clean` removes build/.
+`make` builds every view of what exists into build/ from source. `make reduced` also extracts every cell with `signoff extract` and merges its wire resistors into its nodes (build/reduced, doc/simulation.rst), which are the netlists that signoff simulates. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, extracts, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make charge-settings` runs the charge testbench at tt at its own simulator settings and at the tight ones it is held against (doc/simulation.rst). `make proxy` runs two conversions of a proxy of the column with the subtractor's schematic and with its reduced extraction (doc/subtractor.rst). `make clean` removes build/.
 
 The library is also run directly:
 
@@ -33,6 +33,8 @@ The library is also run directly:
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
 | `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo, and the bias reference's sigma and a tail's sigma against its set value with their own Monte Carlo |
 | `python3 -m pleqo.doublet` | The same figures for gm_doublet |
+| `python3 -m pleqo.switching` | The subtractor's switched capacitance and its count error at zero input and ±FS, for the first layout and for this one, and the ±FS span on out at each corner with C_int and the capacitance on out |
+| `python3 -m pleqo.proxy [--folder F]` | The proxy conversions that `make proxy` runs, counted and compared |
 | `python3 -m pleqo.levels [--write]` | The bias levels of the column at rest at each corner from the schematics, against pleqo/levels.toml, from which the testbenches take their nodesets; `--write` rewrites that table |
 | `python3 -m pleqo.reduce NETLIST... --out DIR` | Extracted netlists with every wire resistor merged into its nodes (`--threshold OHMS` merges only those below it) |
 | `python3 -m pleqo.bench NAME` | One run of a testbench that holds the bias cell, as signoff starts it: benches/NAME.sp with the nodesets of its corner, then its post step |
@@ -49,7 +51,7 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 
 | Path | Contents |
 | --- | --- |
-| pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, bias levels and nodesets, the testbench command, the netlist reduction, the settings comparison, the doublet, drawing helpers, the routing channel, the linearization study |
+| pleqo/ | The library: kit access, circuits and netlists, row schematics and G_m testbenches, sizing, bias levels and nodesets, the testbench command, the netlist reduction, the settings comparison, the subtractor's switched-node estimate, the column proxy, the doublet, drawing helpers, the routing channel, the linearization study |
 | pleqo/measure/ | The post step of each testbench, one module per testbench |
 | pleqo/primitives/ | Common-centroid quad, cascode mirror, device stacks, device islands in a guard ring, switch rows, guard rings |
 | pleqo/checks/ | The layout check |
