@@ -55,9 +55,9 @@ bdis out 0 i = {idis} * v(dis) / {vdd} * (1 - exp(-max(v(out) - {vref} + 0.1, 0)
 vvreset vreset 0 {vreset}
 vvref vref 0 {vref}
 breset out vreset i = v(rst) / {vdd} * (v(out) - v(vreset)) / 10k
-* holds out in the steady steps only
+* holds out in the steady steps only, and gives the capacitance on out in an ac step
 rheld out held 1e15
-vheld held 0 {vreset}
+vheld held 0 {vreset} ac 1
 
 * subtractor, its output current through vsub, park held near the middle of the out range
 vpark park 0 0.6
@@ -78,7 +78,9 @@ let isub = i(vsub)
 wrdata residue_tran.txt out dis rst isub
 
 * Steady steps: each conversion's row currents, chop low and high, out held at the conversion's
-* mean level over its 576 T_u window, with the T_u each state lasts in that window.
+* mean level over its 576 T_u window, with the T_u each state lasts in that window. At the same level,
+* with the rows off and dis high, an ac step at 1 kHz gives the capacitance that the discharge sees
+* on out, C_int included.
 compose signs values (-1) 1 1 0 (-1)
 alter rheld = 1
 let low = -high
@@ -88,6 +90,17 @@ foreach k 0 1 2 3 4
   let stop = start + 576 * tu
   meas tran level avg v(out) from=$&start to=$&stop
   alter vheld dc = $&level
+  alter irp_dc dc = 0
+  alter irn_dc dc = 0
+  alter vchop_dc dc = 0
+  alter vdis_dc dc = 0
+  ac lin 1 1k 1k
+  let index = $k
+  let held = tran1.level
+  let capacitance = abs(imag(i(vheld))) / (2 * pi * frequency)
+  wrdata residue_capacitance.txt index held capacitance
+  setplot tran1
+  alter vdis_dc dc = $&low
   let sign = signs[$k]
   let on_0 = 255 * abs(sign)
   if on_0 > 288

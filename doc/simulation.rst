@@ -13,13 +13,15 @@ signoff/column8.toml names build/reduced/{cell}.spice as each cell's ``extracted
 =============  ==========  =========  =====================  ===========
 Cell           Resistors   Nodes      Nodes after merging    Wiring (fF)
 =============  ==========  =========  =====================  ===========
-bias           2383        927        164                    1973.9
+bias           2367        930        164                    1596.3
 gm_cell        681         241        20                     149.1
 gm_doublet     998         342        38                     198.6
-subtractor     1113        495        89                     1185.7
+subtractor     977         447        81                     596.5
 dump_holder    15          16         5                      8.1
 reset          27          27         6                      9.9
 =============  ==========  =========  =====================  ===========
+
+The counts are those of ``make reduced`` on revision REV2.
 
 The row currents are nanoamperes and the wire time constants picoseconds, so the wire resistance moves no figure of the own rows. Every resistor is merged, because no threshold would keep one that matters: the largest values lie on the substrate pieces of vss (up to 5e13 ohm) and on the gate lines of vbn and vcn, which carry no DC current. The dump holder's substrate, which Magic ties to node 0 through 1 mohm, becomes node 0. The own rows' figures on the reduced and the full extraction, from trials of the same decks at the same settings with the cells of revision 9f27e97, agree as follows.
 
@@ -60,11 +62,13 @@ Cell          Nets given a nodeset
 ============  ==========================================================
 bias          vbn, vcn, vcp, ifold, ihold (the deck's nets on these ports)
 gm_cell       ta, tc, tx, tm, sp, sn (inside each instance)
-subtractor    sum_p, sum_n (ports), fa, fb, mg, mp
+subtractor    sum_p, sum_n (ports), fa, fb, mg, mp, mx, sqp, sqn
 dump_holder   dump (port)
 ============  ==========================================================
 
-A deck cannot tell the corner it runs at, because signoff passes the corner only to a post step or a command. The six testbenches that hold the bias cell (gm, idle, charge, bias, dump and subtractor) are therefore command benches. ``python3 -m pleqo.bench NAME`` composes benches/NAME.sp with signoff's header and cells and with the cards of $SIGNOFF_CORNER, runs ngspice in the run folder and then the testbench's post step. A mismatch sample takes the cards of its corner. A node that the deck's own voltage sources hold, directly or through other sources, gets no card. The command fails on an ngspice error, on a nodeset on a node that the netlist lacks, and on an operating point that ngspice reached only through its transient fallback. It prints stepping_failed, the number of failed gmin or source steppings in its run.
+sqp and sqn, the sources of the subtractor's park cascodes, float while dis is low, so only their cards give the operating point a start there.
+
+A deck cannot tell the corner it runs at, because signoff passes the corner only to a post step or a command. The seven testbenches that hold the bias cell (gm, idle, charge, bias, dump, subtractor and residue) are therefore command benches. ``python3 -m pleqo.bench NAME`` composes benches/NAME.sp with signoff's header and cells and with the cards of $SIGNOFF_CORNER, runs ngspice in the run folder and then the testbench's post step. A mismatch sample takes the cards of its corner. A node that the deck's own voltage sources hold, directly or through other sources, gets no card. The command fails on an ngspice error and on a nodeset on a node that the netlist lacks. When ngspice reaches an operating point only through its transient fallback, the command runs the deck once more without the cards, keeps the first log as run_nodesets.log and fails if the second run falls back too. It prints stepping_failed, the number of failed gmin or source steppings in the run it keeps, and nodesets_dropped, 1 when the cards were dropped. With the subtractor of revision REV2, the dump testbench under the hold_double fault fell back at tt from its cards (four rows on the sums), and the run without them converged through source stepping. Whether the cards help on one operating point of the extraction changed with small changes of the layout, as the shuffled netlists below showed for the full extraction.
 
 Cards on the named nets alone do not help the full extraction. Newton's method did not converge from them, because the pieces of every net that the extraction splits off start at 0 V, so ngspice went through gmin stepping anyway, and whether that stepping failed changed chaotically with the order of the netlist. In trials, the bias testbench's operating point was run on netlists whose lines were shuffled with fixed seeds, which changes the node numbering as two extractions of one layout do.
 

@@ -14,12 +14,12 @@ The output is steered at the sources of the cascodes. While dis is low, two swit
 
 When a steering switch opens, the source of the out cascode it leaves (sop or son) floats and follows out through that cascode until the cascode stops conducting. These nodes carry 1.9 fF and 1.3 fF of wiring. Pinning the park side's floating sources to park at the dis edges, and switching the cascode gates between their bias and the far rail instead of their sources, were drawn and extracted as well. The gate steering took the gate charge of the switched cascodes from vcp or mp at every return to out, which moved vcp by up to 57 mV and took about 150 T_u to settle, and the pinned sources shifted every count by about -0.8 count. Both read worse than the floating sources in the residue testbench.
 
-mx keeps a residue of its own. It carries 150.7 fF of wiring, 113 fF of it beside mg in the mirror's tracks, and it moves with out by the inverse of caso's gain. In the residue testbench at tt the +FS conversions read 0.55 count short, and the same run with the wiring of mx removed from the netlist read within 0.20 count on every conversion. Removing only the coupling from mx to mg moved +FS to +0.83 count, and removing only the rest to -1.37 count, so the two parts act against each other. Longer NMOS cascodes (3 um and 4 um) and a 10 nA larger i_fold did not improve it. ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring of the reduced extraction and the cascodes' gain: 214.65 fF for the first layout (-32.4 counts at zero input, -58.8 at +FS) and 4.0 fF for this one (-0.80 and -1.48). The estimate leaves out the coupling from mx to mg, which is why it is larger than the simulated residue.
+mx keeps a residue of its own. It moves with out by the inverse of caso's gain, and its charge, and the charge it couples onto mg, are taken from out during integration and given back from park during the discharge. With the mirror's row tracks drawn across the whole array, mx carried 150.7 fF of wiring, 113 fF of it beside mg, and the largest residue was 0.77 count (+FS at ss_wcs, 0.55 at tt). The same run at tt with the wiring of mx removed from the netlist read within 0.20 count on every conversion. Removing only the coupling from mx to mg moved +FS from -0.55 to +0.83 count, and removing only the rest to -1.37 count, so the two parts act against each other. The mirror primitive now draws each row track only from its first unit to its last and to its trunk, which leaves mx with 57.0 fF and mg with 191.8 fF. The largest residue then moved to the bcs corners with the other sign (figures below). Longer NMOS cascodes (2.5 um, 3 um and 4 um) and a 10 nA larger i_fold did not bring it under 0.5 count at every corner. ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring of the reduced extraction and the cascodes' gain: 214.65 fF for the first layout (-32.4 counts at zero input, -58.8 at +FS) and 1.7 fF for this one (-0.35 and -0.64). The estimate leaves out the coupling from mx to mg.
 
 Conversion timing
 -----------------
 
-The subtractor drives out from the start of integration to the end of settle, and the settle phase is 320 T_u long, so a conversion is 848 T_u (reset 16, integrate 256, settle 320, discharge 256). The plan's settle phase of 64 T_u left +FS about 10 counts short in the extracted residue testbench, because the mirror's gate (about 1.7 pF with mg's wiring) returns from the +FS current step with a time constant near 1.75 us (design review W4). A 10 nA larger i_fold did not shorten it measurably. The chop edge sits at the middle of the 576 T_u window, at T_u 304, 33 T_u after the longest pulse ends, so that sum_p and sum_n have settled to the same level when fa and fb change places. With a 256 T_u settle phase the chop edge came 1 T_u after the pulses ended, and the charge of fa and fb (145.7 fF and 103.6 fF of wiring) moving between unequal summing nets cost 5 to 7 counts at ±FS. At 288, 320 and 384 T_u the largest residue at tt was 0.69, 0.55 and 0.67 count. The longer window also integrates the mirror's mismatch for 576 T_u instead of 320, which the mismatch budget must carry (design review X9).
+The subtractor drives out from the start of integration to the end of settle, and the settle phase is 320 T_u long, so a conversion is 848 T_u (reset 16, integrate 256, settle 320, discharge 256). In the residue testbench on the first schematic with source steering, the plan's settle phase of 64 T_u left +FS 9.7 counts short, 192 T_u 0.5 count and 256 T_u 0.1 count, because the mirror's gate (about 1.7 pF in the schematic) returns from the +FS current step with a time constant near 1.75 us (design review W4). A 10 nA larger i_fold did not shorten it measurably. The chop edge sits at the middle of the 576 T_u window, at T_u 304, 33 T_u after the longest pulse ends, so that sum_p and sum_n have settled to the same level when fa and fb change places. With a 256 T_u settle phase the chop edge came 1 T_u after the pulses ended, and the charge of fa and fb (145.7 fF and 103.6 fF of wiring) moving between unequal summing nets cost 5 to 7 counts at ±FS. At 288, 320 and 384 T_u the largest residue at tt was 0.69, 0.55 and 0.67 count. The longer window also integrates the mirror's mismatch for 576 T_u instead of 320, which the mismatch budget must carry (design review X9).
 
 dis falls 1 T_u after rst rises, so out is back at vreset when the subtractor returns to it. In the first layout, dis fell while out was near 0 V at the end of the ideal discharge, and so, waiting at park's 0.6 V with its 214.65 fF, was dumped onto out. Its output cascode's gate capacitance pulled mp down by 53 mV at that edge, and mg, the mirror's gate with 588 fF of wiring, was still 14 mV low at the start of integration (the residue testbench on that layout at tt). A conversion that starts from the operating point has no such edge, which is the slow node behind the first conversion's extra counts (design review X5). In this layout mg moves by less than 3 mV at the return. The residue testbench starts its chain in a discharge, so that its first conversion begins with the same edge as the others.
 
@@ -75,8 +75,8 @@ so      214.65               (none)
 sop     (none)               1.91
 son     (none)               1.32
 out     12.65                15.47
-mx      (none)               150.73
-mg      588.0                306.96
+mx      (none)               56.98
+mg      588.0                191.78
 mp      366.99               15.32
 ======  ===================  ===========
 
@@ -85,9 +85,9 @@ Results
 
 The subtractor testbench (benches/subtractor.sp) drives the extracted subtractor from the extracted bias cell and sinks the row currents from the summing nets with ideal sources, in nine cases: zero weight with 0, 2, 4, 6 and 8 rows on the sums, 8 rows at +100 mV and at -100 mV, and one row at each. out is swept from 0.3 V to 0.9 V in steps of 0.1 V, park is held at 0.6 V, dis is low and chop is first low and then high. ``python3 -m pleqo.measure subtractor`` compares the current into out with I_p - I_n and expresses the error as charge over the 576 T_u in which the subtractor drives out, against the full-scale span of 0.5 V on 634 fF (1% is 110 pA). The own row subtractor_error of signoff/column8.toml holds the largest error to 1%.
 
-The residue testbench (benches/residue.sp) runs the extracted bias cell and subtractor through a chain of five conversions (-FS, +FS, +FS, zero, -FS) with the row currents of eight rows at ±100 mV (18.04 nA and 6.36 nA) as ideal sources on the summing nets, an ideal 634 fF C_int, ideal 28.3 nA pedestal and discharge, an ideal reset switch to vreset = 0.32 V and park held at 0.6 V. The ideal discharge stops 100 mV below vref = 0.30 V, as one that the comparator ends after its crossing, so every conversion leaves out at the same level. After the transient the same run holds each conversion's row currents in steady steps, chop low and high, with out at the conversion's mean level over its window. ``python3 -m pleqo.measure residue`` counts each conversion with an ideal comparator from the rising edge of dis, interpolates the crossing in counts, and compares it with the count that the steady currents give. residue.error_counts is the largest difference, and residue.history_counts the difference between the two +FS conversions, which follow -FS and +FS. The own row residue_history holds the latter to 0.25 count. residue_error, which is to hold the former to 0.5 count, is not a row yet, because the figure is not met (signoff/pending).
+The residue testbench (benches/residue.sp) runs the extracted bias cell and subtractor through a chain of five conversions (-FS, +FS, +FS, zero, -FS) with the row currents of eight rows at ±100 mV (18.04 nA and 6.36 nA) as ideal sources on the summing nets, an ideal 634 fF C_int, ideal 28.3 nA pedestal and discharge, an ideal reset switch to vreset = 0.32 V and park held at 0.6 V. The ideal discharge stops 100 mV below vref = 0.30 V, as one that the comparator ends after its crossing, so every conversion leaves out at the same level. After the transient the same run holds each conversion's row currents in steady steps, chop low and high, with out at the conversion's mean level over its window. At each conversion's level an ac step at 1 kHz, with dis high and the rows off, gives the capacitance that the discharge sees on out (C_int and 17.7 fF more at tt). ``python3 -m pleqo.measure residue`` counts each conversion with an ideal comparator from the rising edge of dis, interpolates the crossing in counts, and compares it with the count that the steady currents give, with that capacitance across the 20 mV of vreset over vref. residue.error_counts is the largest difference, and residue.history_counts the difference between the two +FS conversions, which follow -FS and +FS. The own row residue_history holds the latter to 0.25 count. residue_error, which is to hold the former to 0.5 count, is not a row yet, because the figure is not met (signoff/pending).
 
-The figures below are from ``signoff run signoff/column8.toml`` on revision REV in CI. DRC, LVS and RC extraction of the subtractor passed in the same run.
+The figures below are from ``signoff run signoff/column8.toml`` on revision REV2 in CI (a clean clone, `bash .ci/run` with an empty HOME on every core). DRC, LVS and RC extraction of the subtractor passed in the same run.
 
 ======  ================  ==============  ==================  ==============  ================
 Corner  Worst error (%)   Worst (pA)      Where (case, out)   Rows off (%)    Chop change (%)
@@ -103,30 +103,30 @@ The worst error lies at out = 0.9 V, where the PMOS cascode to out has only abou
 
 Residue testbench, counts (crossing minus the count of the steady currents), same run:
 
-======  ========  ========  ========  ========  ========  =========  =========
-Corner  -FS (1st) +FS       +FS       zero      -FS       Largest    +FS pair
-======  ========  ========  ========  ========  ========  =========  =========
-tt      +0.238    -0.550    -0.453    -0.188    +0.183    0.550      0.097
-ss_wcs  +0.306    -0.767    -0.639    -0.187    +0.249    0.767      0.128
-ff_bcs  +0.245    -0.063    +0.013    -0.111    +0.227    0.245      0.076
-sf_wcs  +0.270    -0.649    -0.546    -0.167    +0.244    0.649      0.103
-fs_bcs  +0.236    -0.320    -0.230    -0.141    +0.212    0.320      0.090
-======  ========  ========  ========  ========  ========  =========  =========
+======  =========  ========  ========  ========  ========  =========  =========
+Corner  -FS (1st)  +FS       +FS       zero      -FS       Largest    +FS pair
+======  =========  ========  ========  ========  ========  =========  =========
+tt      -0.171     +0.265    +0.361    +0.094    -0.227    0.361      0.097
+ss_wcs  -0.121     +0.113    +0.261    +0.134    -0.189    0.261      0.148
+ff_bcs  -0.136     +0.645    +0.726    +0.115    -0.162    0.726      0.080
+sf_wcs  -0.156     +0.188    +0.297    +0.116    -0.202    0.297      0.109
+fs_bcs  -0.166     +0.442    +0.526    +0.110    -0.191    0.526      0.084
+======  =========  ========  ========  ========  ========  =========  =========
 
-The ideal counts are 32.0 (-FS), 241.6 (+FS) and 136.8 (zero) at tt. The first layout, in the same testbench at tt with the plan's 592 T_u conversion, read 23.1, 160.5, 161.0, 111.8 and 44.8 counts against 31.9, 242.1, 242.1, 137.0 and 31.9 (tests/cases/residue_first, kept as a test of the post step). Its zero conversion lost 25.2 counts and its +FS conversions 81.6 and 81.1, against 32.4 and 59.0 counts from C_so / (C_int + C_so) with the 214.65 fF of its extraction.
+The counts of the steady currents at tt are 32.3 (-FS), 241.9 (+FS) and 137.0 (zero). The first layout, in the same testbench at tt with the plan's 592 T_u conversion and a chain that starts with dis low, read 23.1, 160.5, 161.0, 111.8 and 44.8 counts against 32.1, 242.3, 242.3, 137.2 and 32.1 (tests/cases/residue_first, kept as a test of the post step). Its zero conversion lost 25.4 counts and its +FS conversions 81.8 and 81.3, against 32.4 and 59.0 counts from C_so / (C_int + C_so) with the 214.65 fF of its extraction.
 
-A proxy of the column (``make proxy``: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
+A proxy of the column (``make proxy`` on revision REV2: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
 
 ==========  ==========  =====  ========  ==================
 Subtractor  Conversion  Count  Crossing  out at T_u 176 (V)
 ==========  ==========  =====  ========  ==================
-schematic   first       157    157.780   0.6054
-schematic   second      157    157.731   0.6053
-extraction  first       157    157.331   0.5894
-extraction  second      157    157.263   0.5893
+schematic   first       157    157.905   0.6056
+schematic   second      157    157.834   0.6054
+extraction  first       157    157.977   0.5910
+extraction  second      157    157.913   0.5909
 ==========  ==========  =====  ========  ==================
 
-The extraction reads 0.47 count below the schematic in the second conversion. It is 16 mV lower on out at T_u 176, because its mirror follows the row currents more slowly, and makes up most of that charge before the discharge. Its operating point needed source stepping after gmin stepping failed (stepping_failed = 2). The first layout's extraction read 100.0 and 121.4 counts in the plan's proxy where its schematic read 150.9 and 151.9.
+The extraction reads 0.08 count above the schematic in the second conversion. It is 14.5 mV lower on out at T_u 176, because its mirror follows the row currents more slowly, and makes up that charge before the discharge. Both operating points needed source stepping after gmin stepping failed (stepping_failed = 2). The first layout's extraction read 100.0 and 121.4 counts in the plan's proxy where its schematic read 150.9 and 151.9.
 
 A schematic run of the subtractor testbench at tt, in tests/test_subtractor.py, checks the sign by hand: 8 rows at +100 mV sink 18.04 nA from sum_p and 6.36 nA from sum_n, and out receives +11.68 nA within 1%. The swapped_mirror fault of signoff/column8.toml exchanges the summing nets at sum_p's cascode and sum_n's steering pair, which puts sum_n on the mirror's diode side, and must fail subtractor_error. tests/faults/residue_wire.patch gives son a trunk, like the first layout's so, and raised the largest residue at tt from 0.55 to 1.70 count. It becomes a fault of the residue_error row when that row is met.
 

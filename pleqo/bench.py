@@ -18,9 +18,10 @@ ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLI
 
 FAILED_STEPPING = re.compile(r"stepping failed", re.I)
 # ngspice only warns of these and goes on
+FALLBACK = re.compile(r"transient op started", re.I)
 REFUSED = (
     re.compile(r"nodeset on non-existent node", re.I),
-    re.compile(r"transient op started", re.I),
+    FALLBACK,
 )
 
 
@@ -99,16 +100,17 @@ def driven(deck):
     return held
 
 
-def compose(deck, corner, header, netlist, table=None):
-    """The deck that ngspice runs: the bench's own with the corner's models, the cells and the nodesets."""
+def compose(deck, corner, header, netlist, table=None, nodesets=True):
+    """The deck that ngspice runs: the bench's own with the corner's models, the cells and, unless
+    nodesets is false, the nodesets."""
     with open(netlist) as handle:
         ports = subcircuit_ports(handle.read())
     lines = deck.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the deck must start with its title line")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    nodesets = levels.cards(corner, instances(deck, ports), driven(deck), table)
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *nodesets, *body, ".end"]) + "\n"
+    cards = levels.cards(corner, instances(deck, ports), driven(deck), table) if nodesets else []
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *cards, *body, ".end"]) + "\n"
 
 
 def execute(text, folder, environment=os.environ):
@@ -132,9 +134,18 @@ def run(name, environment=os.environ, root="."):
     missing = [key for key in ENVIRONMENT if not environment.get(key)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
-    text = compose(deck_text(name, root), environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
-                   environment["SIGNOFF_NETLIST"])
-    return execute(text, environment["SIGNOFF_DIR"], environment)
+    arguments = (deck_text(name, root), environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
+                 environment["SIGNOFF_NETLIST"])
+    folder = environment["SIGNOFF_DIR"]
+    try:
+        return execute(compose(*arguments), folder, environment), False
+    except spice.SpiceError as error:
+        if not FALLBACK.search(str(error)):
+            raise
+    # From the nodesets Newton's method can land where only the transient fallback goes on, while
+    # gmin or source stepping from zero converges, so the deck runs once more without them.
+    os.replace(os.path.join(folder, "run.log"), os.path.join(folder, "run_nodesets.log"))
+    return execute(compose(*arguments, nodesets=False), folder, environment), True
 
 
 def main(argv=None):
@@ -143,11 +154,12 @@ def main(argv=None):
     parser.add_argument("name", choices=sorted(MEASURES), help="testbench, benches/NAME.sp")
     args = parser.parse_args(argv)
     try:
-        log = run(args.name)
+        log, dropped = run(args.name)
     except (BenchError, levels.LevelsError, *cli.ERRORS) as error:
         cli.stop(parser, error)
 
     print(f"stepping_failed = {len(FAILED_STEPPING.findall(log))}")
+    print(f"nodesets_dropped = {int(dropped)}")
     for line in log.splitlines():
         if spice.VALUE.match(line):
             print(line.strip())

@@ -12,7 +12,7 @@ FILE = os.path.join(os.path.dirname(__file__), "levels.toml")
 NETS = {
     "bias": ("vbn", "vcn", "vcp", "ifold", "ihold"),
     "gm_cell": ("ta", "tc", "tx", "tm", "sp", "sn"),
-    "subtractor": ("sum_p", "sum_n", "fa", "fb", "mg", "mp", "mx"),
+    "subtractor": ("sum_p", "sum_n", "fa", "fb", "mg", "mp", "mx", "sqp", "sqn"),
     "dump_holder": ("dump",),
 }
 CORNERS = tuple(spice.CORNERS)

@@ -31,7 +31,7 @@ FIRST_LAYOUT_CAPACITANCE = 214.65e-15
 # Wiring capacitance of the reduced extraction of the subtractor drawn with this table (make reduced),
 # in F. These are the nets alone, without the devices on them.
 WIRING = {
-    "mx": 150.73e-15,
+    "mx": 56.98e-15,
     "son": 1.32e-15,
     "sop": 1.91e-15,
     "sum_n": 15.12e-15,

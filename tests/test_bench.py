@@ -118,7 +118,64 @@ def test_command_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["dump"]) == pytest.approx(0.6)
     assert figures["stepping_failed"] == "0"
+    assert figures["nodesets_dropped"] == "0"
     assert ".nodeset v(dump)=" in (folder / "run.sp").read_text()
+
+
+def fake_execute(falls_back):
+    """An execute that writes run.log and fails as ngspice's transient fallback does when falls_back(text)."""
+    calls = []
+
+    def execute(text, folder, environment=None):
+        calls.append(text)
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write(text)
+        if falls_back(text):
+            raise spice.SpiceError(f"ngspice failed on {folder}/run.sp: Note: Transient op started")
+        return "stepping done"
+
+    return execute, calls
+
+
+def retry_environment(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "idle.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(HOLDER)
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice",
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+
+
+def test_run_drops_nodesets_after_the_fallback(tmp_path, monkeypatch):
+    execute, calls = fake_execute(lambda text: ".nodeset" in text)
+    monkeypatch.setattr(bench, "execute", execute)
+    log, dropped = bench.run("idle", environment=retry_environment(tmp_path), root=str(tmp_path))
+    assert dropped and log == "stepping done"
+    assert [".nodeset" in text for text in calls] == [True, False]
+    assert ".nodeset" in (tmp_path / "run_nodesets.log").read_text()
+
+
+def test_run_keeps_nodesets_without_the_fallback(tmp_path, monkeypatch):
+    execute, calls = fake_execute(lambda text: False)
+    monkeypatch.setattr(bench, "execute", execute)
+    _, dropped = bench.run("idle", environment=retry_environment(tmp_path), root=str(tmp_path))
+    assert not dropped and len(calls) == 1
+
+
+def test_run_fails_when_both_fall_back(tmp_path, monkeypatch):
+    execute, calls = fake_execute(lambda text: True)
+    monkeypatch.setattr(bench, "execute", execute)
+    with pytest.raises(spice.SpiceError, match="Transient op started"):
+        bench.run("idle", environment=retry_environment(tmp_path), root=str(tmp_path))
+    assert len(calls) == 2
+
+
+def test_run_does_not_retry_other_errors(tmp_path, monkeypatch):
+    def execute(text, folder, environment=None):
+        raise spice.SpiceError("ngspice failed on run.sp: Warning : Nodeset on non-existent node - xdut.ta")
+
+    monkeypatch.setattr(bench, "execute", execute)
+    with pytest.raises(spice.SpiceError, match="non-existent"):
+        bench.run("idle", environment=retry_environment(tmp_path), root=str(tmp_path))
 
 
 def test_command_fails_on_an_ngspice_error(tmp_path):

@@ -9,7 +9,8 @@ import pytest
 
 from pleqo.measure.common import MeasureError
 from pleqo.measure.residue import (CAPACITANCE, DISCHARGE, HISTORY, PEDESTAL, PEDESTAL_PERIODS, PERIOD,
-                                   RESIDUE_STEADY_FILE, RESIDUE_TRAN_FILE, VECTORS, VREF, VRESET, Conversion, Residue,
+                                   RESIDUE_CAPACITANCE_FILE, RESIDUE_STEADY_FILE, RESIDUE_TRAN_FILE, VECTORS, VREF,
+                                   VRESET, Conversion, Residue,
                                    ideal_count, print_residue, residue_folder)
 
 from test_measure import ROOT, deck_lines, drop_column, figures_of, replace_field, spice_number
@@ -46,6 +47,12 @@ def steady_lines(ideals):
         for rows, chopped, periods in STATES:
             values = (HIGH, index, rows, chopped, periods, VRESET, current if rows else RESIDUAL)
             lines.append(" ".join(f"{value:.12e}" for value in values))
+    return lines
+
+
+def capacitance_lines(count, capacitance=CAPACITANCE):
+    lines = ["frequency index held capacitance capacitance"]
+    lines += [" ".join(f"{value:.12e}" for value in (1e3, index, VRESET, capacitance, 0.0)) for index in range(count)]
     return lines
 
 
@@ -90,6 +97,7 @@ def residue_run(folder, crossings, ideals=None, floors=None, glitches=()):
     lines = ["time out dis rst isub"] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     (folder / RESIDUE_TRAN_FILE).write_text("\n".join(lines) + "\n")
     (folder / RESIDUE_STEADY_FILE).write_text("\n".join(steady_lines(ideals or crossings)) + "\n")
+    (folder / RESIDUE_CAPACITANCE_FILE).write_text("\n".join(capacitance_lines(count)) + "\n")
     return folder
 
 
@@ -128,6 +136,36 @@ def test_residue_ideal_of_zero_charge():
     # pedestal of 128 counts plus 20 mV of reset level over vref
     assert ideal_count(0.0) == pytest.approx(128 + 634e-15 * 0.02 / (28.3e-9 * 50e-9))
     assert ideal_count(0.0) == pytest.approx(136.961, abs=1e-3)
+
+
+def test_residue_capacitance_on_out(tmp_path):
+    """20 fF on out besides C_int raise every ideal count by 20 fF x 20 mV / (28.3 nA x 50 ns), 0.283 count."""
+    residue_run(tmp_path, [12.4, 47.6, 47.6, 30.3, 12.4])
+    plain = residue_folder(tmp_path)
+    (tmp_path / RESIDUE_CAPACITANCE_FILE).write_text("\n".join(capacitance_lines(5, CAPACITANCE + 20e-15)) + "\n")
+    loaded = residue_folder(tmp_path)
+    for before, after in zip(plain.conversions, loaded.conversions):
+        assert after.ideal - before.ideal == pytest.approx(0.2827, abs=1e-4)
+        assert after.crossing == before.crossing
+
+
+@pytest.mark.parametrize("lines, message", [
+    (None, "No such file"),
+    (lambda: capacitance_lines(5, CAPACITANCE - 1e-15), "not from C_int"),
+    (lambda: capacitance_lines(5, 2.01 * CAPACITANCE), "not from C_int"),
+    (lambda: capacitance_lines(4), "0 capacitances of conversion 4"),
+    (lambda: capacitance_lines(5) + capacitance_lines(5)[1:2], "2 capacitances of conversion 0"),
+    (lambda: [line.replace("capacitance capacitance", "load load") for line in capacitance_lines(5)], "no column"),
+], ids=["missing", "below_cint", "past_twice", "short", "repeated", "garbled"])
+def test_residue_bad_capacitance(tmp_path, lines, message):
+    residue_run(tmp_path, [12.4, 47.6, 47.6, 30.3, 12.4])
+    path = tmp_path / RESIDUE_CAPACITANCE_FILE
+    if lines is None:
+        path.unlink()
+    else:
+        path.write_text("\n".join(lines()) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        residue_folder(tmp_path)
 
 
 @pytest.mark.parametrize("conversion", [3, 4], ids=["until_reset", "until_run_end"])

@@ -9,8 +9,10 @@ from .common import SLACK, MeasureError, check_time, high_level, read_columns
 # conversions and their phases are read from the rst and dis edges of the run.
 RESIDUE_TRAN_FILE = "residue_tran.txt"
 RESIDUE_STEADY_FILE = "residue_steady.txt"
+RESIDUE_CAPACITANCE_FILE = "residue_capacitance.txt"
 TRAN_COLUMNS = ("time", "out", "dis", "rst")
 STEADY_COLUMNS = ("index", "rows", "chopped", "window", "held", "steady")
+CAPACITANCE_COLUMNS = ("index", "held", "capacitance")
 VECTORS = (-1, 1, 1, 0, -1)
 PERIOD = 50e-9
 PEDESTAL_PERIODS = 128
@@ -148,9 +150,30 @@ def steady_charges(path, windows, period=PERIOD):
     return charges
 
 
+def capacitances(path, conversions):
+    """All the capacitance on out at each conversion's level, from the run's ac step, which must lie
+    between C_int and twice C_int."""
+    found = read_columns(path, CAPACITANCE_COLUMNS)
+    index = np.round(found["index"])
+    values = []
+    for number in range(conversions):
+        rows = np.flatnonzero(index == number)
+        if rows.size != 1:
+            raise MeasureError(f"{path}: {rows.size} capacitances of conversion {number}, one is needed")
+        value = float(found["capacitance"][rows[0]])
+        if not CAPACITANCE <= value <= 2 * CAPACITANCE:
+            raise MeasureError(f"{path}: {value * 1e15:.6g} fF on out in conversion {number}, not from "
+                               f"C_int ({CAPACITANCE * 1e15:g} fF) to twice that")
+        values.append(value)
+    if index.size != conversions:
+        raise MeasureError(f"{path}: {index.size} rows for {conversions} conversions")
+    return values
+
+
 def ideal_count(charge, capacitance=CAPACITANCE, discharge=DISCHARGE, pedestal=PEDESTAL, vreset=VRESET, vref=VREF,
                 period=PERIOD):
-    """Count of an ideal discharge after the subtractor's charge, the pedestal and vreset - vref."""
+    """Count of an ideal discharge after the subtractor's charge, the pedestal and vreset - vref on all
+    the capacitance on out."""
     total = charge + pedestal * PEDESTAL_PERIODS * period + capacitance * (vreset - vref)
     return total / (discharge * period)
 
@@ -163,10 +186,11 @@ def residue_folder(folder):
     spans = phases(path, time, found["rst"], found["dis"])
     windows = [(edge - start) / PERIOD for start, edge, _ in spans]
     charges = steady_charges(os.path.join(folder, RESIDUE_STEADY_FILE), windows)
+    loads = capacitances(os.path.join(folder, RESIDUE_CAPACITANCE_FILE), len(charges))
     conversions = []
-    for number, ((_, edge, end), charge) in enumerate(zip(spans, charges)):
+    for number, ((_, edge, end), charge, load) in enumerate(zip(spans, charges, loads)):
         count, counts = crossing(time, found["out"], edge, end, path=path)
-        conversions.append(Conversion(number, count, counts, ideal_count(charge)))
+        conversions.append(Conversion(number, count, counts, ideal_count(charge, capacitance=load)))
     return Residue(tuple(conversions))
 
 

@@ -22,6 +22,8 @@ TRUNK_EDGE = 0.4
 TRUNK_CLEAR = 0.4
 # Metal3 past the last Via2 of a trunk
 END = 0.2
+# Metal2 of a row track past its last via
+TRACK_END = 0.3
 PIN = 0.6
 
 
@@ -270,9 +272,22 @@ def _row(cell, circuit, spec, plan, y, side, lengths, gate, slots, dummies, loca
                 col_via(cell, placed.col_x(index), heights[placed.stack.cols[index]])
         for gx, gy in placed.contacts.values():
             gate_via(cell, gx, gy, gate_y)
+    # each track from its first point to its last, its trunk included, so that it picks up no more
+    # coupling than it needs
+    reach = {net: [] for net in heights}
+    reach[gate] = []
+    for _, placed in units:
+        for index in (0, count):
+            if placed.stack.cols[index] in heights:
+                reach[placed.stack.cols[index]].append(placed.col_x(index))
+        reach[gate] += [gx for gx, _ in placed.contacts.values()]
+    if source in heights:
+        reach[source] += [frame + FRAME / 2 for frame in plan["frames"]]
     tracks = list(heights.items()) + [(gate, gate_y)]
-    for _, ty in tracks:
-        track(cell, ty, *plan["tracks"])
+    low, high = plan["tracks"]
+    for net, ty in tracks:
+        xs = reach[net] + ([plan["trunks"][net]] if net in plan["trunks"] else [])
+        track(cell, ty, max(low, min(xs) - TRACK_END), min(high, max(xs) + TRACK_END))
     if source in heights:
         for frame in plan["frames"]:
             draw.square(cell, "Via1", frame + FRAME / 2, heights[source], draw.VIA_SIZE)
