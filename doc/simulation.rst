@@ -21,7 +21,7 @@ dump_holder    15          16         5                      8.1
 reset          27          27         6                      9.9
 =============  ==========  =========  =====================  ===========
 
-The counts are those of ``make reduced`` on revision REV2.
+The counts are those of ``make reduced`` on revision abcc40a.
 
 The row currents are nanoamperes and the wire time constants picoseconds, so the wire resistance moves no figure of the own rows. Every resistor is merged, because no threshold would keep one that matters: the largest values lie on the substrate pieces of vss (up to 5e13 ohm) and on the gate lines of vbn and vcn, which carry no DC current. The dump holder's substrate, which Magic ties to node 0 through 1 mohm, becomes node 0. The own rows' figures on the reduced and the full extraction, from trials of the same decks at the same settings with the cells of revision 9f27e97, agree as follows.
 
@@ -68,7 +68,7 @@ dump_holder   dump (port)
 
 sqp and sqn, the sources of the subtractor's park cascodes, float while dis is low, so only their cards give the operating point a start there.
 
-A deck cannot tell the corner it runs at, because signoff passes the corner only to a post step or a command. The seven testbenches that hold the bias cell (gm, idle, charge, bias, dump, subtractor and residue) are therefore command benches. ``python3 -m pleqo.bench NAME`` composes benches/NAME.sp with signoff's header and cells and with the cards of $SIGNOFF_CORNER, runs ngspice in the run folder and then the testbench's post step. A mismatch sample takes the cards of its corner. A node that the deck's own voltage sources hold, directly or through other sources, gets no card. The command fails on an ngspice error and on a nodeset on a node that the netlist lacks. When ngspice reaches an operating point only through its transient fallback, the command runs the deck once more without the cards, keeps the first log as run_nodesets.log and fails if the second run falls back too. It prints stepping_failed, the number of failed gmin or source steppings in the run it keeps, and nodesets_dropped, 1 when the cards were dropped. With the subtractor of revision REV2, the dump testbench under the hold_double fault fell back at tt from its cards (four rows on the sums), and the run without them converged through source stepping. Whether the cards help on one operating point of the extraction changed with small changes of the layout, as the shuffled netlists below showed for the full extraction.
+A deck cannot tell the corner it runs at, because signoff passes the corner only to a post step or a command. The seven testbenches that hold the bias cell (gm, idle, charge, bias, dump, subtractor and residue) are therefore command benches. ``python3 -m pleqo.bench NAME`` composes benches/NAME.sp with signoff's header and cells and with the cards of $SIGNOFF_CORNER, runs ngspice in the run folder and then the testbench's post step. A mismatch sample takes the cards of its corner. A node that the deck's own voltage sources hold, directly or through other sources, gets no card. The command fails on an ngspice error and on a nodeset on a node that the netlist lacks. When ngspice reaches an operating point only through its transient fallback, the command runs the deck once more without the cards, keeps the first log as run_nodesets.log and fails if the second run falls back too. It prints stepping_failed, the number of failed gmin or source steppings in the run it keeps, and nodesets_dropped, 1 when the cards were dropped. With the subtractor of revision abcc40a, the dump testbench under the hold_double fault fell back at tt from its cards (four rows on the sums), and the run without them converged through source stepping. Whether the cards help on one operating point of the extraction changed with small changes of the layout, as the shuffled netlists below showed for the full extraction.
 
 Cards on the named nets alone do not help the full extraction. Newton's method did not converge from them, because the pieces of every net that the extraction splits off start at 0 V, so ngspice went through gmin stepping anyway, and whether that stepping failed changed chaotically with the order of the netlist. In trials, the bias testbench's operating point was run on netlists whose lines were shuffled with fixed seeds, which changes the node numbering as two extractions of one layout do.
 

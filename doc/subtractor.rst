@@ -87,7 +87,7 @@ The subtractor testbench (benches/subtractor.sp) drives the extracted subtractor
 
 The residue testbench (benches/residue.sp) runs the extracted bias cell and subtractor through a chain of five conversions (-FS, +FS, +FS, zero, -FS) with the row currents of eight rows at ±100 mV (18.04 nA and 6.36 nA) as ideal sources on the summing nets, an ideal 634 fF C_int, ideal 28.3 nA pedestal and discharge, an ideal reset switch to vreset = 0.32 V and park held at 0.6 V. The ideal discharge stops 100 mV below vref = 0.30 V, as one that the comparator ends after its crossing, so every conversion leaves out at the same level. After the transient the same run holds each conversion's row currents in steady steps, chop low and high, with out at the conversion's mean level over its window. At each conversion's level an ac step at 1 kHz, with dis high and the rows off, gives the capacitance that the discharge sees on out (C_int and 17.7 fF more at tt). ``python3 -m pleqo.measure residue`` counts each conversion with an ideal comparator from the rising edge of dis, interpolates the crossing in counts, and compares it with the count that the steady currents give, with that capacitance across the 20 mV of vreset over vref. residue.error_counts is the largest difference, and residue.history_counts the difference between the two +FS conversions, which follow -FS and +FS. The own row residue_history holds the latter to 0.25 count. residue_error, which is to hold the former to 0.5 count, is not a row yet, because the figure is not met (signoff/pending).
 
-The figures below are from ``signoff run signoff/column8.toml`` on revision REV2 in CI (a clean clone, `bash .ci/run` with an empty HOME on every core). DRC, LVS and RC extraction of the subtractor passed in the same run.
+The figures below are from ``signoff run signoff/column8.toml`` on revision abcc40a (`bash .ci/run` on a clean clone with an empty HOME, limited to 6 cores by `taskset -c 2-7`). DRC, LVS and RC extraction of the subtractor passed in the same run.
 
 ======  ================  ==============  ==================  ==============  ================
 Corner  Worst error (%)   Worst (pA)      Where (case, out)   Rows off (%)    Chop change (%)
@@ -115,7 +115,7 @@ fs_bcs  -0.166     +0.442    +0.526    +0.110    -0.191    0.526      0.084
 
 The counts of the steady currents at tt are 32.3 (-FS), 241.9 (+FS) and 137.0 (zero). The first layout, in the same testbench at tt with the plan's 592 T_u conversion and a chain that starts with dis low, read 23.1, 160.5, 161.0, 111.8 and 44.8 counts against 32.1, 242.3, 242.3, 137.2 and 32.1 (tests/cases/residue_first, kept as a test of the post step). Its zero conversion lost 25.4 counts and its +FS conversions 81.8 and 81.3, against 32.4 and 59.0 counts from C_so / (C_int + C_so) with the 214.65 fF of its extraction.
 
-A proxy of the column (``make proxy`` on revision REV2: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
+A proxy of the column (``make proxy`` on revision abcc40a: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
 
 ==========  ==========  =====  ========  ==================
 Subtractor  Conversion  Count  Crossing  out at T_u 176 (V)

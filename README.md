@@ -69,31 +69,32 @@ CI runs `bash .ci/run` with an empty HOME. The script installs the Python packag
 
 `make test` first builds every cell and writes its reduced extraction (`make reduced`), so signoff's pex takes the project's netlists and its drc, lvs and pex checks take seconds. The own-row testbenches that hold the bias cell run as commands of the project, `python3 -m pleqo.bench NAME`, which start each operating point from the nodesets of its corner (doc/simulation.rst).
 
-A whole run of `bash .ci/run` on a clean clone of 9f27e97 beside the lock folder, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 790 s (13 minutes) and ended in SIGNOFF OPEN with every open item on signoff/pending. The build and extraction took 66 s, pytest 251 s (554 passed, 2 expected failures) and `signoff run` 467 s. Two more runs of the same revision, each on 2 other cores of the same machine at the same time, took 13 minutes each. The checks of that run:
+A whole run of `bash .ci/run` on a clean clone of abcc40a, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 929 s (15.5 minutes) and ended in SIGNOFF OPEN with every open item on signoff/pending. pytest took 237 s (633 passed, 1 expected failure) and `signoff run` the rest. A run of the same revision on 6 other cores at the same time took 11 minutes. The checks of the 2-core run:
 
 | Check | Time | Result |
 | --- | --- | --- |
-| lock | 0 s | pass |
-| drc | 34 s | pass, 6 cells |
-| lvs | 18 s | pass, 6 cells |
-| pex | 18 s | pass, 6 cells |
-| spec | 291 s | open, 14 of 20 rows met, the 6 others on signoff/pending |
-| faults | 176 s | pass, 4 of 4 caught |
+| lock | 0 s | not applicable, as the clone has no locked files beside it |
+| drc | 28 s | pass, 6 cells |
+| lvs | 16 s | pass, 6 cells |
+| pex | 16 s | pass, 6 cells |
+| spec | 356 s | open, 15 of 21 rows met, the 6 others on signoff/pending |
+| faults | 277 s | pass, 4 of 4 caught |
 
 The core-seconds of each testbench, from the first and last file written in each run folder of the same run:
 
-| Testbench | Runs | Core-seconds | Per run | 3902243, core-seconds |
+| Testbench | Runs | Core-seconds | Per run | 9f27e97, core-seconds |
 | --- | --- | --- | --- | --- |
-| bias | 45 | 298 | 6.6 s | 621 |
-| charge | 5 | 76 | 15.2 s | 2483 |
-| dump | 5 | 61 | 12.2 s | 335 |
-| gm | 5 | 43 | 8.5 s | 114 |
-| idle | 5 | 23 | 4.6 s | 150 |
-| subtractor | 5 | 23 | 4.6 s | 163 |
-| gm_doublet | 5 | 7 | 1.4 s | 16 |
-| reset | 5 | 6 | 1.1 s | 8 |
-| gm under degeneration_one | 5 | 38 | 7.7 s | 258 |
-| dump under hold_double | 5 | 152 | 30.5 s | 832 |
-| subtractor under swapped_mirror | 5 | 52 | 10.4 s | 314 |
+| bias | 45 | 265 | 5.9 s | 298 |
+| residue | 5 | 140 | 28.0 s | (none) |
+| dump | 5 | 84 | 16.8 s | 61 |
+| charge | 5 | 78 | 15.7 s | 76 |
+| gm | 5 | 41 | 8.1 s | 43 |
+| subtractor | 5 | 24 | 4.7 s | 23 |
+| idle | 5 | 20 | 4.0 s | 23 |
+| gm_doublet | 5 | 8 | 1.6 s | 7 |
+| reset | 5 | 5 | 1.0 s | 6 |
+| gm under degeneration_one | 5 | 46 | 9.2 s | 38 |
+| dump under hold_double | 5 | 375 | 75.0 s | 152 |
+| subtractor under swapped_mirror | 5 | 38 | 7.7 s | 52 |
 
-The own-row testbenches and the own faults took 778 core-seconds, and the spec and faults checks 467 s (7.8 minutes) on 2 cores, within the 15 minutes that the plan gives them. The last column is a run of `make test` on a clean clone of revision 3902243, on the full extraction and at the former settings, limited to 2 cores by `taskset -c 6,7`, which took 53 minutes in all, pytest 346 s, the spec check 2197 s and the faults check 645 s. No run log of the three runs of 9f27e97 shows a failed gmin or source stepping, where the run of 3902243 showed one (in the hold_double fault's dump testbench at fs_bcs) and 85 of its 98 runs went through gmin stepping. Seven runs of each run of 9f27e97 still go through gmin stepping, which completes: six mismatch samples of the bias testbench at out = 0.9 V and gm_doublet at fs_bcs, whose testbench holds no bias cell and takes no nodesets.
+The own-row testbenches and the own faults took 1125 core-seconds, and the spec and faults checks 633 s (10.6 minutes) on 2 cores, within the 15 minutes that the plan gives them. The residue testbench runs five conversions of 848 T_u on the reduced extraction of the bias cell and the subtractor. Under the hold_double fault the dump testbench took 155 s at tt, where it fell back to ngspice's transient operating point from its nodesets and was run once more without them (doc/simulation.rst), and 158 s at ff_bcs, where it converged from its nodesets without stepping. Two runs went through failed gmin stepping, which source stepping completed (the dump testbench at tt, and its second run under the fault), and no other run log shows a failed stepping. A run of revision 9f27e97 on 2 cores took 790 s, with 778 core-seconds in the own rows and faults.
