@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bench, cli, levels, spice, tech
+from . import bench, cli, levels, spice
 from .measure.common import MeasureError, check_time, read_columns
 from .measure.residue import PERIOD, crossing, phases
 
@@ -18,14 +18,6 @@ NETLISTS = {
     "schematic": {},
     "extraction": {"subtractor": os.path.join("build", "reduced", "subtractor.spice")},
 }
-MODELS = (
-    ("cornerMOSlv.lib", "mos_tt"),
-    ("cornerMOShv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerDIO.lib", "dio_tt"),
-)
 
 TRAN_FILE = "proxy_tran.txt"
 COLUMNS = ("time", "out", "dis", "rst")
@@ -46,15 +38,9 @@ class Conversion:
 
 
 def header():
-    """The kit's tt corner, as signoff writes it."""
-    models = os.path.join(tech.kit_root(), "libs.tech", "ngspice", "models")
-    lines = [f"* {CORNER}"]
-    lines += [f".lib {os.path.join(models, library)} {section}" for library, section in MODELS]
-    lines += [f".include {os.path.join(models, 'sg13g2_bondpad.lib')}",
-              ".option seed=1 abstol=1e-15",
-              ".temp 27",
-              ".param vdd=1.2"]
-    return "\n".join(lines) + "\n"
+    """The tt models of the kit's lv devices, the only ones the proxy holds, found through .spiceinit."""
+    return "\n".join([f"* {CORNER}", f".lib cornerMOSlv.lib {spice.CORNERS[CORNER]}", ".option abstol=1e-15",
+                      ".temp 27", ".param vdd=1.2"]) + "\n"
 
 
 def netlist_paths(name, root="."):

@@ -8,15 +8,16 @@ from dataclasses import dataclass
 
 from . import cli, levels, sizing, spice, tech
 from .cells import steering, subtractor
+from .measure import residue
 from .primitives.stack import GATE_OFFSET, PITCH_EXTRA, Stack
 from .report import table
 
-# column figures, as in the column decks (benches/proxy.sp)
+# column figures, those of the residue testbench
 INTEGRATION_CAPACITANCE = sizing.INTEGRATION_CAPACITANCE
 COUNT_PERIOD = sizing.COUNT_PERIOD
-DISCHARGE_CURRENT = 28.3e-9
-VRESET = 0.32
-VREF = 0.30
+DISCHARGE_CURRENT = residue.DISCHARGE
+VRESET = residue.VRESET
+VREF = residue.VREF
 SUPPLY = 1.2
 ROWS = levels.ROWS
 CODE = 255
