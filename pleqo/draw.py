@@ -74,9 +74,13 @@ def region(cell, name, recursive=True):
     return db.Region(cell.shapes(layer))
 
 
-def place(parent, child, x, y, mirror_x=False):
-    """Instance of child with its origin at (x, y); mirror_x flips it about the x axis."""
-    trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, dbu(x), dbu(y))
+def place(parent, child, x, y, mirror_x=False, flip=None):
+    """Instance of child with its origin at (x, y); mirror_x flips it about the x axis. flip, the
+    child's width, flips it left to right instead, with its lower left corner kept at (x, y)."""
+    if flip is not None:
+        trans = db.Trans(db.Trans.M90, dbu(x + flip), dbu(y))
+    else:
+        trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, dbu(x), dbu(y))
     return parent.insert(db.CellInstArray(child.cell_index(), trans))
 
 

@@ -25,6 +25,8 @@ END = 0.2
 # Metal2 of a row track past its last via
 TRACK_END = 0.3
 PIN = 0.6
+# a spread row's outer tracks to its Activ edges, twice
+SPREAD_INSET = 0.9
 
 
 @dataclass
@@ -78,6 +80,8 @@ class MirrorSpec:
     body: str = None
     ring: bool = True
     pins: str = "top"
+    # row tracks spread across the unit width instead of TRACK_PITCH apart
+    spread: bool = False
 
     def __post_init__(self):
         if not self.name.endswith("_mirror"):
@@ -264,7 +268,10 @@ def _row(cell, circuit, spec, plan, y, side, lengths, gate, slots, dummies, loca
             if net not in nets and net not in local:
                 nets.append(net)
     centre = y + spec.width / 2
-    heights = {net: centre + (index - (len(nets) - 1) / 2) * TRACK_PITCH for index, net in enumerate(nets)}
+    pitch = TRACK_PITCH
+    if spec.spread and len(nets) > 1:
+        pitch = max(pitch, (spec.width - SPREAD_INSET) / (len(nets) - 1))
+    heights = {net: centre + (index - (len(nets) - 1) / 2) * pitch for index, net in enumerate(nets)}
     gate_y = (y + spec.width if side > 0 else y) + side * CHANNEL
     for _, placed in units:
         for index in (0, count):

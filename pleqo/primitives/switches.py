@@ -61,21 +61,27 @@ def _connections(placed_stacks):
 
 
 def build(layout, cell, circuit, name, pmos, nmos, trunk_nets, down=(), up=(), y=0.0,
-          prefixes=("switches", "inverters"), order=(), risers=()):
+          prefixes=("switches", "inverters"), order=(), risers=(), gate_order=None):
     """PMOS stacks in an ntap ring on vdd and NMOS stacks in a ptap ring on vss beside it, placed at
     height y in cell and added to circuit. Column nets run on Metal2 tracks below the row and gate
     nets on tracks above it. Each of trunk_nets gets a Metal3 trunk at the row's left, in that order,
     which joins its tracks and runs to the row's bottom edge for the nets in down and to its top
     edge for those in up. Tracks go in alphabetical order outwards from the row, after the nets
-    in order, so that a quiet net can be put between a sensitive one and an edge. A net in risers that
+    in order (gate_order for the gate tracks, if given), so that a quiet net can be put between a
+    sensitive one and an edge; None leaves an empty track. A net in risers that
     is both a column and a gate net is joined by a Metal3 riser at its first column instead of a trunk,
     so that its tracks stay short."""
     column_nets = {net for stack in pmos + nmos for net in stack.cols} - {"vdd", "vss"}
     gate_nets = {net for stack in pmos + nmos for net in stack.gates}
     base = guard.WIDTH["ntap1"]
     left = 0.6 + len(trunk_nets) * TRUNK_PITCH
-    footroom = 0.6 + len(column_nets) * TRACK_STEP
-    headroom = CONTACT_GAP + 0.3 + len(gate_nets) * TRACK_STEP
+    def ranked(nets, order):
+        """Track order of nets, with the empty tracks (None) of order."""
+        return [net for net in order if net is None or net in nets] + sorted(net for net in nets if net not in order)
+
+    gate_order = order if gate_order is None else gate_order
+    footroom = 0.6 + len(ranked(column_nets, order)) * TRACK_STEP
+    headroom = CONTACT_GAP + 0.3 + len(ranked(gate_nets, gate_order)) * TRACK_STEP
     tall = max(stack.width for stack in pmos + nmos)
     # the NMOS ring is thinner and has no NWell around it, so its row needs more room below
     lift = tech.rule("NW_e") + base - guard.WIDTH["ptap1"]
@@ -106,12 +112,9 @@ def build(layout, cell, circuit, name, pmos, nmos, trunk_nets, down=(), up=(), y
     # column nets on tracks below the row, gate nets on tracks above it
     row_y = y + upper.row_y
     columns, gates = _connections(placed)
-    def ranked(nets):
-        return [net for net in order if net in nets] + sorted(net for net in nets if net not in order)
-
-    below = {net: row_y - 0.6 - index * TRACK_STEP for index, net in enumerate(ranked(columns))}
+    below = {net: row_y - 0.6 - index * TRACK_STEP for index, net in enumerate(ranked(columns, order)) if net}
     top = row_y + tall + CONTACT_GAP
-    above = {net: top + 0.3 + index * TRACK_STEP for index, net in enumerate(ranked(gates))}
+    above = {net: top + 0.3 + index * TRACK_STEP for index, net in enumerate(ranked(gates, gate_order)) if net}
     trunks = {net: 0.6 + base + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
     rise = {}
     for net in risers:
