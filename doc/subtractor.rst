@@ -10,11 +10,13 @@ The fold diode, on the bias cell's i_fold output, and the two fold sources are o
 Steering
 --------
 
-The output is steered at the sources of the cascodes. While dis is low, two switches of minimum size (0.3 um / 0.13 um) join sum_n to the source of casco and mx to the source of caso. While dis is high, two more join the same nodes to the sources of cascq and casq, whose drains are on park. sum_n and mx stay at fixed voltages in both states, and only the cascodes' drains touch out, so no node that follows out is taken away from it when dis rises. The first layout steered the node so (the mirror's output cascode drain and sum_n's cascode drain) between out and park. Its extraction put 214.65 fF of wiring on so, which took the share C_so / (C_int + C_so) of every charge on out and left with it (design review X1). Moving that wire onto out instead would have cut the swing (X3), so out carries only the two cascode drains and 15.5 fF of wiring.
+The output is steered at the sources of the cascodes. While dis is low, two switches of minimum size (0.3 um / 0.13 um) join sum_n to the source of casco and mx to the source of caso. While dis is high, two more join the same nodes to the sources of cascq and casq, whose drains are on park. sum_n and mx stay at fixed voltages in both states, and only the cascodes' drains touch out, so no node that follows out is taken away from it when dis rises. The first layout steered the node so (the mirror's output cascode drain and sum_n's cascode drain) between out and park. Its extraction put 214.65 fF of wiring on so, which took the share C_so / (C_int + C_so) of every charge on out and left with it (design review X1). Moving that wire onto out instead would have cut the swing (X3), so out carries only the two cascode drains and 12.3 fF of wiring.
 
-When a steering switch opens, the source of the out cascode it leaves (sop or son) floats and follows out through that cascode until the cascode stops conducting. These nodes carry 1.9 fF and 1.3 fF of wiring. Pinning the park side's floating sources to park at the dis edges, and switching the cascode gates between their bias and the far rail instead of their sources, were drawn and extracted as well. The gate steering took the gate charge of the switched cascodes from vcp or mp at every return to out, which moved vcp by up to 57 mV and took about 150 T_u to settle, and the pinned sources shifted every count by about -0.8 count. Both read worse than the floating sources in the residue testbench.
+When a steering switch opens, the source of the out cascode it leaves (sop or son) floats and follows out through that cascode until the cascode stops conducting. These nodes carry 1.6 fF and 1.3 fF of wiring. Pinning the park side's floating sources to park at the dis edges, and switching the cascode gates between their bias and the far rail instead of their sources, were drawn and extracted as well. The gate steering took the gate charge of the switched cascodes from vcp or mp at every return to out, which moved vcp by up to 57 mV and took about 150 T_u to settle, and the pinned sources shifted every count by about -0.8 count. Both read worse than the floating sources in the residue testbench.
 
-mx keeps a residue of its own. It moves with out by the inverse of caso's gain, and its charge, and the charge it couples onto mg, are taken from out during integration and given back from park during the discharge. With the mirror's row tracks drawn across the whole array, mx carried 150.7 fF of wiring, 113 fF of it beside mg, and the largest residue was 0.77 count (+FS at ss_wcs, 0.55 at tt). The same run at tt with the wiring of mx removed from the netlist read within 0.20 count on every conversion. Removing only the coupling from mx to mg moved +FS from -0.55 to +0.83 count, and removing only the rest to -1.37 count, so the two parts act against each other. The mirror primitive now draws each row track only from its first unit to its last and to its trunk, which leaves mx with 57.0 fF and mg with 191.8 fF. The largest residue then moved to the bcs corners with the other sign (figures below). Longer NMOS cascodes (2.5 um, 3 um and 4 um) and a 10 nA larger i_fold did not bring it under 0.5 count at every corner. ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring of the reduced extraction and the cascodes' gain: 214.65 fF for the first layout (-32.4 counts at zero input, -58.8 at +FS) and 1.7 fF for this one (-0.35 and -0.64). The estimate leaves out the coupling from mx to mg.
+mx keeps a residue of its own. It follows out through caso by the inverse of that cascode's gain (11.7 mV over the +FS conversion at ss_wcs, a gain near 43), so its charge is taken from out during integration and given back from park during the discharge. Each fF on mx moves +FS by about -0.02 count. With the mirror's row tracks drawn across the whole array, mx carried 150.7 fF of wiring; drawn from the first unit to the last, 57.0 fF. The mirror now gives each unit two of its four gates in each row of the primitive, which narrows the rows, spreads each row's tracks across the unit width, away from mg's, and is flipped left to right, so that its output's trunk lies beside the switch row's trunks and no track of mx crosses the routing channel. That leaves mx with 22.0 fF. Longer NMOS cascodes (2.5 um, 3 um and 4 um, and 4 um on caso alone) and a 10 nA larger i_fold did not bring the residue under 0.5 count at every corner. The longer cascodes load mp with their gates, and the +FS conversion after -FS drew away from the one after +FS, up to 0.36 count apart at ss_wcs with caso at 4 um. ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring of the reduced extraction and the cascodes' gain: 214.65 fF for the first layout (-32.4 counts at zero input, -58.8 at +FS) and 1.7 fF for this one (-0.35 and -0.64). The estimate leaves out mx.
+
+The residue testbench also reads every coupling of a few fF around out. In trials on the reduced extraction of revision 9275181 with single coupling capacitors scaled, each fF between a dis or chop edge and out, mp or a fold output moved every count by up to 0.7 count, and each fF between out and a node that returns its charge to out while dis is low (mx, mp, sum_n) moved +FS by about 0.35 count. That revision's figures rested on such terms cancelling: the dis trunk beside out's added 2.3 counts to every conversion, the dis_b track beside mp's took 3.0 counts away, and out's track beside mx's added 1.3 counts at +FS. The switch row now keeps out's track nearest the row with park's alone beside it, puts the inverters' outputs and the digital gates two empty tracks past the analog nets, and puts the digital trunks between vdd's via stack and park. vdd and vss run across both routing channels as shields, so that the fold outputs and mg and mx lie clear of the row's digital tracks. out's coupling to dis, dis_b, chop and chop_b fell from 2.85 fF to 0.13 fF and its coupling to mx from 3.08 fF to less than 0.05 fF. mp keeps 1.26 fF to chop and chop_b, whose edges are opposite. Every +FS conversion now reads below its steady count, by up to 0.54 count at ss_wcs (Results).
 
 Conversion timing
 -----------------
@@ -62,23 +64,23 @@ Every port is a Metal3 pin, vss at the top edge of the NMOS mirror and the other
 Layout
 ------
 
-The NMOS mirror (centroid order, 4 row pairs of 2 units) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes and their steering pair, the chop switches and the inverters' PMOS in an ntap ring, and the mirror's cascodes, their steering pair and the inverters' NMOS in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it. Metal3 trunks at its left join the two and carry the ports to the top edge, and mp, the only net that is both a column and a gate without a trunk, is joined by a Metal3 riser at its first column. Two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors. The cell is 150.9 um × 72.1 um with 150 devices, rings included.
+The NMOS mirror (centroid order, 4 row pairs of 2 units, flipped left to right) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes and their steering pair, the chop switches and the inverters' PMOS in an ntap ring, and the mirror's cascodes, their steering pair and the inverters' NMOS in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it, in the order of ``COLUMNS`` and ``GATES``, which keeps the digital nets two empty tracks from the analog ones (Steering). Metal3 trunks at its left join the two and carry the ports to the top edge, and mp, the only net that is both a column and a gate without a trunk, is joined by a Metal3 riser at its first column. Two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors, each with a supply track across its whole width next to the row, vss below it and vdd above it. The cell is 150.9 um × 74.1 um with 150 devices, rings included.
 
 The kit's KLayout LVS deck, run by tests/test_klayout_lvs.py, and signoff's LVS both match the cell. The first layout's cell failed the kit's deck, which paired the alike fold outputs fa and fb through the fold units and then found the chop switches with their gates exchanged.
 
-Extracted wiring capacitance of the nets that decide the residue, from the reduced extraction (``make reduced``):
+Extracted wiring capacitance of the nets that decide the residue, from the extraction of ``make reduced`` (``signoff extract``) on each revision:
 
-======  ===================  ===========
-Net     First layout (fF)    Now (fF)
-======  ===================  ===========
-so      214.65               (none)
-sop     (none)               1.91
-son     (none)               1.32
-out     12.65                15.47
-mx      (none)               56.98
-mg      588.0                191.78
-mp      366.99               15.32
-======  ===================  ===========
+======  ===================  =================  =================
+Net     First layout (fF)    abcc40a (fF)       d67332f (fF)
+======  ===================  =================  =================
+so      214.65               (none)             (none)
+sop     (none)               1.91               1.59
+son     (none)               1.32               1.34
+out     12.65                15.47              12.28
+mx      (none)               56.98              22.04
+mg      588.0                191.78             159.86
+mp      366.99               15.32              10.92
+======  ===================  =================  =================
 
 Results
 -------
@@ -99,36 +101,40 @@ sf_wcs  0.417             -45.9           0, 0.9 V            0.417           0.
 fs_bcs  0.570             -62.7           5, 0.9 V            0.415           0.0000
 ======  ================  ==============  ==================  ==============  ================
 
-The worst error lies at out = 0.9 V, where the PMOS cascode to out has only about 0.1 V across it, and with the mirror's output cascode of 2 um it is larger than the first layout's (0.409% at ff_bcs over 320 T_u, 0.74% over 576 T_u). The rows-off column is the error with no row current, and the chop column the largest change of the error when chop swaps the fold sources.
+``signoff sim signoff/column8.toml subtractor`` on revision d67332f read the same figures to the digits shown. The worst error lies at out = 0.9 V, where the PMOS cascode to out has only about 0.1 V across it, and with the mirror's output cascode of 2 um it is larger than the first layout's (0.409% at ff_bcs over 320 T_u, 0.74% over 576 T_u). The rows-off column is the error with no row current, and the chop column the largest change of the error when chop swaps the fold sources.
 
-Residue testbench, counts (crossing minus the count of the steady currents), same run:
+Residue testbench, counts (crossing minus the count of the steady currents), from ``signoff sim signoff/column8.toml residue`` on revision d67332f:
 
 ======  =========  ========  ========  ========  ========  =========  =========
 Corner  -FS (1st)  +FS       +FS       zero      -FS       Largest    +FS pair
 ======  =========  ========  ========  ========  ========  =========  =========
-tt      -0.171     +0.265    +0.361    +0.094    -0.227    0.361      0.097
-ss_wcs  -0.121     +0.113    +0.261    +0.134    -0.189    0.261      0.148
-ff_bcs  -0.136     +0.645    +0.726    +0.115    -0.162    0.726      0.080
-sf_wcs  -0.156     +0.188    +0.297    +0.116    -0.202    0.297      0.109
-fs_bcs  -0.166     +0.442    +0.526    +0.110    -0.191    0.526      0.084
+tt      -0.127     -0.416    -0.259    -0.179    -0.165    0.416      0.157
+ss_wcs  -0.063     -0.541    -0.330    -0.131    -0.130    0.541      0.210
+ff_bcs  -0.113     -0.085    +0.063    -0.178    -0.142    0.178      0.147
+sf_wcs  -0.074     -0.444    -0.277    -0.124    -0.136    0.444      0.167
+fs_bcs  -0.157     -0.321    -0.171    -0.227    -0.181    0.321      0.150
 ======  =========  ========  ========  ========  ========  =========  =========
+
+Revision abcc40a, before the shields and the shorter mx, read 0.361, 0.261, 0.726, 0.297 and 0.526 count as the largest residue at the same corners, and 0.080 to 0.148 count for the +FS pair, in its CI run. Its +FS residues were positive and grew towards ff_bcs; they now lie between -0.54 and +0.07 count, with the largest at ss_wcs.
 
 The counts of the steady currents at tt are 32.3 (-FS), 241.9 (+FS) and 137.0 (zero). The first layout, in the same testbench at tt with the plan's 592 T_u conversion and a chain that starts with dis low, read 23.1, 160.5, 161.0, 111.8 and 44.8 counts against 32.1, 242.3, 242.3, 137.2 and 32.1 (tests/cases/residue_first, kept as a test of the post step). Its zero conversion lost 25.4 counts and its +FS conversions 81.8 and 81.3, against 32.4 and 59.0 counts from C_so / (C_int + C_so) with the 214.65 fF of its extraction.
 
-A proxy of the column (``make proxy`` on revision abcc40a: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
+A proxy of the column (``make proxy``: the bias cell, eight gm_cells, the dump holder and the reset switch as schematics, the subtractor as its schematic or its reduced extraction, the ideal sources of the residue testbench, two conversions of the mixed vector w = (100, -50, 80, -100, 30, 100, -70, 20) mV, d = (255, 128, 200, 64, 32, 180, 100, 16)) gave at tt:
 
-==========  ==========  =====  ========  ==================
-Subtractor  Conversion  Count  Crossing  out at T_u 176 (V)
-==========  ==========  =====  ========  ==================
-schematic   first       157    157.905   0.6056
-schematic   second      157    157.834   0.6054
-extraction  first       157    157.977   0.5910
-extraction  second      157    157.913   0.5909
-==========  ==========  =====  ========  ==================
+==========  ==========  ==========  =====  ========  ==================
+Revision    Subtractor  Conversion  Count  Crossing  out at T_u 176 (V)
+==========  ==========  ==========  =====  ========  ==================
+abcc40a     schematic   first       157    157.905   0.6056
+abcc40a     schematic   second      157    157.834   0.6054
+abcc40a     extraction  first       157    157.977   0.5910
+abcc40a     extraction  second      157    157.913   0.5909
+d67332f     extraction  first       157    157.522   0.5968
+d67332f     extraction  second      157    157.484   0.5968
+==========  ==========  ==========  =====  ========  ==================
 
-The extraction reads 0.08 count above the schematic in the second conversion. It is 14.5 mV lower on out at T_u 176, because its mirror follows the row currents more slowly, and makes up that charge before the discharge. Both operating points needed source stepping after gmin stepping failed (stepping_failed = 2). The first layout's extraction read 100.0 and 121.4 counts in the plan's proxy where its schematic read 150.9 and 151.9.
+On revision abcc40a the extraction read 0.08 count above the schematic in the second conversion, and on d67332f 0.35 count below it; the schematic is the same in both. The extraction is lower on out at T_u 176 (14.5 mV and 8.6 mV), because its mirror follows the row currents more slowly, and makes up most of that charge before the discharge. Every operating point needed source stepping after gmin stepping failed (stepping_failed = 2). The first layout's extraction read 100.0 and 121.4 counts in the plan's proxy where its schematic read 150.9 and 151.9.
 
-A schematic run of the subtractor testbench at tt, in tests/test_subtractor.py, checks the sign by hand: 8 rows at +100 mV sink 18.04 nA from sum_p and 6.36 nA from sum_n, and out receives +11.68 nA within 1%. The swapped_mirror fault of signoff/column8.toml exchanges the summing nets at sum_p's cascode and sum_n's steering pair, which puts sum_n on the mirror's diode side, and must fail subtractor_error. tests/faults/residue_wire.patch gives son a trunk, like the first layout's so, and raised the largest residue at tt from 0.55 to 1.70 count. It becomes a fault of the residue_error row when that row is met.
+A schematic run of the subtractor testbench at tt, in tests/test_subtractor.py, checks the sign by hand: 8 rows at +100 mV sink 18.04 nA from sum_p and 6.36 nA from sum_n, and out receives +11.68 nA within 1%. The swapped_mirror fault of signoff/column8.toml exchanges the summing nets at sum_p's cascode and sum_n's steering pair, which puts sum_n on the mirror's diode side, and must fail subtractor_error. tests/faults/residue_wire.patch gives son a trunk, like the first layout's so. On revision d67332f it raised the largest residue at tt from 0.42 to 0.99 count and the +FS pair from 0.16 to 0.45 count, so the residue_history row catches it as well (trials of the patched copy in the residue testbench at every corner: 0.64 to 1.02 count and 0.42 to 0.52 count). It becomes a fault of the residue_error row when that row is met.
 
 Not built yet
 -------------

@@ -185,3 +185,19 @@ def test_doubled_cascode_drawn_and_checked(tmp_path, kit_drc):
     assert result.faults == []
     # the doubled units stand at both ends, so the right end dummy must clear both strips
     assert result.mirrors[0].rows == ["vbn iout iout vbn"]
+
+
+def test_spread_tracks_span_the_row():
+    # the lower row's two tracks, vbn and vss, TRACK_PITCH apart unless spread
+    gaps = {}
+    for spread in (False, True):
+        layout = pdk.new_layout()
+        built = mirror.build(layout, reference("nmos", width=2.0, spread=spread))
+        row = built.units[[index for index, (_, number, _) in enumerate(built.units) if number == 0][0]][2]
+        tracks = sorted({round((box.bbox().top + box.bbox().bottom) / 2 * 0.001, 3)
+                         for box in draw.region(built.cell, "Metal2").merged().each()
+                         if box.bbox().width() > 3 * box.bbox().height()
+                         and row.y < box.bbox().bottom * 0.001 < row.y + 2.0})
+        gaps[spread] = [b - a for a, b in zip(tracks, tracks[1:])]
+    assert gaps[False] == pytest.approx([quad.TRACK_PITCH])
+    assert gaps[True] == pytest.approx([2.0 - mirror.SPREAD_INSET])

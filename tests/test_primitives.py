@@ -142,3 +142,54 @@ def test_channel_joins_pins_and_refuses_crossings():
         route.channel(layout.create_cell("short"), pins, 0.0, order=["a", "b"])
     with pytest.raises(route.RouteError, match="side"):
         route.channel(layout.create_cell("side"), [route.Pin("a", 0.0, 0.0, "left")], 0.0)
+
+
+def track_heights(cell, near, far):
+    """y of the horizontal Metal2 tracks between near and far."""
+    from pleqo import draw
+
+    low, high = sorted((near, far))
+    return sorted({round((box.bbox().top + box.bbox().bottom) / 2 * 0.001, 3)
+                   for box in draw.region(cell, "Metal2").merged().each()
+                   if box.bbox().width() > 3 * box.bbox().height() and low < box.bbox().bottom * 0.001 < high})
+
+
+def test_switch_row_leaves_empty_tracks():
+    from pleqo.circuit import Circuit
+    from pleqo.primitives import switches
+    from pleqo.primitives.stack import Stack
+
+    pmos = [Stack("a", "pmos", 1.0, [0.13], ["g"], ["x", "y"], "nw"),
+            Stack("b", "pmos", 1.0, [0.13], ["h"], ["y", "z"], "nw")]
+    nmos = [Stack("c", "nmos", 1.0, [0.13], ["g"], ["x", "z"], "sub")]
+    heights = {}
+    for name, order, gate_order in (("packed", ("x", "y", "z"), ("h", "g")),
+                                    ("spaced", ("x", None, None, "y", "z"), ("h", None, "g"))):
+        layout = pdk.new_layout()
+        cell = layout.create_cell(name)
+        row = switches.build(layout, cell, Circuit(name, ["x", "y", "z", "g", "h"]), name, pmos, nmos,
+                             ("g", "h", "x", "y", "z"), order=order, gate_order=gate_order)
+        row_y = row.pmos.row_y
+        heights[name] = (track_heights(cell, row.low, row_y), track_heights(cell, row_y + 1.0, row.high))
+    steps = {name: ([b - a for a, b in zip(below, below[1:])], [b - a for a, b in zip(above, above[1:])])
+             for name, (below, above) in heights.items()}
+    step = switches.TRACK_STEP
+    assert steps["packed"][0] == pytest.approx([step, step])
+    # below the row z, y and x outwards, two empty tracks between x and y
+    assert sorted(steps["spaced"][0]) == pytest.approx([step, 3 * step])
+    assert steps["spaced"][1] == pytest.approx([2 * step])
+    assert steps["packed"][1] == pytest.approx([step])
+
+
+def test_place_flips_left_to_right():
+    from pleqo import draw
+
+    layout = pdk.new_layout()
+    child = layout.create_cell("child")
+    draw.box(child, "Metal1", 0.0, 0.0, 1.0, 2.0)
+    draw.box(child, "Metal2", 0.0, 0.0, 4.0, 0.5)
+    parent = layout.create_cell("parent")
+    draw.place(parent, child, 10.0, 3.0, flip=4.0)
+    metal1 = draw.region(parent, "Metal1").bbox()
+    assert (metal1.left * 0.001, metal1.right * 0.001, metal1.bottom * 0.001) == pytest.approx((13.0, 14.0, 3.0))
+    assert draw.region(parent, "Metal2").bbox().left * 0.001 == pytest.approx(10.0)
