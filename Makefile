@@ -4,7 +4,7 @@ CELLS = gm_cell gm_doublet bias dump_holder subtractor reset
 # the kit's .spiceinit finds its models through $PDK_ROOT/$PDK
 export PDK = ihp-sg13g2
 
-.PHONY: all reduced check-layout charge-settings proxy test clean
+.PHONY: all reduced check-layout charge-settings proxy reduction test clean
 
 all:
 	$(PYTHON) -m pleqo build --out build
@@ -25,6 +25,10 @@ charge-settings: reduced
 # the subtractor's schematic against its reduced extraction in two chained conversions, at tt
 proxy: reduced
 	$(PYTHON) -m pleqo.proxy
+
+# every cell's full extraction against its reduced one in the same proxy, at tt, ss_wcs and ff_bcs
+reduction: reduced
+	$(PYTHON) -m pleqo.proxy --reduction
 
 test: check-layout reduced
 	$(PYTHON) -m pytest -q tests

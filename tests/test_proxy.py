@@ -120,3 +120,52 @@ def test_missing_netlist_stops(tmp_path, monkeypatch, capsys):
         proxy.main(["--folder", str(tmp_path / "runs")])
     assert stopped.value.code == 1
     assert "bias.spice" in capsys.readouterr().err
+
+
+# the reduction comparison
+
+def reduction_results(full, reduced):
+    """Each corner's runs with the given second-conversion crossings, the first conversions equal."""
+    results = {}
+    for corner in proxy.REDUCTION_CORNERS:
+        for name, crossing in (("full", full), ("reduced", reduced)):
+            conversions = [proxy.Conversion(100, 100.5, 0.6), proxy.Conversion(int(crossing), crossing, 0.6)]
+            results[name, corner] = (conversions, 12.0)
+    return results
+
+
+@pytest.mark.parametrize("full, reduced, failed", [
+    (121.50, 121.74, False),
+    (121.50, 121.76, True),
+    (121.76, 121.50, True),
+    (121.74, 121.50, False),
+], ids=["below", "past", "past_other_sign", "below_other_sign"])
+def test_reduction_limit(full, reduced, failed):
+    lines, over = proxy.reduction_table(reduction_results(full, reduced))
+    assert bool(over) == failed
+    assert len(over) == (len(proxy.REDUCTION_CORNERS) if failed else 0)
+    assert all("conversion 1" in item for item in over)
+    assert any(line.startswith("tt      reduced - full, crossings +0.0000, ") for line in lines)
+
+
+def test_reduction_reads_every_cell_both_ways():
+    for name in ("full", "reduced"):
+        assert set(proxy.REDUCTION[name]) == set(proxy.CELLS)
+    assert all(path.startswith("build/extracted/") for path in proxy.REDUCTION["full"].values())
+    assert all(path.startswith("build/reduced/") for path in proxy.REDUCTION["reduced"].values())
+
+
+def test_reduction_missing_netlist_stops(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(spice, "ready", lambda: None)
+    with pytest.raises(SystemExit) as stopped:
+        proxy.main(["--reduction", "--folder", str(tmp_path / "runs")])
+    assert stopped.value.code == 1
+    assert "build/extracted/bias.spice" in capsys.readouterr().err
+
+
+def test_reduction_jobs_from_one(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        proxy.main(["--reduction", "--jobs", "0", "--folder", str(tmp_path / "runs")])
+    assert stopped.value.code == 2
+    assert "--jobs must be at least 1" in capsys.readouterr().err

@@ -21,7 +21,7 @@ signoff is a required tool. A run is signed off only when its last line is `SIGN
 
 ## Use
 
-`make` builds every view of what exists into build/ from source. `make reduced` also extracts every cell with `signoff extract` and merges its wire resistors into its nodes (build/reduced, doc/simulation.rst), which are the netlists that signoff simulates. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, extracts, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make charge-settings` runs the charge testbench at tt at its own simulator settings and at the tight ones it is held against (doc/simulation.rst). `make proxy` runs two conversions of a proxy of the column with the subtractor's schematic and with its reduced extraction (doc/subtractor.rst). `make clean` removes build/.
+`make` builds every view of what exists into build/ from source. `make reduced` also extracts every cell with `signoff extract` and merges its wire resistors into its nodes (build/reduced, doc/simulation.rst), which are the netlists that signoff simulates. `make check-layout` builds and runs the layout check (doc/layout_check.rst) on every built cell. `make test` builds, extracts, runs the layout check and the unit tests and then runs `signoff run signoff/column8.toml` on the fresh build. `make charge-settings` runs the charge testbench at tt at its own simulator settings and at the tight ones it is held against (doc/simulation.rst). `make proxy` runs two conversions of a proxy of the column with the subtractor's schematic and with its reduced extraction (doc/subtractor.rst). `make reduction` runs the same proxy on every cell's full and reduced extraction at tt, ss_wcs and ff_bcs and fails if a count moves by more than 0.25 (doc/simulation.rst). `make clean` removes build/.
 
 The library is also run directly:
 
@@ -35,6 +35,7 @@ The library is also run directly:
 | `python3 -m pleqo.doublet` | The same figures for gm_doublet |
 | `python3 -m pleqo.switching` | The subtractor's switched capacitance and its count error at zero input and ±FS, for the first layout and for this one, and the ±FS span on out at each corner with C_int and the capacitance on out |
 | `python3 -m pleqo.proxy [--folder F]` | The proxy conversions that `make proxy` runs, counted and compared |
+| `python3 -m pleqo.proxy --reduction [--jobs N] [--folder F]` | The comparison that `make reduction` runs, N ngspice runs at once (6) |
 | `python3 -m pleqo.levels [--write]` | The bias levels of the column at rest at each corner from the schematics, against pleqo/levels.toml, from which the testbenches take their nodesets; `--write` rewrites that table |
 | `python3 -m pleqo.reduce NETLIST... --out DIR` | Extracted netlists with every wire resistor merged into its nodes (`--threshold OHMS` merges only those below it) |
 | `python3 -m pleqo.bench NAME` | One run of a testbench that holds the bias cell, as signoff starts it: benches/NAME.sp with the nodesets of its corner, then its post step |
