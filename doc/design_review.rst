@@ -161,4 +161,4 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
    * - X10
      - The extraction's wire resistance, which moves no count, took three quarters of every simulation. Keeping the resistors above 100 ohm still moved the counts, and letting node 0 take another name inside a cell left the dump holder's substrate floating.
      - ``make reduced`` merges every wire resistor of each cell's extraction into its nodes, keeping node 0, the ports and every capacitor and device, and signoff simulates that netlist after its lvs and pex checks.
-     - tests/test_reduce.py on a made-up cell and signoff's lvs and pex in every run. The own rows' figures agree with the full extraction (doc/simulation.rst). The comparison of counts in chained conversions is held by pleqo:benches:reduction.
+     - tests/test_reduce.py on a made-up cell and signoff's lvs and pex in every run. The own rows' figures agree with the full extraction (doc/simulation.rst). ``make reduction`` compares the counts of the column proxy on the full and the reduced extraction: at most 0.14 count apart at tt, ss_wcs and ff_bcs on revision f285ef9 (doc/simulation.rst).

@@ -32,6 +32,18 @@ charge.error_counts    ss_wcs, ff_bcs              0.0012 counts (any window's c
 idle.loss_pct          tt, ff_bcs                  0.0009 points (without nodesets)
 =====================  ==========================  ====================================
 
+``make reduction`` (``python3 -m pleqo.proxy --reduction``) runs the column proxy of doc/subtractor.rst, two chained conversions of the mixed vector, with every cell as its full extraction and as its reduced one, at tt, ss_wcs and ff_bcs, and fails if a crossing moves by more than 0.25 count. On revision f285ef9, with four runs at once on a machine that was also running a CI run, it gave:
+
+======  =============  =============  =============  ==================  ==================
+Corner  Full (s)       Reduced (s)    Count          Full, crossings     Reduced - full
+======  =============  =============  =============  ==================  ==================
+tt      159.3          41.4           157, 157       157.793, 157.785    +0.002, -0.004
+ss_wcs  176.9          67.9           158, 158       158.225, 158.191    +0.139, +0.120
+ff_bcs  166.2          38.9           157, 157       157.533, 157.527    +0.003, +0.003
+======  =============  =============  =============  ==================  ==================
+
+The times are those of each whole run, operating point included. The reduced run at ss_wcs went through gmin and source stepping (stepping_failed = 2); the others did not. The same reduced tt deck alone on one core of a quiet machine took 8.4 s for its operating point and 34.7 s in all, about 13.1 s a conversion, against the 3 s and 10 s that the column's testbenches can afford (design review X2).
+
 Every own row of the whole sign-off run of revision 9f27e97 (reduced extraction, nodesets, the new settings of the charge and idle testbenches) is set against the whole run of revision 3902243 (full extraction, former settings), both from runs on clean clones limited to 2 cores (README.md, CI):
 
 ==================  ===============  ===============  ========================
