@@ -45,6 +45,7 @@ class Reduced:
     nodes_before: int
     nodes_after: int
     capacitance: float
+    tied: int = 0
 
 
 def parse(text, source="netlist"):
@@ -92,8 +93,10 @@ def preferred(names):
 def reduce(text, threshold=math.inf, source="netlist"):
     """Merges every resistor below threshold (ohm) into one node, lowest value first.
 
-    Every device and capacitor is kept. Node 0 and the ports keep their names, and a resistor whose merge
-    would join two of them into one node is kept. A capacitor whose two ends become one node is dropped.
+    Every capacitor and every device that can carry a current is kept. Node 0 and the ports keep their
+    names, and a resistor whose merge would join two of them into one node is kept. A capacitor whose two
+    ends become one node is dropped, and so is a device whose terminals all become one node, a dummy
+    tied off on its source net, which holds no voltage and so carries nothing.
     """
     comments, header, elements = parse(text, source)
     fixed = set(header[2:]) | {GROUND}
@@ -136,18 +139,23 @@ def reduce(text, threshold=math.inf, source="netlist"):
     merging = "every resistor" if math.isinf(threshold) else f"resistors below {threshold:g} ohm"
     lines = comments + [f"* {merging} merged into its nodes by python3 -m pleqo.reduce", " ".join(header)]
     capacitance = 0.0
+    tied = 0
     kept_names = {id(resistor) for resistor in kept}
     for element in elements:
         if element.kind == "r" and id(element) not in kept_names:
             continue
         if element.kind in "rc" and rename(element.nodes[0]) == rename(element.nodes[1]):
             continue
+        if element.kind == "x" and len({rename(node) for node in element.nodes}) == 1:
+            tied += 1
+            continue
         if element.kind == "c":
             capacitance += number(element.rest[0])
         lines.append(element.line(rename))
     lines.append(f".ends {header[1]}")
     nodes_after = {rename(node) for node in nodes_before}
-    return Reduced("\n".join(lines) + "\n", merged, len(kept), len(nodes_before), len(nodes_after), capacitance)
+    return Reduced("\n".join(lines) + "\n", merged, len(kept), len(nodes_before), len(nodes_after), capacitance,
+                   tied)
 
 
 def main(argv=None):
@@ -175,7 +183,8 @@ def main(argv=None):
         cli.stop(parser, error)
     for path, result in results.items():
         print(f"{os.path.basename(path)}: {result.merged} resistors merged, {result.kept} kept, "
-              f"{result.nodes_before} nodes to {result.nodes_after}, {result.capacitance * 1e15:.1f} fF")
+              f"{result.nodes_before} nodes to {result.nodes_after}, {result.tied} tied-off devices dropped, "
+              f"{result.capacitance * 1e15:.1f} fF")
     return 0
 
 

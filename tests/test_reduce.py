@@ -110,3 +110,22 @@ def test_command(tmp_path):
         done = subprocess.run([sys.executable, "-m", "pleqo.reduce", *arguments, "--out", str(out)], cwd=ROOT,
                               capture_output=True, text=True)
         assert done.returncode != 0 and len(done.stderr.splitlines()) == 1
+
+
+DUMMIES = CELL.replace("Rfloat0", """X2 vss__p6 vss__p2 vss vss sg13_lv_nmos w=1u l=1u
+X3 vss__p2 vss vss a__p0 sg13_lv_nmos w=1u l=1u
+Rw6 vss__p6 vss 150
+Rfloat0""")
+
+
+def test_tied_off_device_dropped():
+    result = reduce.reduce(DUMMIES)
+    found = elements(result.text)
+    # X2's pieces all join vss; X3's bulk lies on a, so it holds a voltage and stays
+    assert "X2" not in found and found["X3"][:4] == ["vss", "vss", "vss", "a"]
+    assert result.tied == 1 and "X0" in found and "X1" in found
+
+    # kept apart by the threshold, X2's drain is another node and X2 stays
+    found = elements(reduce.reduce(DUMMIES, threshold=100).text)
+    assert found["X2"][:4] == ["vss__p6", "vss__p2", "vss", "vss"]
+    assert reduce.reduce(DUMMIES, threshold=100).tied == 0
