@@ -140,8 +140,8 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
      - benches/residue.sp in every signoff run, whose largest residue is 0.54 count at ss_wcs on revision d67332f (0.73 count at ff_bcs on abcc40a) against the 0.5 count of the residue_error row, held by pleqo:benches:residue_error. On the first layout the same testbench at tt read 25.2 counts short at zero input and 81.6 at +FS, against 32.4 and 59.0 from C_so / (C_int + C_so), which tests/test_measure_residue.py checks on the stored run (tests/cases/residue_first). tests/test_subtractor.py checks that only cascode drains touch out. tests/faults/residue_wire.patch puts a trunk back on the switched node and becomes a fault with the row, held by pleqo:faults:residue_wire.
    * - X2
      - The extracted proxy took 23.7 s for its operating point and 76.8 s for two conversions on one core, against 3 s and 10 s that the column's testbenches can afford. The own-row testbenches already took 33 of the 44 minutes of a 2-core CI run of c973d2a, 60% of that in the charge testbench. Operating points went through failed gmin and source stepping at random, and one landed on a wrong point.
-     - The testbenches run on the reduced extraction (X10). Every testbench that holds the bias cell starts from .nodeset cards of its corner, written from the table of ``python3 -m pleqo.levels``, and the bias and dump testbenches take each level as an operating point of their own. The charge testbench runs at gear, the default chgtol and a 2 us step, held against the former settings by ``make charge-settings``.
-     - doc/simulation.rst gives the trials and the operating point of each testbench before and after. The own-row testbenches and the own faults took 7.8 minutes of a 2-core run of revision 9f27e97, and three whole runs of that revision showed no failed stepping in any run log. With the residue testbench they took 10.6 minutes of a 2-core run of revision abcc40a (README.md, CI). tests/test_levels.py, tests/test_bench.py and tests/test_settings.py test the nodeset writer, the testbench command and the settings comparison. The column's own budget of 3 s and 10 s is held by pleqo:cells:column8.
+     - The testbenches run on the reduced extraction (X10), from which the reduction also drops the dummies tied off on their source nets. Every testbench that holds the bias cell starts from .nodeset cards of its corner, written from the table of ``python3 -m pleqo.levels``, and the bias and dump testbenches take each level as an operating point of their own. The charge testbench runs at gear, the default chgtol and a 2 us step, held against the former settings by ``make charge-settings``.
+     - doc/simulation.rst gives the trials and the operating point of each testbench before and after. The own-row testbenches and the own faults took 7.8 minutes of a 2-core run of revision 9f27e97, and three whole runs of that revision showed no failed stepping in any run log. With the residue testbench they took 10.6 minutes of a 2-core run of revision abcc40a (README.md, CI). tests/test_levels.py, tests/test_bench.py and tests/test_settings.py test the nodeset writer, the testbench command and the settings comparison. On revision 3795b8c the proxy on the reduced extraction took 2.9 s to 3.1 s for its operating point and about 5.6 s a conversion on one core (doc/simulation.rst). The column's own budget of 3 s and 10 s is held by pleqo:cells:column8.
    * - X3
      - Moving the long wire onto out cancels in the count but not in volts: 215 fF on out would take the sf_wcs span from 419 mV to 320 mV.
      - out carries only the two cascode drains and their wiring (12.3 fF in the extraction of revision d67332f), and the sizing code's span check takes C_int with its corner factor plus the capacitance on out.
@@ -160,5 +160,5 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
      - Not built yet. The discharge cell is held by pleqo:cells:discharge, and the residue testbench takes it in once it exists.
    * - X10
      - The extraction's wire resistance, which moves no count, took three quarters of every simulation. Keeping the resistors above 100 ohm still moved the counts, and letting node 0 take another name inside a cell left the dump holder's substrate floating.
-     - ``make reduced`` merges every wire resistor of each cell's extraction into its nodes, keeping node 0, the ports and every capacitor and device, and signoff simulates that netlist after its lvs and pex checks.
-     - tests/test_reduce.py on a made-up cell and signoff's lvs and pex in every run. The own rows' figures agree with the full extraction (doc/simulation.rst). ``make reduction`` compares the counts of the column proxy on the full and the reduced extraction: at most 0.14 count apart at tt, ss_wcs and ff_bcs on revision f285ef9 (doc/simulation.rst).
+     - ``make reduced`` merges every wire resistor of each cell's extraction into its nodes, keeping node 0, the ports, every capacitor and every device that can carry a current, and signoff simulates that netlist after its lvs and pex checks.
+     - tests/test_reduce.py on a made-up cell and signoff's lvs and pex in every run. The own rows' figures agree with the full extraction (doc/simulation.rst). ``make reduction`` compares the counts of the column proxy on the full and the reduced extraction: at most 0.14 count apart at tt, ss_wcs and ff_bcs on revisions f285ef9 and 3795b8c (doc/simulation.rst).

@@ -60,6 +60,37 @@ Guard rings
 
 A tap island with a hole is a closed ring. Each gate belongs to the innermost closed ring around it. NMOS gates must sit in a ptap ring on vss and PMOS gates in an ntap ring on vdd. A gate in no closed ring fails as "ring open" when a tap without a hole surrounds it, and as "no ring" otherwise. A ring of the wrong kind fails as "wrong tap" and a ring on another net as "wrong net".
 
+Dummy groups
+------------
+
+Three groups of dummies remain in the layouts, all tied off on their source net. The kit's device models take no neighbourhood from the layout (an extracted device carries only w, l, ad, as, pd, ps, ng and m), so no simulation here shows what the dummies buy; they give every active gate of a matched group the same surroundings, as usual practice asks. The reduction of the simulated netlists drops every device whose terminals all lie on one net (doc/simulation.rst), so the dummies cost area and no simulation time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cells
+     - Dummies
+     - Guards
+     - Dummy / matched gate area (um²)
+   * - End units of each quad row
+     - gm_cell, gm_doublet
+     - 4 a quad
+     - the poly spacing, diffusion edge and etch neighbourhood of the outer gates in x, as the inner ones see
+     - gm_cell 196 / 156, gm_doublet 114 / 191, both groups together
+   * - Narrow dummy rows above and below each quad
+     - gm_cell, gm_doublet
+     - 8 a quad
+     - the gate ends and the active and poly density at the top and bottom edges of both unit rows
+     - (in the line above)
+   * - End units of each mirror row
+     - bias, subtractor
+     - 2 a row
+     - the outer units' neighbourhood in x; the rows see each other and the ring in y
+     - bias 896 / 3260, subtractor 896 / 1344
+
+tests/test_layout_check.py counts the dummies of every group in the built cells. Quads that abut still draw a dummy row each, no chain of gates in series has become one long gate, and the bias cell is not drawn compactly (design review X6).
+
 Output
 ------
 

@@ -6,7 +6,7 @@ Every own-row testbench simulates the cells from their RC extraction with the wi
 Simulated netlists
 ------------------
 
-``make reduced`` runs ``signoff extract signoff/column8.toml -D reduced=`` on every cell, which writes Magic's RC extraction to build/extracted, and then ``python3 -m pleqo.reduce``, which writes build/reduced. The reduction merges every resistor into its nodes, lowest value first, and keeps every device and capacitor. Each merged node takes the schematic's net name where one of its pieces has it (ta rather than ta__a_1476_760n0), so the nodesets and probes of the testbenches reach it. Node 0 and every port keep their own names, and a resistor whose merge would join two of them is kept. A capacitor whose two ends become one node is dropped.
+``make reduced`` runs ``signoff extract signoff/column8.toml -D reduced=`` on every cell, which writes Magic's RC extraction to build/extracted, and then ``python3 -m pleqo.reduce``, which writes build/reduced. The reduction merges every resistor into its nodes, lowest value first, and keeps every device and capacitor. Each merged node takes the schematic's net name where one of its pieces has it (ta rather than ta__a_1476_760n0), so the nodesets and probes of the testbenches reach it. Node 0 and every port keep their own names, and a resistor whose merge would join two of them is kept. A capacitor whose two ends become one node is dropped, and so is a device whose terminals all become one node: the dummies tied off on their source nets, which hold no voltage and carry nothing. They were half of the devices of the proxy's cells (36 of the gm_cell's 54, 64 of the bias cell's 300, 48 of the subtractor's 146) and about half of its simulation time. signoff's lvs drops shorted dummies before it compares, and its lvs and pex pass on the netlists without them.
 
 signoff/column8.toml names build/reduced/{cell}.spice as each cell's ``extracted`` netlist through ``[library]`` and the variable ``reduced``. signoff's lvs then matches it against the schematic, and its pex check requires at least half of Magic's capacitance. Setting the variable to nothing, as ``make reduced`` does for the extraction itself, gives back Magic's own netlist.
 
@@ -32,17 +32,17 @@ charge.error_counts    ss_wcs, ff_bcs              0.0012 counts (any window's c
 idle.loss_pct          tt, ff_bcs                  0.0009 points (without nodesets)
 =====================  ==========================  ====================================
 
-``make reduction`` (``python3 -m pleqo.proxy --reduction``) runs the column proxy of doc/subtractor.rst, two chained conversions of the mixed vector, with every cell as its full extraction and as its reduced one, at tt, ss_wcs and ff_bcs, and fails if a crossing moves by more than 0.25 count. On revision f285ef9, with four runs at once on a machine that was also running a CI run, it gave:
+``make reduction`` (``python3 -m pleqo.proxy --reduction``) runs the column proxy of doc/subtractor.rst, two chained conversions of the mixed vector, with every cell as its full extraction and as its reduced one, at tt, ss_wcs and ff_bcs, and fails if a crossing moves by more than 0.25 count. On revision 3795b8c, with the six runs at once on an otherwise idle machine, it gave:
 
 ======  =============  =============  =============  ==================  ==================
 Corner  Full (s)       Reduced (s)    Count          Full, crossings     Reduced - full
 ======  =============  =============  =============  ==================  ==================
-tt      159.3          41.4           157, 157       157.793, 157.785    +0.002, -0.004
-ss_wcs  176.9          67.9           158, 158       158.225, 158.191    +0.139, +0.120
-ff_bcs  166.2          38.9           157, 157       157.533, 157.527    +0.003, +0.003
+tt      107.5          15.5           157, 157       157.793, 157.785    +0.003, -0.004
+ss_wcs  116.6          28.6           158, 158       158.225, 158.191    +0.135, +0.121
+ff_bcs  142.5          16.4           157, 157       157.533, 157.527    +0.003, +0.003
 ======  =============  =============  =============  ==================  ==================
 
-The times are those of each whole run, operating point included. The reduced run at ss_wcs went through gmin and source stepping (stepping_failed = 2); the others did not. The same reduced tt deck alone on one core of a quiet machine took 8.4 s for its operating point and 34.7 s in all, about 13.1 s a conversion, against the 3 s and 10 s that the column's testbenches can afford (design review X2).
+The times are those of each whole run, operating point included. The reduced run at ss_wcs went through gmin and source stepping (stepping_failed = 2); the others did not. The same reduced tt deck alone on one core of an idle machine took 2.9 s to 3.1 s for its operating point (two runs) and 14.2 s in all, about 5.6 s a conversion, against the 3 s and 10 s that the column's testbenches can afford (design review X2). Before the tied-off devices were dropped (revision f285ef9) it took 8.4 s and 34.7 s, about 13.1 s a conversion, and the comparison read the same counts to within 0.004 count.
 
 Every own row of the whole sign-off run of revision 9f27e97 (reduced extraction, nodesets, the new settings of the charge and idle testbenches) is set against the whole run of revision 3902243 (full extraction, former settings), both from runs on clean clones limited to 2 cores (README.md, CI):
 

@@ -413,3 +413,21 @@ def test_pmos_mirror_without_ring(mirrors, tmp_path):
     result = check.check(str(planted(path, tmp_path, delete_instances(
         built, lambda instance: instance.cell.name.endswith("_ntap")))))
     assert reasons(result) == ["no ring: 15 pmos gates inside no guard ring"]
+
+
+# every dummy group that the layouts keep (doc/layout_check.rst, Dummy groups)
+DUMMY_GROUPS = {
+    "gm_cell": {"gm_cell_tail": 12, "gm_cell_degeneration": 12, "gm_cell_pair": 12},
+    "gm_doublet": {"gm_doublet_tail": 12, "gm_doublet_narrow": 12, "gm_doublet_wide": 12},
+    "bias": {"bias_mirror": 16, "bias_side_mirror": 16},
+    "subtractor": {"subtractor_mirror": 16, "subtractor_fold_mirror": 8},
+    "dump_holder": {},
+    "reset": {},
+}
+
+
+@pytest.mark.parametrize("name", sorted(DUMMY_GROUPS))
+def test_dummy_groups_in_built_cells(views, name):
+    result = check.check(str(views[name]))
+    found = {group.cell: group.dummies for group in result.quads + result.mirrors}
+    assert found == DUMMY_GROUPS[name]
