@@ -124,7 +124,7 @@ In the changed plan the row uses the voltage-controlled degeneration of Section 
 Round 4
 -------
 
-A proxy of the column was simulated from the parts of revision c973d2a, each as its schematic or its extraction, and its cost and charge were read. The findings below are those that this project has acted on. The others of that round (X6, X7 and X9) concern the column and its testbenches.
+A proxy of the column was simulated from the parts of revision c973d2a, each as its schematic or its extraction, and its cost and charge were read. The findings below are those that this project has acted on. The others of that round (X7 and X9) concern the column and its testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,10 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
      - The extracted subtractor remembered the conversion before: 100 and 121 counts where the charge ratio predicted about 113 in both.
      - dis falls 1 T_u after rst rises, so out is back at vreset when the subtractor returns to it, and the residue testbench's ideal discharge stops below vref, so every conversion leaves out at the same level. The slow node of the first layout was mg, the mirror's gate with 588 fF of wiring, which so's return from park pulled 14 mV low through mp (doc/subtractor.rst, Conversion timing).
      - The own row residue_history, the two +FS conversions of the residue chain after -FS and after +FS: 0.15 count at most over the five corners on revision abcc40a and 0.21 count on d67332f.
+   * - X6
+     - The levers named for X2 could not reach 10 s a conversion: the parts' schematic cost 13.8 s a conversion before any parasitic, and only the schematic without its tied-off devices (6.75 s) was under the target. Those devices were 416 of the proxy's 911.
+     - The reduction drops every device whose terminals all become one node, the dummies tied off on their source nets, from the simulated netlists; the layouts keep every dummy, which the layout check requires. Shared dummy rows between abutting quads, long single gates and a compact bias cell were not drawn.
+     - ``make reduction`` holds the counts within 0.25 count of the full extraction (0.14 count at most on revision 3795b8c), and on that revision the reduced proxy took 2.9 s to 3.1 s for its operating point and about 5.6 s a conversion on one core (doc/simulation.rst). tests/test_reduce.py drops a tied-off device and keeps one whose bulk lies on another net, and tests/test_layout_check.py counts the dummy groups that remain (doc/layout_check.rst, Dummy groups).
    * - X8
      - The discharge source's drain waits at park while dis is low and joins out when dis rises, about 0.8 count at ±FS for 5 fF.
      - The drain counts in the switched-node budget with the subtractor's floating sources.
