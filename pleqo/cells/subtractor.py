@@ -10,8 +10,8 @@ PORTS = ["vdd", "vss", "vcp", "ifold", "sum_p", "sum_n", "chop", "dis", "out", "
 DOWN = ("mg", "mx")
 UP = ("fa", "fb")
 SPINE = ("sum_p", "sum_n", "vcp", "chop", "dis", "out", "park")
-# out between park and vcp, the digital trunks beside vdd's stack and park only
-TRUNK_NETS = ("dis_b", "dis", "chop_b", "chop", "park", "out", "vcp", "ifold", "sum_p", "sum_n") + UP + DOWN
+# the digital trunks beside vdd's stack and park only, out last, beside the fold's ring
+TRUNK_NETS = ("dis_b", "dis", "chop_b", "chop", "park", "vcp", "ifold", "sum_p", "sum_n") + UP + DOWN + ("out",)
 # Tracks nearest the row first. out lies beside park alone, and the inverters' outputs and the
 # digital gates lie two empty tracks past the analog nets: a fF from a dis edge to fa, mp or out
 # moved every count by up to 0.7 count in the residue testbench.
