@@ -137,23 +137,23 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
    * - X1
      - The extracted subtractor read 100.0 and 121.4 counts where its schematic read 150.9 and 151.9. Its output node so, the mirror's output and sum_n's cascode drain, carried 215 fF of wiring, followed out while dis was low and left for park when dis rose, so it took C_so / (C_int + C_so) of every charge that reached out.
      - The output is steered at the sources of the cascodes, which sit at fixed voltages. Only the cascodes' drains touch out (doc/subtractor.rst, Steering).
-     - benches/residue.sp in every signoff run, whose largest residue is 0.54 count at ss_wcs on revision d67332f (0.73 count at ff_bcs on abcc40a) against the 0.5 count of the residue_error row, held by pleqo:benches:residue_error. On the first layout the same testbench at tt read 25.2 counts short at zero input and 81.6 at +FS, against 32.4 and 59.0 from C_so / (C_int + C_so), which tests/test_measure_residue.py checks on the stored run (tests/cases/residue_first). tests/test_subtractor.py checks that only cascode drains touch out. tests/faults/residue_wire.patch puts a trunk back on the switched node and becomes a fault with the row, held by pleqo:faults:residue_wire.
+     - The own row residue_error, the largest residue of benches/residue.sp in every signoff run: 0.37 count at ss_wcs on revision b9231d9 (0.73 count at ff_bcs on abcc40a), at most 0.5 count. On the first layout the same testbench at tt read 25.2 counts short at zero input and 81.6 at +FS, against 32.4 and 59.0 from C_so / (C_int + C_so), which tests/test_measure_residue.py checks on the stored run (tests/cases/residue_first). tests/test_subtractor.py checks that only cascode drains touch out. The residue_wire fault (tests/faults/residue_wire.patch) puts a trunk back on the switched node and must fail residue_error.
    * - X2
      - The extracted proxy took 23.7 s for its operating point and 76.8 s for two conversions on one core, against 3 s and 10 s that the column's testbenches can afford. The own-row testbenches already took 33 of the 44 minutes of a 2-core CI run of c973d2a, 60% of that in the charge testbench. Operating points went through failed gmin and source stepping at random, and one landed on a wrong point.
      - The testbenches run on the reduced extraction (X10), from which the reduction also drops the dummies tied off on their source nets. Every testbench that holds the bias cell starts from .nodeset cards of its corner, written from the table of ``python3 -m pleqo.levels``, and the bias and dump testbenches take each level as an operating point of their own. The charge testbench runs at gear, the default chgtol and a 2 us step, held against the former settings by ``make charge-settings``.
      - doc/simulation.rst gives the trials and the operating point of each testbench before and after. The own-row testbenches and the own faults took 7.8 minutes of a 2-core run of revision 9f27e97, and three whole runs of that revision showed no failed stepping in any run log. With the residue testbench they took 10.6 minutes of a 2-core run of revision abcc40a (README.md, CI). tests/test_levels.py, tests/test_bench.py and tests/test_settings.py test the nodeset writer, the testbench command and the settings comparison. On revision 3795b8c the proxy on the reduced extraction took 2.9 s to 3.1 s for its operating point and about 5.6 s a conversion on one core (doc/simulation.rst). The column's own budget of 3 s and 10 s is held by pleqo:cells:column8.
    * - X3
      - Moving the long wire onto out cancels in the count but not in volts: 215 fF on out would take the sf_wcs span from 419 mV to 320 mV.
-     - out carries only the two cascode drains and their wiring (12.3 fF in the extraction of revision d67332f), and the sizing code's span check takes C_int with its corner factor plus the capacitance on out.
-     - ``python3 -m pleqo.switching`` (tests/test_switching.py): with 19.6 fF on out and the difference current of the extracted gm_cell at each corner, the worst span is 404.2 mV at sf_wcs with the tails 2% low. The swing row is held by column8:spec:swing.
+     - out carries only the two cascode drains and their wiring (6.8 fF in the extraction of revision b9231d9), and the sizing code's span check takes C_int with its corner factor plus the capacitance on out.
+     - ``python3 -m pleqo.switching`` (tests/test_switching.py): with 10.9 fF on out, devices included, and the difference current of the extracted gm_cell at each corner, the worst span is 409.2 mV at sf_wcs with the tails 2% low. The swing row is held by column8:spec:swing.
    * - X4
      - Each fF left on so costs about 0.2 count at zero input and 0.37 count at +FS.
-     - The nodes that the steering switches leave float at cascode sources (1.6 fF and 1.3 fF of wiring). ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring and the cascodes' gain: 1.7 fF, -0.35 count at zero input and -0.64 at +FS.
-     - benches/residue.sp, as for X1. The mirror's output mx follows out through its cascode, and its 22.0 fF of wiring and the couplings of out, mp and the fold outputs to the digital nets move the counts by fractions of a count (doc/subtractor.rst, Steering); the largest residue, 0.54 count at ss_wcs, is held by pleqo:benches:residue_error.
+     - The nodes that the steering switches leave float at cascode sources (1.6 fF and 1.3 fF of wiring). ``python3 -m pleqo.switching`` estimates the switched capacitance that follows out from the devices, the wiring and the cascodes' gain: 0.9 fF, -0.17 count at zero input and -0.32 at +FS.
+     - The own row residue_error, as for X1. The mirror's output mx follows out through its cascode, and its 22.3 fF of wiring and the couplings of out, mp and the fold outputs to the digital nets move the counts by fractions of a count (doc/subtractor.rst, Steering).
    * - X5
      - The extracted subtractor remembered the conversion before: 100 and 121 counts where the charge ratio predicted about 113 in both.
      - dis falls 1 T_u after rst rises, so out is back at vreset when the subtractor returns to it, and the residue testbench's ideal discharge stops below vref, so every conversion leaves out at the same level. The slow node of the first layout was mg, the mirror's gate with 588 fF of wiring, which so's return from park pulled 14 mV low through mp (doc/subtractor.rst, Conversion timing).
-     - The own row residue_history, the two +FS conversions of the residue chain after -FS and after +FS: 0.15 count at most over the five corners on revision abcc40a and 0.21 count on d67332f.
+     - The own row residue_history, the two +FS conversions of the residue chain after -FS and after +FS: 0.15 count at most over the five corners on revision abcc40a, 0.21 count on d67332f, whose out trunk lay beside vcp's, and 0.14 count on b9231d9.
    * - X6
      - The levers named for X2 could not reach 10 s a conversion: the parts' schematic cost 13.8 s a conversion before any parasitic, and only the schematic without its tied-off devices (6.75 s) was under the target. Those devices were 416 of the proxy's 911.
      - The reduction drops every device whose terminals all become one node, the dummies tied off on their source nets, from the simulated netlists; the layouts keep every dummy, which the layout check requires. Shared dummy rows between abutting quads, long single gates and a compact bias cell were not drawn.

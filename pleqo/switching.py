@@ -32,11 +32,11 @@ FIRST_LAYOUT_CAPACITANCE = 214.65e-15
 # Wiring capacitance of the reduced extraction of the subtractor drawn with this table (make reduced),
 # in F. These are the nets alone, without the devices on them.
 WIRING = {
-    "mx": 56.98e-15,
-    "son": 1.32e-15,
-    "sop": 1.91e-15,
-    "sum_n": 15.12e-15,
-    "out": 15.47e-15,
+    "mx": 22.28e-15,
+    "son": 1.34e-15,
+    "sop": 1.59e-15,
+    "sum_n": 11.46e-15,
+    "out": 6.76e-15,
 }
 
 # current of each out cascode at zero input, and the two currents at full scale
