@@ -156,7 +156,7 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
      - The own row residue_history, the two +FS conversions of the residue chain after -FS and after +FS: 0.15 count at most over the five corners on revision abcc40a, 0.21 count on d67332f, whose out trunk lay beside vcp's, and 0.14 count on b9231d9.
    * - X6
      - The levers named for X2 could not reach 10 s a conversion: the parts' schematic cost 13.8 s a conversion before any parasitic, and only the schematic without its tied-off devices (6.75 s) was under the target. Those devices were 416 of the proxy's 911.
-     - The reduction drops every device whose terminals all become one node, the dummies tied off on their source nets, from the simulated netlists; the layouts keep every dummy, which the layout check requires. Shared dummy rows between abutting quads, long single gates and a compact bias cell were not drawn.
+     - The reduction drops every device whose terminals all become one node, the dummies tied off on their source nets, from the simulated netlists; the layouts keep every dummy, which the layout check requires. Shared dummy rows between abutting quads and a compact bias cell were not drawn. One long gate in place of a chain of three carries about twice the current and has about twice the output conductance at a given current, so the chains stay (doc/simulation.rst, Gates in series).
      - ``make reduction`` holds the counts within 0.25 count of the full extraction (0.14 count at most on revision 3795b8c), and on that revision the reduced proxy took 2.9 s to 3.1 s for its operating point and about 5.6 s a conversion on one core (doc/simulation.rst). tests/test_reduce.py drops a tied-off device and keeps one whose bulk lies on another net, and tests/test_layout_check.py counts the dummy groups that remain (doc/layout_check.rst, Dummy groups).
    * - X8
      - The discharge source's drain waits at park while dis is low and joins out when dis rises, about 0.8 count at ±FS for 5 fF.

@@ -89,7 +89,7 @@ Three groups of dummies remain in the layouts, all tied off on their source net.
      - the outer units' neighbourhood in x; the rows see each other and the ring in y
      - bias 896 / 3260, subtractor 896 / 1344
 
-tests/test_layout_check.py counts the dummies of every group in the built cells. Quads that abut still draw a dummy row each, no chain of gates in series has become one long gate, and the bias cell is not drawn compactly (design review X6).
+tests/test_layout_check.py counts the dummies of every group in the built cells. Quads that abut still draw a dummy row each, and the bias cell is not drawn compactly; chains of gates in series stay, for their output resistance (doc/simulation.rst, Gates in series; design review X6).
 
 Output
 ------

@@ -64,6 +64,21 @@ doublet_flatness    0.05 to 2.04 %   0.05 to 2.04 %   -0.0003 points, ss_wcs
 
 idle_loss and charge_per_code moved with their settings, as the last two sections describe, and every other row by less than 0.01 of its limit. The comparison of counts in chained conversions of the column, which the plan asks for beside the reduction, is not built yet and is held by pleqo:benches:reduction.
 
+Gates in series
+---------------
+
+The tails, the mirror units and the fold units are chains of gates in series on one Activ strip. The kit's PCell and model also take one long gate, which the reduction would turn into one device instead of three or four. benches/long_gate.sp and benches/long_gate_mismatch.sp (``ngspice -b`` beside the kit's .spiceinit) set a 2.8 um wide NMOS with one 15 um gate against three 5 um gates in series, at V_DS = 0.3 V, the mismatch deck with 100 samples of each at seed 7. They gave, on revision 6637bf1:
+
+======  =================  =================  ==============================  =====================
+V_GS    Series (nA)        One gate (nA)      Rise from V_DS 0.2 to 0.3 V     σ(ΔI/I), series / one
+======  =================  =================  ==============================  =====================
+0.10 V  2.656              5.329              2.41 % / 5.66 %                 1.97 % / 1.82 %
+0.15 V  12.30              23.49              2.45 % / 5.36 %
+0.20 V  49.26              83.88              2.40 % / 4.53 %                 1.60 % / 1.33 %
+======  =================  =================  ==============================  =====================
+
+One gate carries 1.7 to 2.0 times the current of the chain, so every unit would have to be resized, and at a given current its output conductance is about twice the chain's: the upper gates of a chain work as its own cascode. Its matching at the same area is no worse (the σ of 100 samples is known to about 7%). The tails, the mirrors and the fold sources rely on that output resistance (the subtractor's error reaches 0.98% of its 1% at ff_bcs, doc/subtractor.rst), so the chains stay.
+
 Operating points
 ----------------
 
