@@ -67,7 +67,7 @@ idle_loss and charge_per_code moved with their settings, as the last two section
 Gates in series
 ---------------
 
-The tails, the mirror units and the fold units are chains of gates in series on one Activ strip. The kit's PCell and model also take one long gate, which the reduction would turn into one device instead of three or four. benches/long_gate.sp and benches/long_gate_mismatch.sp (``ngspice -b`` beside the kit's .spiceinit) set a 2.8 um wide NMOS with one 15 um gate against three 5 um gates in series, at V_DS = 0.3 V, the mismatch deck with 100 samples of each at seed 7. They gave, on revision 6637bf1:
+The tails, the mirror units and the fold units are chains of gates in series on one Activ strip. The kit's PCell and model also take one long gate, one device in the netlists instead of three or four. benches/long_gate.sp and benches/long_gate_mismatch.sp (``ngspice -b`` beside the kit's .spiceinit) set a 2.8 um wide NMOS with one 15 um gate against three 5 um gates in series, at V_DS = 0.3 V, the mismatch deck with 100 samples of each at seed 7. They gave, on revision 6637bf1:
 
 ======  =================  =================  ==============================  =====================
 V_GS    Series (nA)        One gate (nA)      Rise from V_DS 0.2 to 0.3 V     σ(ΔI/I), series / one

@@ -57,7 +57,7 @@ The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1
 | pleqo/primitives/ | Common-centroid quad, cascode mirror, device stacks, device islands in a guard ring, switch rows, guard rings |
 | pleqo/checks/ | The layout check |
 | pleqo/cells/ | gm_cell, gm_doublet, the steering island they share, the bias cell, the dump holder, the subtractor, the reset switch and, later, the other cells of the column |
-| benches/ | Testbenches run by signoff |
+| benches/ | Testbenches run by signoff, and the standalone decks of the long-gate comparison (doc/simulation.rst) |
 | tests/ | Unit tests, with hand-written expected netlists and stored results in tests/cases and fault patches in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design documents (transconductor, bias and mirror, dump holder, subtractor, reset switch, layout check), kit access, simulation and the design review table |
