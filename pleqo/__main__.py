@@ -63,14 +63,18 @@ def _install(staged, out, paths):
                 os.remove(target)
             if had:
                 os.replace(os.path.join(staged, "old", relative), target)
-        for folder in reversed(made):
-            try:
-                os.rmdir(folder)
-            except OSError as error:
-                # another build may have written into it meanwhile
-                if error.errno != errno.ENOTEMPTY:
-                    raise
+        _remove_folders(made)
         raise
+
+
+def _remove_folders(made):
+    for folder in reversed(made):
+        try:
+            os.rmdir(folder)
+        except OSError as error:
+            # another build may have written into it meanwhile
+            if error.errno != errno.ENOTEMPTY:
+                raise
 
 
 def build(out):
@@ -89,20 +93,24 @@ def build(out):
     pdk.library()
     cells = {name: builder(pdk.new_layout()) for name, builder in CELLS.items()}
 
-    # staged beside the target, so that every move stays on one file system
-    parent = os.path.dirname(out)
-    while not os.path.isdir(parent):
-        parent = os.path.dirname(parent)
-    staged = tempfile.mkdtemp(prefix=f".{os.path.basename(out)}.", dir=parent)
+    # Staged inside out, so that every move stays on out's own file system (out may be a mount
+    # point) and nothing is written into its parent.
+    made = []
+    _make_folders(out, made)
     try:
-        for name, built in cells.items():
-            for view in VIEWS:
-                path = os.path.join(staged, "new", view, f"{name}.{view}")
-                _make_folders(os.path.dirname(path), [])
-                _write(built, view, path)
-        _install(staged, out, paths)
-    finally:
-        shutil.rmtree(staged, ignore_errors=True)
+        staged = tempfile.mkdtemp(prefix=".staging.", dir=out)
+        try:
+            for name, built in cells.items():
+                for view in VIEWS:
+                    path = os.path.join(staged, "new", view, f"{name}.{view}")
+                    _make_folders(os.path.dirname(path), [])
+                    _write(built, view, path)
+            _install(staged, out, paths)
+        finally:
+            shutil.rmtree(staged, ignore_errors=True)
+    except BaseException:
+        _remove_folders(made)
+        raise
     return cells
 
 

@@ -90,11 +90,12 @@ def run(deck, folder=None, name="deck", keep=False):
     if folder is not None:
         os.makedirs(folder, exist_ok=True)
     run_folder = tempfile.mkdtemp(prefix=f"{name}_", dir=folder)
-    write_init(run_folder)
-    stdout = batch(deck, run_folder, name + ".cir", environment())
-    if not keep:
-        shutil.rmtree(run_folder, ignore_errors=True)
-    return stdout
+    try:
+        write_init(run_folder)
+        return batch(deck, run_folder, name + ".cir", environment())
+    finally:
+        if not keep:
+            shutil.rmtree(run_folder, ignore_errors=True)
 
 
 def values(text, names=()):

@@ -19,6 +19,10 @@ def kit_root(kit=KIT):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    if not os.path.isabs(root):
+        # ngspice runs in a folder of its own, where a relative root names another place
+        root = os.path.abspath(root)
+        os.environ["PDK_ROOT"] = root
     if kit != KIT:
         raise KitError(f"kit {kit!r} is not supported; Pleqo draws for {KIT} only")
     path = os.path.join(root, kit)
@@ -31,11 +35,18 @@ def klayout_dir():
     return os.path.join(kit_root(), "libs.tech", "klayout")
 
 
+def _kit_file(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise KitError(f"{path}: {error.strerror or error}; the kit under PDK_ROOT is incomplete") from None
+
+
 @lru_cache(maxsize=None)
 def _layer_table():
     lyp = os.path.join(klayout_dir(), "tech", "sg13g2.lyp")
-    with open(lyp) as handle:
-        text = handle.read()
+    text = _kit_file(lyp)
     table = {}
     for match in re.finditer(r"<name>([^<]*)</name>.*?<source>(\d+)/(\d+)@?\d*</source>", text, re.S):
         table[match.group(1)] = (int(match.group(2)), int(match.group(3)))
@@ -56,8 +67,10 @@ def layer(name):
 @lru_cache(maxsize=None)
 def _rules():
     path = os.path.join(klayout_dir(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
-    with open(path) as handle:
-        return json.load(handle)["techParams"]
+    try:
+        return json.loads(_kit_file(path))["techParams"]
+    except (ValueError, KeyError, TypeError):
+        raise KitError(f"{path} holds no techParams the kit's PCells could use") from None
 
 
 def rule(name):

@@ -333,3 +333,83 @@ def test_editable_install_runs_from_another_folder(tmp_path):
     assert done.returncode == 0, done.stderr
     assert sorted(str(path.relative_to(elsewhere / "views")) for path in (elsewhere / "views").rglob("*.*")) \
         == sorted(VIEWS)
+
+
+# the kit given in other ways, and output folders on other file systems
+
+def test_layout_check_with_an_empty_kit(tmp_path):
+    import klayout.db as db
+
+    (tmp_path / "kits" / "ihp-sg13g2").mkdir(parents=True)
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "top.gds"))
+    before = snapshot(tmp_path)
+
+    done = run(["pleqo.checks.layout", "top.gds"], tmp_path, PDK_ROOT=str(tmp_path / "kits"))
+
+    assert done.returncode != 0
+    assert "Traceback" not in done.stdout + done.stderr
+    assert "sg13g2.lyp" in (done.stdout + done.stderr).strip().splitlines()[0]
+    assert snapshot(tmp_path) == before
+    line = one_line_failure(run(["pleqo", "build", "--out", "out"], tmp_path, PDK_ROOT=str(tmp_path / "kits")))
+    assert "ihp-sg13g2" in line and snapshot(tmp_path) == before
+
+
+DECK = "* pleqo kit path\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+
+
+def test_relative_kit_root_reaches_the_simulator(tmp_path, monkeypatch):
+    root = os.environ["PDK_ROOT"]
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", os.path.relpath(root, tmp_path))
+
+    found = spice.values(spice.run(DECK, folder="runs"), ["v(a)"])
+
+    assert found["v(a)"] == pytest.approx(1.0)
+    assert os.path.isabs(os.environ["PDK_ROOT"]) and os.path.samefile(os.environ["PDK_ROOT"], root)
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+def test_failed_run_leaves_no_run_folder(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run(DECK.replace("r1 a 0 1k", "r1 a 0 garbled"), folder=tmp_path / "runs")
+
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+def test_build_into_a_mount_point(tmp_path, monkeypatch):
+    out = tmp_path / "mounted"
+    out.mkdir()
+    replace = os.replace
+
+    def one_device(source, target):
+        # a rename that leaves out is one across file systems
+        if os.path.commonpath([str(out), os.fspath(source)]) != str(out):
+            raise OSError(18, "Invalid cross-device link", os.fspath(source))
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", one_device)
+    entry.build(out)
+
+    assert sorted(str(path.relative_to(out)) for path in out.rglob("*.*")) == sorted(VIEWS)
+    assert list(tmp_path.iterdir()) == [out]
+
+
+def test_build_into_a_folder_whose_parent_is_read_only(tmp_path, monkeypatch):
+    parent = tmp_path / "read_only"
+    out = parent / "out"
+    out.mkdir(parents=True)
+    mkdir = os.mkdir
+
+    def guarded(path, *args):
+        if Path(path).parent == parent:
+            raise PermissionError(13, "Permission denied", os.fspath(path))
+        mkdir(path, *args)
+
+    monkeypatch.setattr(os, "mkdir", guarded)
+    entry.build(out)
+
+    assert [path.name for path in parent.iterdir()] == ["out"]
+    assert sorted(str(path.relative_to(out)) for path in out.rglob("*.*")) == sorted(VIEWS)
