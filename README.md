@@ -70,32 +70,33 @@ CI runs `bash .ci/run` with an empty HOME. The script installs the Python packag
 
 `make test` first builds every cell and writes its reduced extraction (`make reduced`), so signoff's pex takes the project's netlists and its drc, lvs and pex checks take seconds. The own-row testbenches that hold the bias cell run as commands of the project, `python3 -m pleqo.bench NAME`, which start each operating point from the nodesets of its corner (doc/simulation.rst).
 
-A whole run of `bash .ci/run` on a clean clone of abcc40a, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 929 s (15.5 minutes) and ended in SIGNOFF OPEN with every open item on signoff/pending. pytest took 237 s (633 passed, 1 expected failure) and `signoff run` the rest. A run of the same revision on 6 other cores at the same time took 11 minutes. The checks of the 2-core run:
+A whole run of `bash .ci/run` on a clean clone of b9231d9, with an empty HOME and limited to 2 cores by `taskset -c 0,1`, took 944 s (15.7 minutes) and ended in SIGNOFF OPEN with every open item on signoff/pending. pytest took 211 s (650 passed, 1 expected failure) and `signoff run` the rest. A run of 3795b8c on every core of an 8-core machine took 7.1 minutes. The checks of the 2-core run:
 
 | Check | Time | Result |
 | --- | --- | --- |
 | lock | 0 s | not applicable, as the clone has no locked files beside it |
-| drc | 28 s | pass, 6 cells |
-| lvs | 16 s | pass, 6 cells |
-| pex | 16 s | pass, 6 cells |
-| spec | 356 s | open, 15 of 21 rows met, the 6 others on signoff/pending |
-| faults | 277 s | pass, 4 of 4 caught |
+| drc | 33 s | pass, 6 cells |
+| lvs | 19 s | pass, 6 cells |
+| pex | 19 s | pass, 6 cells |
+| spec | 291 s | open, 16 of 22 rows met, the 6 others on signoff/pending |
+| faults | 387 s | pass, 5 of 5 caught |
 
 The core-seconds of each testbench, from the first and last file written in each run folder of the same run:
 
-| Testbench | Runs | Core-seconds | Per run | 9f27e97, core-seconds |
+| Testbench | Runs | Core-seconds | Per run | abcc40a, core-seconds |
 | --- | --- | --- | --- | --- |
-| bias | 45 | 265 | 5.9 s | 298 |
-| residue | 5 | 140 | 28.0 s | (none) |
-| dump | 5 | 84 | 16.8 s | 61 |
-| charge | 5 | 78 | 15.7 s | 76 |
-| gm | 5 | 41 | 8.1 s | 43 |
-| subtractor | 5 | 24 | 4.7 s | 23 |
-| idle | 5 | 20 | 4.0 s | 23 |
-| gm_doublet | 5 | 8 | 1.6 s | 7 |
-| reset | 5 | 5 | 1.0 s | 6 |
-| gm under degeneration_one | 5 | 46 | 9.2 s | 38 |
-| dump under hold_double | 5 | 375 | 75.0 s | 152 |
-| subtractor under swapped_mirror | 5 | 38 | 7.7 s | 52 |
+| bias | 45 | 186 | 4.1 s | 265 |
+| residue | 5 | 145 | 29.0 s | 140 |
+| charge | 5 | 60 | 11.9 s | 78 |
+| dump | 5 | 47 | 9.5 s | 84 |
+| gm | 5 | 37 | 7.4 s | 41 |
+| subtractor | 5 | 25 | 5.0 s | 24 |
+| idle | 5 | 19 | 3.9 s | 20 |
+| reset | 5 | 5 | 1.1 s | 5 |
+| gm_doublet | 5 | 5 | 0.9 s | 8 |
+| gm under degeneration_one | 5 | 37 | 7.3 s | 46 |
+| dump under hold_double | 5 | 167 | 33.5 s | 375 |
+| subtractor under swapped_mirror | 5 | 50 | 9.9 s | 38 |
+| residue under residue_wire | 5 | 265 | 53.1 s | (none) |
 
-The own-row testbenches and the own faults took 1125 core-seconds, and the spec and faults checks 633 s (10.6 minutes) on 2 cores, within the 15 minutes that the plan gives them. The residue testbench runs five conversions of 848 T_u on the reduced extraction of the bias cell and the subtractor. Under the hold_double fault the dump testbench took 155 s at tt, where it fell back to ngspice's transient operating point from its nodesets and was run once more without them (doc/simulation.rst), and 158 s at ff_bcs, where it converged from its nodesets without stepping. Two runs went through failed gmin stepping, which source stepping completed (the dump testbench at tt, and its second run under the fault), and no other run log shows a failed stepping. A run of revision 9f27e97 on 2 cores took 790 s, with 778 core-seconds in the own rows and faults.
+The own-row testbenches and the own faults took 1048 core-seconds, and the spec and faults checks 678 s (11.3 minutes) on 2 cores, within the 15 minutes that the plan gives them. The simulated netlists leave out the dummies tied off on their source nets (doc/simulation.rst), which took the spec check of a run on every core from 177 s (d67332f) to 68 s (3795b8c). The residue testbench runs five conversions of 848 T_u on the reduced extraction of the bias cell and the subtractor. No run log of the spec check shows a failed stepping. Under the hold_double fault the dump testbench at tt went through failed gmin stepping, which source stepping completed. Alone on one core of an idle machine, the gm testbench took 2.4 s a run and the dump testbench 5.1 s at tt (revision 3795b8c). A run of revision 9f27e97 on 2 cores took 790 s, with 778 core-seconds in the own rows and faults.
