@@ -141,7 +141,7 @@ A proxy of the column was simulated from the parts of revision c973d2a, each as 
    * - X2
      - The extracted proxy took 23.7 s for its operating point and 76.8 s for two conversions on one core, against 3 s and 10 s that the column's testbenches can afford. The own-row testbenches already took 33 of the 44 minutes of a 2-core CI run of c973d2a, 60% of that in the charge testbench. Operating points went through failed gmin and source stepping at random, and one landed on a wrong point.
      - The testbenches run on the reduced extraction (X10), from which the reduction also drops the dummies tied off on their source nets. Every testbench that holds the bias cell starts from .nodeset cards of its corner, written from the table of ``python3 -m pleqo.levels``, and the bias and dump testbenches take each level as an operating point of their own. The charge testbench runs at gear, the default chgtol and a 2 us step, held against the former settings by ``make charge-settings``.
-     - doc/simulation.rst gives the trials and the operating point of each testbench before and after. The own-row testbenches and the own faults took 7.8 minutes of a 2-core run of revision 9f27e97, and three whole runs of that revision showed no failed stepping in any run log. With the residue testbench they took 10.6 minutes of a 2-core run of revision abcc40a (README.md, CI). tests/test_levels.py, tests/test_bench.py and tests/test_settings.py test the nodeset writer, the testbench command and the settings comparison. On revision 3795b8c the proxy on the reduced extraction took 2.9 s to 3.1 s for its operating point and about 5.6 s a conversion on one core (doc/simulation.rst). The column's own budget of 3 s and 10 s is held by pleqo:cells:column8.
+     - doc/simulation.rst gives the trials and the operating point of each testbench before and after. The own-row testbenches and the own faults took 7.8 minutes of a 2-core run of revision 9f27e97, and three whole runs of that revision showed no failed stepping in any run log. With the residue testbench they took 10.6 minutes of a 2-core run of revision abcc40a, and with the residue_wire fault and without the tied-off dummies 11.3 minutes of a 2-core run of b9231d9 (README.md, CI). tests/test_levels.py, tests/test_bench.py and tests/test_settings.py test the nodeset writer, the testbench command and the settings comparison. On revision 3795b8c the proxy on the reduced extraction took 2.9 s to 3.1 s for its operating point and about 5.6 s a conversion on one core (doc/simulation.rst). The column's own budget of 3 s and 10 s is held by pleqo:cells:column8.
    * - X3
      - Moving the long wire onto out cancels in the count but not in volts: 215 fF on out would take the sf_wcs span from 419 mV to 320 mV.
      - out carries only the two cascode drains and their wiring (6.8 fF in the extraction of revision b9231d9), and the sizing code's span check takes C_int with its corner factor plus the capacitance on out.
