@@ -116,6 +116,30 @@ def test_charge_hand_case(tmp_path, capsys):
     assert printed["code1_counts"] == "0.2143"
 
 
+@pytest.mark.parametrize("positive, negative", [(0.28e-15, 0.14e-15), (0.14e-15, 0.28e-15)],
+                         ids=["positive_worse", "negative_worse"])
+def test_charge_code_lines_at_positive_weight(tmp_path, capsys, positive, negative):
+    # the code lines follow +100 mV, whichever weight errs more
+    extra = {(100, 16): (positive, 0.0), (0, 16): (0.07e-15, 0.0), (-100, 16): (0.0, negative)}
+    assert main(["charge", str(write_charge_folder(tmp_path, extra))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert printed["code16_counts"] == f"{positive / 1.4e-15:.4f}"
+    assert printed["code4_counts"] == "0.0000"
+    assert printed["worst_weight_mv"] == ("100" if positive > negative else "-100")
+    assert printed["error_counts"] == "0.2000"
+
+
+@pytest.mark.parametrize("weight_mv", [100, -100])
+def test_charge_tail_at_zero_weight(tmp_path, weight_mv):
+    # 0.5 fC more on both sums in the last conversion at another weight leaves the tail alone
+    result = charge_folder(write_charge_folder(tmp_path, {(weight_mv, 255): (0.5e-15, 0.5e-15)}))
+    assert result.tail == pytest.approx(TAIL, rel=1e-9)
+
+    result = charge_folder(write_charge_folder(tmp_path, {(0, 255): (0.5e-15, 0.5e-15)}))
+    assert result.tail == pytest.approx(TAIL + 1e-15 / (592 * 50e-9), rel=1e-9)
+
+
 @pytest.mark.parametrize("factor", [1.02, 0.98])
 def test_charge_near_limit(tmp_path, factor):
     limit = charge_limit()
@@ -172,6 +196,17 @@ def test_charge_boundary_off(tmp_path, instant, picoseconds):
     edit_charge_time(folder / "charge_100.txt", instant, picoseconds * 1e-12)
     with pytest.raises(MeasureError, match="no time point within 5 ps of"):
         charge_folder(folder)
+
+
+@pytest.mark.parametrize("picoseconds", [-4, -6])
+def test_charge_data_end_slack(tmp_path, picoseconds):
+    folder = write_charge_folder(tmp_path)
+    edit_charge_time(folder / "charge_-100.txt", 7 * 592 * 50e-9, picoseconds * 1e-12)
+    if picoseconds > -5:
+        assert charge_folder(folder).error_counts == pytest.approx(0, abs=1e-4)
+    else:
+        with pytest.raises(MeasureError, match=r"ends at 207.2 us, before conversion 7 \(code 255\)"):
+            charge_folder(folder)
 
 
 @pytest.mark.parametrize("widening", [0.008, -0.008])
@@ -234,7 +269,9 @@ def test_charge_data_short(tmp_path):
     ({100: -1.6e-9, 0: 0.0, -100: 1.6e-9}, r"-1.6 nA at \+100 mV"),
     ({100: 1.6e-9, 0: 0.0, -100: 1e-15}, "1e-06 nA at -100 mV"),
     ({100: -1e-15, 0: 0.0, -100: -1.6e-9}, r"-1e-06 nA at \+100 mV"),
-], ids=["swapped", "negative_weight", "positive_weight"])
+    ({100: 0.0, 0: 0.0, -100: -1.6e-9}, r"is 0 nA at \+100 mV"),
+    ({100: 1.6e-9, 0: 0.0, -100: 0.0}, "is 0 nA at -100 mV"),
+], ids=["swapped", "negative_weight", "positive_weight", "zero_positive", "zero_negative"])
 def test_charge_wrong_sign(tmp_path, differences, message):
     folder = write_charge_folder(tmp_path, differences=differences)
     with pytest.raises(MeasureError, match=message + ", sum_p must sink more"):
@@ -261,8 +298,10 @@ def test_charge_sign_at_margin(tmp_path):
     ("charge_steady.txt", lambda lines: lines[:3], r"0 operating points at \+100 mV"),
     ("charge_steady.txt", drop_column("isum_n"), "no column isum_n"),
     ("charge_steady.txt", replace_field(2, 2, "x"), "not a number"),
+    ("charge_steady.txt", lambda lines: lines + lines[-1:], r"2 operating points at \+100 mV, 1 is needed"),
+    ("charge_steady.txt", lambda lines: lines[:3] + lines[2:], r"2 operating points at \+0 mV, 1 is needed"),
 ], ids=["empty", "no_dump", "garbled", "nan", "inf", "short_line", "repeated", "weight", "one_point",
-        "no_weight", "no_isum_n", "steady_garbled"])
+        "no_weight", "no_isum_n", "steady_garbled", "steady_repeated", "steady_zero_repeated"])
 def test_charge_bad_edit(tmp_path, name, edit, message):
     folder = write_charge_folder(tmp_path)
     path = folder / name

@@ -132,6 +132,74 @@ def test_sparse_window(tmp_path):
         gm_file(write_sweep(tmp_path / "sweep.txt", weight, 5e-9 * np.tanh(weight / 0.3)))
 
 
+GRID = np.round(np.arange(-0.15, 0.1525, 0.005), 6)
+
+
+@pytest.mark.parametrize("dropped, centre", [(0.005, "0"), (-0.095, "-100"), (0.11, "100")])
+def test_window_one_point_short(tmp_path, dropped, centre):
+    # the 5 mV grid puts exactly FIT_POINTS points in every window
+    assert np.sum(np.abs(GRID) <= WINDOW) == FIT_POINTS
+    gm_file(write_sweep(tmp_path / "full.txt", GRID, 5e-9 * np.tanh(GRID / 0.3)))
+
+    weight = GRID[GRID != dropped]
+    with pytest.raises(MeasureError, match=f"{FIT_POINTS - 1} points within 10 mV of {centre} mV, "
+                                           f"{FIT_POINTS} are needed"):
+        gm_file(write_sweep(tmp_path / "sweep.txt", weight, 5e-9 * np.tanh(weight / 0.3)))
+
+
+@pytest.mark.parametrize("shift, kept", [(0.5e-6, True), (2e-6, False)], ids=["inside", "past"])
+def test_window_edge_slack(tmp_path, shift, kept):
+    weight = GRID.copy()
+    weight[np.isclose(weight, 0.01)] += shift
+    sweep = write_sweep(tmp_path / "sweep.txt", weight, 20e-9 * weight)
+    if kept:
+        assert gm_file(sweep).g_zero == pytest.approx(20e-9, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="4 points within 10 mV of 0 mV"):
+            gm_file(sweep)
+
+
+def three_windows():
+    """The points of the three fit windows and no others."""
+    return np.round([centre + step * 0.005 for centre in (-0.1, 0.0, 0.1) for step in range(-2, 3)], 6)
+
+
+@pytest.mark.parametrize("weight, message", [
+    (three_windows(), None),
+    (three_windows()[1:], "the sweep has 14 points, at least 15"),
+], ids=["fifteen", "fourteen"])
+def test_sweep_point_count(tmp_path, weight, message):
+    sweep = write_sweep(tmp_path / "sweep.txt", weight, 20e-9 * weight)
+    if message:
+        with pytest.raises(MeasureError, match=message):
+            gm_file(sweep)
+    else:
+        assert gm_file(sweep).deviation_pct == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high, refused", [
+    (-0.11, 0.11, False),
+    (-0.11, 0.1099995, False),
+    (-0.11, 0.109998, True),
+    (-0.109998, 0.11, True),
+    (-0.11, 0.108, True),
+], ids=["both_reached", "high_inside_slack", "high_past_slack", "low_past_slack", "high_short"])
+def test_sweep_reach(tmp_path, low, high, refused):
+    weight = np.concatenate([[low], GRID[(GRID > low) & (GRID < high)], [high]])
+    sweep = write_sweep(tmp_path / "sweep.txt", weight, 20e-9 * weight)
+    if refused:
+        with pytest.raises(MeasureError, match="it must reach -110 mV and \\+110 mV"):
+            gm_file(sweep)
+    else:
+        assert gm_file(sweep).g_zero == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_flat_sweep(tmp_path):
+    # no slope at all must not pass as a G_m of zero
+    with pytest.raises(MeasureError, match="G_m at 0 mV is 0 nS, it must be positive"):
+        gm_file(write_sweep(tmp_path / "sweep.txt", GRID, np.zeros_like(GRID)))
+
+
 # command line
 
 def test_cli_prints_deviation(capsys):

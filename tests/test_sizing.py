@@ -46,6 +46,14 @@ def test_offset_error_per_volt():
     assert sizing.offset_error(1e-3) == pytest.approx(1.768e-3, rel=1e-3)
 
 
+def test_gain_error_per_percent():
+    # sqrt(8) rows x 100 mV x 255 counts x 1 % over 408 V.counts, 0.177 % of FS per percent of gain sigma
+    assert sizing.gain_error(0.01) == pytest.approx(1.768e-3, rel=1e-3)
+    # the simulated row gain sigma of 1.85 % gives 0.33 % of FS
+    assert sizing.gain_error(0.0185) == pytest.approx(3.27e-3, rel=1e-3)
+    assert sizing.gain_error(0.01, weight=0.05) == pytest.approx(0.884e-3, rel=1e-3)
+
+
 # row equations
 
 def test_flatness_by_hand():
@@ -95,6 +103,17 @@ def test_offset_sigma_by_hand():
     assert sizing.tail_offset_sigma(row, 2.5, 1.2, 1.22) == 0.0
 
 
+def test_bridge_sigmas_by_hand():
+    row = replace(sizing.design(), arrangement="bridge")
+
+    # one bridge device of 2 x 1.5 um x 4.5 um: 3.9 mV / sqrt(13.5) = 1.0614 mV, the pair 0.79608 mV;
+    # 2.5 / 3.5 x sqrt(0.79608^2 / 2 + 1.0614^2) mV / (1.2 x 25.865 mV) = 0.71429 x 1.2015 / 31.038
+    assert sizing.gm_sigma(row, 2.5, 1.2) == pytest.approx(0.027650, rel=1e-4)
+    # each tail side of 3 x 1.35 um x 5 um: 3.9 mV / 4.5 = 0.86667 mV against 1.22 x 25.865 mV is 2.7465 %,
+    # which moves the input by sqrt(2) x 2.5 x 1.2 x 25.865 mV x 2.7465 %
+    assert sizing.tail_offset_sigma(row, 2.5, 1.2, 1.22) == pytest.approx(3.0139e-3, rel=1e-4)
+
+
 def test_gain_sigma_by_hand():
     row = sizing.design()
 
@@ -105,6 +124,21 @@ def test_gain_sigma_by_hand():
     assert sizing.row_gain_sigma(row, 2.5, 1.2, 1.22) == pytest.approx(math.hypot(0.017804, 0.019421), rel=1e-4)
 
 
+def test_probe_ratios_by_hand():
+    probe = dict(gs_pair=60e-9, gm_pair=50e-9, gd_degeneration=24e-9)
+
+    assert sizing.effective_ratio(sizing.design(), probe) == pytest.approx(2.5)
+    assert sizing.effective_ratio(replace(sizing.design(), arrangement="bridge"), probe) == pytest.approx(1.25)
+    assert sizing.slope_factor(probe) == pytest.approx(1.2)
+
+
+def test_spread_by_hand():
+    # offsets of 1, 3 and 5 mV give 2 mV, and G_m of 9, 10 and 11 nS give 1 nS on 10 nS (sample sigmas)
+    offset, gain = sizing.spread([(1e-3, 9e-9), (3e-3, 10e-9), (5e-3, 11e-9)])
+    assert offset == pytest.approx(2e-3)
+    assert gain == pytest.approx(0.1)
+
+
 def test_time_constants_by_hand():
     row = sizing.design()
     taus = sizing.node_time_constants(row, 2.5)
@@ -112,6 +146,10 @@ def test_time_constants_by_hand():
     # half of each 27 um2 degeneration gate, 21.195 fF, on 1.525 nA x 1.4 / 25.865 mV = 82.544 nS
     assert taus["source"] == pytest.approx(21.195e-15 / 82.544e-9, rel=1e-3)
     assert taus["tail"] == pytest.approx(42.39e-15 / 165.09e-9, rel=1e-3)
+
+    # the bridge is both nodes: half of its 13.5 um2 gate, 10.598 fF, on the same 82.544 nS
+    taus = sizing.node_time_constants(replace(row, arrangement="bridge"), 2.5)
+    assert taus["source"] == taus["tail"] == pytest.approx(10.598e-15 / 82.544e-9, rel=1e-3)
 
 
 @pytest.mark.parametrize("offset, gain, misses", [
@@ -151,6 +189,15 @@ def test_non_positive_size(name, value):
         sizing.Row(**{name: value})
 
 
+@pytest.mark.parametrize("cascodes, accepted", [(0, False), (1, True), (3, True), (4, False)])
+def test_tail_cascodes_within_chain(cascodes, accepted):
+    if accepted:
+        assert sizing.Row(tail_units=4, tail_cascodes=cascodes).tail_area == pytest.approx((4 - cascodes) * 13.5)
+    else:
+        with pytest.raises(ValueError, match="tail_cascodes"):
+            sizing.Row(tail_units=4, tail_cascodes=cascodes)
+
+
 def test_bridge_tail_units():
     assert sizing.Row(arrangement="bridge", tail_units=2).tail_count == 2
     with pytest.raises(ValueError, match="even"):
@@ -186,6 +233,52 @@ def test_node_conductances(point):
 
     for node in ("source", "tail"):
         assert equation[node] == pytest.approx(probed[node], rel=0.10)
+
+
+def held_time_constants(row, folder):
+    """tau of the pair source node and of the tail node from an ac current into each, with the
+    other nodes of the stack held by 1 F, which leaves the operating point alone."""
+    circuit = rows.degeneration_circuit(row, name="held_row")
+    circuit.ports[-1:-1] = ["sp", "sn"]
+    frequency = 1e6
+    omega = 2 * math.pi * frequency
+    lines = [
+        "* pleqo held row nodes",
+        f".lib cornerMOSlv.lib {spice.CORNERS['tt']}",
+        circuit.spice().rstrip(),
+        f"vcm cm 0 {row.vcm}",
+        f"vsum sum 0 {row.vsum}",
+        f"ita ta_t 0 dc {row.tail_current:.6g} ac 1",
+        "csp sp_t 0 1",
+        "csn sn_t 0 1",
+        "xtail cm cm cm sum sum ta_t sp_t sn_t 0 held_row",
+        f"itb ta_s 0 {row.tail_current:.6g}",
+        "cta ta_s 0 1",
+        "csn_s sn_s 0 1",
+        "isp sp_s 0 dc 0 ac 1",
+        "xsource cm cm cm sum sum ta_s sp_s sn_s 0 held_row",
+        ".control",
+        "op",
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        "let y_tail = -1 / v(ta_t)",
+        "let y_source = -1 / v(sp_s)",
+        f"let tau_tail = imag(y_tail) / real(y_tail) / {omega:.8g}",
+        f"let tau_source = imag(y_source) / real(y_source) / {omega:.8g}",
+        "print tau_tail tau_source",
+        ".endc",
+        ".end",
+    ]
+    found = spice.values(spice.run("\n".join(lines) + "\n", folder, name="held_row"), ["tau_tail", "tau_source"])
+    return dict(source=found["tau_source"], tail=found["tau_tail"])
+
+
+def test_probed_time_constants_against_row(point, runs):
+    row = sizing.design()
+    probed = sizing.probe_time_constants(row, point)
+    held = held_time_constants(row, runs)
+
+    for node in ("source", "tail"):
+        assert probed[node] == pytest.approx(held[node], rel=0.05)
 
 
 def test_time_constants_are_upper_estimates(point):
