@@ -248,7 +248,10 @@ def mismatch(row, folder=None, samples=SAMPLES):
 
 
 def outline(row):
-    """Cell outline (width, height) in um from gm_cell, which sizes the cell without drawing it."""
+    """Cell outline (width, height) in um from gm_cell, which sizes the cell without drawing it, or
+    None for a row that gm_cell does not draw, such as a bridge."""
+    if gm_cell.undrawn(row) is not None:
+        return None
     width, height = gm_cell.outline(row)
     return float(width), float(height)
 
@@ -365,9 +368,10 @@ def run_degeneration(study, folder=None, workers=WORKERS):
     study["best"] = best
     study["mismatch"] = dict(zip(best, found))
 
-    study["outline"] = {group: outline(point.row) for group, point in best.items()}
+    drawn = {group: outline(point.row) for group, point in best.items()}
+    study["outline"] = {group: size for group, size in drawn.items() if size is not None}
     candidates = [record(group, point, study["mismatch"][group], study["outline"][group])
-                  for group, point in best.items()]
+                  for group, point in best.items() if group in study["outline"]]
     study["candidates"] = candidates
     chosen = choose(candidates)
     study["chosen"] = chosen
@@ -408,7 +412,7 @@ def candidate_table(study):
             meets = "no: " + ", ".join(missed) if missed else "yes"
             fit = [f"{width:.2f}", f"{height:.2f}"]
         else:
-            meets, fit = "no outline", ["", ""]
+            meets, fit = "no: not drawn", ["", ""]
         if chosen is not None and chosen.key == group:
             meets += " (chosen)"
         lines.append([group, row.arrangement, pair, degeneration, flattest_label(row), f"{100 * worst:.1f}",
@@ -485,15 +489,16 @@ def vc_table(study):
 
 def split_table(study):
     lines = []
-    for share, point, result, (width, height) in study["splits"]:
+    for share, point, result, size in study["splits"]:
         row = point.row
+        fit = [f"{value:.2f}" for value in size] if size is not None else ["not drawn", ""]
         corner, worst = point.worst()
         pair, degeneration = sizes(row)
         lines.append([f"{share:g}", f"{row.degeneration_area / row.pair_area:.2f}", pair, degeneration,
                       f"{row.pair_area + row.degeneration_area:.1f}", flattest_label(row), f"{100 * worst:.1f}",
                       corner, f"{row.tail_current * 1e9:.2f}", f"{result.offset * 1e3:.2f}",
                       f"{result.ideal_offset * 1e3:.2f}", f"{100 * result.ideal_gain:.2f}",
-                      f"{100 * result.gain:.2f}", f"{width:.2f}", f"{height:.2f}"])
+                      f"{100 * result.gain:.2f}", *fit])
     return table(["A_d / A_p", "Drawn A_d / A_p", "Pair W/L (um)", "Degeneration W/L (um)", "Total area (um2)",
                   "Flattest L", "Worst deviation (%)", "Corner", "I_t (nA)", "Offset σ, own tails (mV)",
                   "Offset σ, ideal tail (mV)", "G_m(0) σ, ideal tail (%)", "Gain σ, own tails (%)",

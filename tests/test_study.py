@@ -167,6 +167,33 @@ def test_outline_is_the_cells(monkeypatch):
     assert study.outline(sizing.Row()) == (31.0, 20.0)
 
 
+def test_outline_of_a_bridge_is_not_drawn():
+    from pleqo.cells import gm_cell
+
+    bridge = sizing.Row(arrangement="bridge")
+    assert gm_cell.undrawn(bridge) is not None
+    assert study.outline(bridge) is None
+    assert study.outline(sizing.Row()) == pytest.approx(gm_cell.outline(sizing.Row()))
+
+
+def test_report_shows_an_undrawn_candidate():
+    ratios = dict(tt=1.01, ss_wcs=0.997, ff_bcs=1.016, sf_wcs=1.004, fs_bcs=1.013)
+    best, found = {}, {}
+    for arrangement in study.ARRANGEMENTS:
+        group = study.group_key(arrangement, 3.0, 4.5, 4.0)
+        best[group] = made_up_point(f"{group}_l2", 2.0, ratios, arrangement)
+        found[group] = study.Mismatch(3.2e-3, 3.6e-3, 0.019, 0.025)
+    drawn = {group: study.outline(point.row) for group, point in best.items()}
+    made_up = dict(best=best, mismatch=found, outline={group: size for group, size in drawn.items() if size})
+    split = [(0.5, best["s_3_4p5_w4"], found["s_3_4p5_w4"], None)]
+
+    candidates = study.candidate_table(made_up)
+    splits = study.split_table(dict(splits=split))
+
+    assert candidates.count("no: not drawn") == 1
+    assert "not drawn" in splits
+
+
 def test_report_on_made_up_study():
     ratios = dict(tt=1.01, ss_wcs=0.997, ff_bcs=1.016, sf_wcs=1.004, fs_bcs=1.013)
     sweeps, best, found = {}, {}, {}

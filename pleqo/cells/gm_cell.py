@@ -23,13 +23,21 @@ ISLAND_GAP = 0.7
 NWELL_SPACE = 0.6
 
 
+def undrawn(row, name="gm_cell"):
+    """Why the cell cannot draw row, or None when it can."""
+    if row.units != 2 or row.tail_units != 4 or row.tail_cascodes != 1:
+        return (f"{name}: the quads draw 2 units per device and a tail of 1 cascode and 3 mirror "
+                f"units, not {row.units}, {row.tail_cascodes} and {row.tail_units - row.tail_cascodes}")
+    if row.arrangement != "series":
+        return f"{name}: the cell draws the series arrangement only, not {row.arrangement}"
+    return None
+
+
 def quad_specs(row, name="gm_cell"):
     """The tail, degeneration and pair quads, bottom to top."""
-    if row.units != 2 or row.tail_units != 4 or row.tail_cascodes != 1:
-        raise ValueError(f"{name}: the quads draw 2 units per device and a tail of 1 cascode and 3 mirror "
-                         f"units, not {row.units}, {row.tail_cascodes} and {row.tail_units - row.tail_cascodes}")
-    if row.arrangement != "series":
-        raise ValueError(f"{name}: the cell draws the series arrangement only, not {row.arrangement}")
+    reason = undrawn(row, name)
+    if reason:
+        raise ValueError(reason)
     pair = (quad.Unit("p", ["wp"], ["dp", "sp"]), quad.Unit("n", ["wn"], ["dn", "sn"]))
     degeneration = (quad.Unit("dp", ["vc"], ["sp", "ta"]), quad.Unit("dn", ["vc"], ["sn", "ta"]))
 
