@@ -98,7 +98,7 @@ Mirror primitive
 
 Each row pair holds a mirror row with the cascode row above it. Each cascode unit stands on its mirror unit at the same x, with a Metal1 jumper across the row gap that joins the two. A branch whose mid net is a port (the reference's vbn) also has that net on tracks, and only such a branch may give each unit more than one cascode strip (``Branch.cascodes``), side by side above its mirror unit and joined through the tracks. Each row has one dummy unit at each end, tied to the source net. Column nets run on Metal2 tracks along each row and gate nets on a Metal2 track in the row's contact channel, and one Metal3 trunk at the left or right side joins each net's tracks over all rows and carries its pin to the top edge. Each track reaches from its first unit to its last and to its trunk, and no further, which took the subtractor's mirror output from 150.7 fF of wiring to 57.0 fF and its gate from 307.0 fF to 191.8 fF. A mirror drawn with ``spread`` spaces a row's tracks across the unit width instead of 0.45 um apart, which the subtractor's mirror uses to keep its output's tracks away from its gate's. A closed guard ring surrounds the mirror, ptap on the source net for NMOS, and ntap with NWell over the whole cell for PMOS. The cell and its circuit come from the one description, and the circuit has one device for every drawn gate, dummies included.
 
-The bias cell's main mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, with the plain and the doubled reference units as two branches on the same nets. It is 225.2 um × 35.5 um with 216 transistors, of which 32 are dummy gates. The hold and vcp sinks sit in a side mirror of 4 row pairs of 3 units, because seven output nets do not fit the tracks of a 2.8 um row. Its gate, cascode gate and source nets reach the main mirror's trunks on Metal2 above the main mirror. With the vcp diode, the bias cell is 363.9 um × 37.4 um with 300 transistors. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
+The bias cell's main mirror is interdigitated over 4 row pairs of 11 units, 44 units in all, with the plain and the doubled reference units as two branches on the same nets. It is 225.2 um × 35.5 um with 216 transistors, of which 32 are dummy gates. The hold and vcp sinks sit in a side mirror of 4 row pairs of 3 units, because seven output nets do not fit the tracks of a 2.8 um row. Its gate, cascode gate and source nets reach the main mirror's trunks on Metal2 above the main mirror. With the vcp diode, the bias cell is 364.1 um × 37.5 um with 300 transistors, its outline on whole steps of the 0.1 um placement grid. The layout check reads it from the GDS as a mirror and prints each row's order by output net (doc/layout_check.rst).
 
 Choice of the reference
 -----------------------

@@ -33,7 +33,7 @@ Ports
 Layout
 ------
 
-The PMOS half and the inverter's PMOS sit in an ntap ring, the NMOS half and the inverter's NMOS in a ptap ring beside it, as one switch row (``pleqo.primitives.switches``, also used by the subtractor). The cell is 14.4 um × 6.6 um.
+The PMOS half and the inverter's PMOS sit in an ntap ring, the NMOS half and the inverter's NMOS in a ptap ring beside it, as one switch row (``pleqo.primitives.switches``, also used by the subtractor). The cell is 14.5 um × 6.7 um, its outline on whole steps of the 0.1 um placement grid.
 
 Results
 -------

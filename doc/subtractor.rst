@@ -64,7 +64,7 @@ Every port is a Metal3 pin, vss at the top edge of the NMOS mirror and the other
 Layout
 ------
 
-The NMOS mirror (centroid order, 4 row pairs of 2 units, flipped left to right) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes and their steering pair, the chop switches and the inverters' PMOS in an ntap ring, and the mirror's cascodes, their steering pair and the inverters' NMOS in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it, in the order of ``COLUMNS`` and ``GATES``, which keeps the digital nets two empty tracks from the analog ones (Steering). Metal3 trunks at its left join the two and carry the ports to the top edge, and mp, the only net that is both a column and a gate without a trunk, is joined by a Metal3 riser at its first column. Two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors, each with a supply track across its whole width next to the row, vss below it and vdd above it. The cell is 150.9 um × 74.1 um with 150 devices, rings included.
+The NMOS mirror (centroid order, 4 row pairs of 2 units, flipped left to right) lies at the bottom, the fold mirror (centroid order, 2 row pairs of 6 units, pins at its bottom edge) at the top, and between them one row of switches: the summing cascodes and their steering pair, the chop switches and the inverters' PMOS in an ntap ring, and the mirror's cascodes, their steering pair and the inverters' NMOS in a ptap ring beside it, drawn by ``pleqo.primitives.switches``. Column nets of that row run on Metal2 tracks below it and gate nets on tracks above it, in the order of ``COLUMNS`` and ``GATES``, which keeps the digital nets two empty tracks from the analog ones (Steering). Metal3 trunks at its left join the two and carry the ports to the top edge, and mp, the only net that is both a column and a gate without a trunk, is joined by a Metal3 riser at its first column. Two routing channels of Metal2 tracks (``pleqo.route.channel``) join the row to the two mirrors, each with a supply track across its whole width next to the row, vss below it and vdd above it. The cell is 150.9 um × 74.1 um, its outline on whole steps of the 0.1 um placement grid, with 146 transistors.
 
 The kit's KLayout LVS deck, run by tests/test_klayout_lvs.py, and signoff's LVS both match the cell. The first layout's cell failed the kit's deck, which paired the alike fold outputs fa and fb through the fold units and then found the chop switches with their gates exchanged.
 

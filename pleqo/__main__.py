@@ -129,7 +129,8 @@ def main(argv=None):
         cli.stop(parser, error)
     for name, built in cells.items():
         box = built.cell.dbbox()
-        print(f"{name} {box.width():.2f} um x {box.height():.2f} um, {len(built.circuit.devices)} devices")
+        transistors = sum(device.kind in ("nmos", "pmos") for device in built.circuit.devices)
+        print(f"{name} {box.width():.2f} um x {box.height():.2f} um, {transistors} transistors")
     return 0
 
 

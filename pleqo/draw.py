@@ -74,6 +74,35 @@ def region(cell, name, recursive=True):
     return db.Region(cell.shapes(layer))
 
 
+def outline(cell, grid=tech.PLACEMENT_GRID):
+    """Moves cell's content so that it starts at the origin and draws prBoundary over whole steps of
+    grid, so that cells placed edge to edge land on the grid; returns the outline's (width, height)."""
+    bounds = cell.dbbox()
+    cell.transform(db.DTrans(-bounds.left, -bounds.bottom))
+    width, height = tech.snap_up(bounds.width(), grid), tech.snap_up(bounds.height(), grid)
+
+    # Metal3 pins on the top edge follow it up
+    top, raised = dbu(bounds.height()), dbu(height)
+    for name in ("Metal3", "Metal3.pin"):
+        for shape in cell.shapes(index(cell, name)).each():
+            if shape.is_box() and shape.box.top == top:
+                shape.box = db.Box(shape.box.left, shape.box.bottom, shape.box.right, raised)
+    box(cell, "prBoundary", 0.0, 0.0, width, height)
+    return width, height
+
+
+def off_grid(cell, grid=tech.PLACEMENT_GRID):
+    """Why cell's outline does not start at the origin or span whole steps of grid, or None."""
+    bounds = cell.dbbox()
+    step = round(grid / cell.layout().dbu)
+    box_ = cell.bbox()
+    if (box_.left, box_.bottom) != (0, 0):
+        return f"{cell.name} starts at ({bounds.left:g}, {bounds.bottom:g}) um, not at the origin"
+    if box_.width() % step or box_.height() % step:
+        return f"{cell.name} is {bounds.width():g} um x {bounds.height():g} um, not whole {grid:g} um steps"
+    return None
+
+
 def place(parent, child, x, y, mirror_x=False, flip=None):
     """Instance of child with its origin at (x, y); mirror_x flips it about the x axis. flip, the
     child's width, flips it left to right instead, with its lower left corner kept at (x, y)."""

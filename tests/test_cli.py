@@ -294,7 +294,7 @@ def test_build_prints_the_drawn_box(tmp_path):
 
     lines = dict(line.split(" ", 1) for line in done.stdout.splitlines())
     width, height = gm_cell.outline(sizing.design())
-    assert lines["gm_cell"] == f"{width:.2f} um x {height:.2f} um, 56 devices"
+    assert lines["gm_cell"] == f"{width:.2f} um x {height:.2f} um, 54 transistors"
 
 
 # install

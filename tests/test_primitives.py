@@ -193,3 +193,52 @@ def test_place_flips_left_to_right():
     metal1 = draw.region(parent, "Metal1").bbox()
     assert (metal1.left * 0.001, metal1.right * 0.001, metal1.bottom * 0.001) == pytest.approx((13.0, 14.0, 3.0))
     assert draw.region(parent, "Metal2").bbox().left * 0.001 == pytest.approx(10.0)
+
+
+# placement grid of every built cell
+
+@pytest.fixture(scope="module")
+def built_cells():
+    from pleqo.__main__ import CELLS
+
+    return {name: builder(pdk.new_layout()) for name, builder in CELLS.items()}
+
+
+def test_every_built_cell_on_the_placement_grid(built_cells):
+    from pleqo import draw
+
+    for name, built in built_cells.items():
+        assert draw.off_grid(built.cell) is None, name
+        assert (built.width, built.height) == pytest.approx((built.cell.dbbox().width(), built.cell.dbbox().height()))
+
+
+@pytest.mark.parametrize("dx, dy, found", [(0.03, 0.0, "starts at"), (0.0, -0.03, "starts at"),
+                                             (0.0, 0.0, None)])
+def test_cell_moved_off_the_grid(dx, dy, found):
+    from pleqo import draw
+
+    layout = pdk.new_layout()
+    cell = layout.create_cell("moved")
+    draw.box(cell, "Metal1", 0.0, 0.0, 1.0, 1.0)
+    draw.outline(cell)
+    cell.transform(klayout.db.DTrans(dx, dy))
+    reason = draw.off_grid(cell)
+    assert (reason is None) if found is None else (found in reason)
+
+
+def test_outline_rounds_up_to_whole_steps():
+    from pleqo import draw
+
+    layout = pdk.new_layout()
+    cell = layout.create_cell("odd")
+    draw.box(cell, "Metal1", -0.03, 0.02, 1.02, 0.5)
+    draw.vwire(cell, "Metal3", 0.5, 0.1, 0.5)
+    assert draw.off_grid(cell) is not None
+    assert draw.outline(cell) == pytest.approx((1.1, 0.5))
+    assert draw.off_grid(cell) is None
+    metal3 = draw.region(cell, "Metal3").bbox()
+    assert metal3.top * 0.001 == pytest.approx(0.5)
+
+    cell = layout.create_cell("wide")
+    draw.box(cell, "Metal1", 0.0, 0.0, 1.03, 1.0)
+    assert "not whole" in draw.off_grid(cell)

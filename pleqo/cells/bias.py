@@ -133,5 +133,5 @@ def build(layout, bias=None, row=None, name="bias"):
     ox1, oy1, _, _ = level.ring.outer
     draw.pin(cell, "vdd", "Metal1", level_x + ox1 + 0.15, level_y + oy1 + 0.15, level_x + ox1 + 0.85,
              level_y + oy1 + 0.85)
-    box = cell.dbbox()
-    return BiasCell(layout, cell, circuit, box.width(), box.height(), built, side, level)
+    width, height = draw.outline(cell)
+    return BiasCell(layout, cell, circuit, width, height, built, side, level)

@@ -70,4 +70,5 @@ def build(layout, holder=None, name="dump_holder"):
         draw.pin(cell, net, "Metal3", x - 0.1, top - PIN, x + 0.1, top)
     ox1, oy1, _, _ = built.ring.outer
     draw.pin(cell, "vdd", "Metal1", ox1 + 0.15, oy1 + 0.15, ox1 + 0.85, oy1 + 0.85)
-    return HolderCell(layout, cell, circuit, built.width, built.height, built)
+    width, height = draw.outline(cell)
+    return HolderCell(layout, cell, circuit, width, height, built)

@@ -46,5 +46,5 @@ def build(layout, reset=None, name="reset"):
         draw.pin(cell, net, "Metal3", x - 0.1, row.high - PIN, x + 0.1, row.high)
     for net, ring, dx in (("vdd", row.pmos.ring.outer, 0.0), ("vss", row.nmos.ring.outer, row.width - row.nmos.width)):
         draw.pin(cell, net, "Metal1", dx + ring[0] + 0.15, ring[1] + 0.15, dx + ring[0] + 0.65, ring[1] + 0.65)
-    bounds = cell.dbbox()
-    return ResetCell(layout, cell, circuit, bounds.width(), bounds.height())
+    width, height = draw.outline(cell)
+    return ResetCell(layout, cell, circuit, width, height)

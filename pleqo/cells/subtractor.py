@@ -145,5 +145,5 @@ def build(layout, sub=None, holder=None, name="subtractor"):
         draw.vwire(cell, "Metal3", x, edge_high, cell_top)
         draw.pin(cell, net, "Metal3", x - 0.1, cell_top - PIN, x + 0.1, cell_top)
     draw.pin(cell, "vss", "Metal3", *flipped(built.pins["vss"]))
-    bounds = cell.dbbox()
-    return SubtractorCell(layout, cell, circuit, bounds.width(), bounds.height(), fold, built)
+    width, height = draw.outline(cell)
+    return SubtractorCell(layout, cell, circuit, width, height, fold, built)
