@@ -1,5 +1,6 @@
 import argparse
 import os
+import sys
 
 from . import spice, tech
 
@@ -21,6 +22,15 @@ def reason(error):
     else:
         text = str(error) or type(error).__name__
     return " ".join(text.split())
+
+
+def run(main, prog):
+    """main's exit status, with a Ctrl-C ended in one line and status 130 instead of a traceback."""
+    try:
+        return main()
+    except KeyboardInterrupt:
+        sys.stderr.write(f"{prog}: interrupted\n")
+        return 130
 
 
 def stop(parser, error, status=1):

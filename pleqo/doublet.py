@@ -3,7 +3,7 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from . import rows, spice
+from . import cli, rows, spice
 from .report import table
 from .sizing import (AVT_NMOS, WEIGHT, flatness, gain_error, gate_capacitance, gm_target, offset_error,
                      figures_of, thermal_voltage, time_constant)
@@ -303,4 +303,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main, "python3 -m pleqo.doublet"))

@@ -413,3 +413,24 @@ def test_build_into_a_folder_whose_parent_is_read_only(tmp_path, monkeypatch):
 
     assert [path.name for path in parent.iterdir()] == ["out"]
     assert sorted(str(path.relative_to(out)) for path in out.rglob("*.*")) == sorted(VIEWS)
+
+
+def test_interrupted_sizing_leaves_no_run_folder(tmp_path):
+    import signal
+    import time
+
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    runs = tmp_path / "runs"
+    process = subprocess.Popen([sys.executable, "-m", "pleqo.sizing", "--samples", "2", "--folder", str(runs)],
+                               cwd=tmp_path, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # interrupt once the first ngspice run folder exists, as a Ctrl-C would
+    for _ in range(600):
+        if runs.is_dir() and any(runs.iterdir()):
+            break
+        time.sleep(0.05)
+    process.send_signal(signal.SIGINT)
+    _, error = process.communicate(timeout=60)
+
+    assert process.returncode == 130
+    assert error.strip().splitlines() == ["python3 -m pleqo.sizing: interrupted"]
+    assert list(runs.iterdir()) == []

@@ -84,8 +84,9 @@ def test_worst_end(tmp_path, c2, c3, low, high):
     ("gm_absent.txt", "No such file"),
 ])
 def test_bad_case(name, message):
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(MeasureError, match=message) as refused:
         gm_file(CASES / name)
+    assert name in str(refused.value)
 
 
 def edit_tanh(path, edit):

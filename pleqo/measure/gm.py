@@ -70,7 +70,10 @@ def gm_flatness(weight, difference, span=WEIGHT, window=WINDOW):
 def gm_file(path):
     """Flatness from the gm testbench sweep, G_m = d(isum_p - isum_n)/dw with the currents the row sinks."""
     columns = read_columns(path, GM_COLUMNS)
-    return gm_flatness(columns["w"], columns["isum_p"] - columns["isum_n"])
+    try:
+        return gm_flatness(columns["w"], columns["isum_p"] - columns["isum_n"])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def print_gm(result):

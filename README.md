@@ -13,7 +13,7 @@ Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2
 | Magic and netgen | 8.3.629 and 1.5.321 | extraction and LVS within sign-off |
 | signoff | 1.6c | sign-off of every built view against the locked limits |
 
-`PDK_ROOT` names the folder that holds ihp-sg13g2 (for example `export PDK_ROOT=$HOME/pdk` for a kit in ~/pdk/ihp-sg13g2). A relative `PDK_ROOT` is taken from the folder in which the command starts. The kit's ngspice setup finds its models through `$PDK_ROOT/$PDK`, so the Makefile sets `PDK=ihp-sg13g2`, and commands that run ngspice outside make need the same setting.
+`PDK_ROOT` names the folder that holds ihp-sg13g2 (for example `export PDK_ROOT=$HOME/pdk` for a kit in ~/pdk/ihp-sg13g2). A relative `PDK_ROOT` is taken from the folder in which the command starts. The kit's ngspice setup finds its models through `$PDK_ROOT/$PDK`. The library's commands set `PDK=ihp-sg13g2` for the ngspice runs they start, except `python3 -m pleqo.bench`, which passes on the environment that signoff gives it. That command and a deck run by hand with ngspice need `PDK=ihp-sg13g2`, which the Makefile sets.
 
 The Python packages are installed with `python3 -m pip install -r requirements.txt`. `python3 -m pip install -e .` installs Pleqo itself from the repository root, after which `python3 -m pleqo` and the other commands run from any folder. Without it they run only from the repository root. setuptools, which requirements.txt pins, builds the package.
 
