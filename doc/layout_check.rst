@@ -21,6 +21,8 @@ Every cell placed in the top cell whose units include a dummy is read as a quad,
      - Reason printed on failure
    * - Four active units
      - N active units where a quad has 4
+   * - Every unit has the same number of gates
+     - the units have different numbers of gates
    * - The units form two devices of two units, one of four, or one chain of four in series
      - the four units form N devices, a quad holds 2
    * - Each device's units lie on opposite diagonals (A B above B A)
@@ -28,7 +30,7 @@ Every cell placed in the top cell whose units include a dummy is read as a quad,
    * - For each gate position, the area-weighted centroids of the two devices lie within 1.25 nm in x and in y
      - off-centroid: ... centroids X um apart
    * - Each unit has, on each of its four sides, its neighbouring unit or a dummy within 2 um, and each dummy beside a unit has a dummy above and below it
-     - dummy missing (side) the unit ...
+     - dummy missing (side) the unit ..., followed by "the nearest device ... is not a dummy" when an active unit of another group is nearest
    * - A dummy spans the whole edge of what it shields
      - the dummy (side) the unit ... does not cover its edge
 
@@ -44,6 +46,8 @@ A placed cell whose name ends in ``_mirror`` is read as a cascode mirror of the 
 
    * - Rule
      - Reason printed on failure
+   * - The mirror has active units
+     - no active units in the mirror
    * - Each row has a dummy within 2 um at both ends that covers the unit's edge
      - dummy missing (side) the unit ...
    * - No dummy lies between the units of a row
@@ -94,7 +98,9 @@ tests/test_layout_check.py counts the dummies of every group in the built cells.
 Output
 ------
 
-The check prints every quad and ring it finds, then the worst centroid offset and one line per fault, as ``CELL: FAIL SUBCELL at (x, y) um: reason``, and ends each cell with ``pass`` or the number of faults. It exits with 1 when any cell fails. A file that is missing, unreadable, empty or holds more than one top cell ends the run for that file with one line and exit status 1, as does a gate without diffusion on its left and right. Cells placed as arrays are refused for the same reason.
+The check prints every quad, mirror and ring it finds on stdout, then the worst centroid offset, and ends a cell that passes with ``CELL: pass``. A chain prints ``no centroid`` in place of its offset and is left out of the worst one. The faults go to stderr, one line each as ``CELL: FAIL SUBCELL at (x, y) um: reason``, followed by ``CELL: N faults``. Both streams are flushed line by line, so they stay in order where they are joined (as in a make log). The check exits with 1 when any file fails, and with more than one file it ends with ``N of M layouts failed`` on stderr.
+
+A file that cannot be checked is reported on stderr in one line, and the check goes on with the next file. This happens when the path is missing or a folder, when the file is not a readable layout, has no top cell or more than one, has an empty top cell, or has a database unit other than 1 nm, and when the kit's layer table cannot be read. It also happens when the layout holds no transistor and no closed guard ring, because nothing would be checked, when a gate has no diffusion on its left or right, when a tap is too narrow to place a probe point inside it, and when a cell is placed as an array, which the check does not read.
 
 ``make check-layout`` in the ``.ci/run`` on a clean clone of revision 32a7463 gave:
 
@@ -120,12 +126,20 @@ tests/test_layout_check.py runs the check on the three built cells and on copies
 ===========================================================  ===================================================
 Copy                                                         Reason
 ===========================================================  ===================================================
-lower left pair unit moved right by 5 nm                     off-centroid (2.5 nm), and the dummy below no longer covers it
-the same unit moved by 3 nm, and by 2 nm                     off-centroid at 1.5 nm, none at 1.0 nm
+lower left pair unit moved by 5 nm left, right, up or down   off-centroid (2.5 nm), and the dummy below or beside no longer covers it
+the same unit moved right, or up, by 3 nm and by 2 nm        off-centroid at 1.5 nm, none at 1.0 nm
+the same unit deleted, or a fifth unit added 20 um away      3 (or 5) active units where a quad has 4
+the same unit moved 20 um left, away from its wires          the four units form 3 devices
+a second, narrow gate drawn across its left column           the units have different numbers of gates
+pair quad placed as a 2 x 1 array                            refused, placed as an array
+a gate drawn over the left end of a loose Activ box          refused, no source and drain left and right of it
+a loose Activ sliver 1 nm wide                               refused, the tap is too narrow to probe
 dummy below the lower left pair unit deleted                 dummy missing below the unit wp
 ptap ring cut for 0.5 um on its left side                    ring open
 pSD drawn over the ntap ring                                 wrong tap
+pSD removed from the ptap ring                               wrong tap (n+ diffusion outside NWell)
 vdd label of the ntap ring renamed vss                       wrong net
+ptap ring deleted                                            no ring: 49 nmos gates
 pair quad flattened into the top cell                        12 dummies outside any quad cell
 pair unit and degeneration unit moved by 1 and 2 steps,      both quads fail, and the worst offset names the
 and by 2 and 1                                               quad moved by 2 steps
@@ -139,10 +153,14 @@ Mirror copy                                                  Reason
 dummy at the left end of the mirror row deleted              dummy missing left the unit
 cascode unit above an output unit deleted                    cascode missing above the unit
 1:1 mirror drawn as A A B B                                  off-centroid
+outer A unit moved out by 3 nm, and by 2 nm                  off-centroid at 1.5 nm beyond the unit pitch, none at 1.0 nm
+inner B unit moved up by 3 nm, and by 2 nm                   off-centroid at 1.5 nm in y, none at 1.0 nm
 PMOS mirror without its ntap ring                            no ring
 ===========================================================  ===================================================
 
-Made-up units test that four units joined end to end read as one chain, in either order, and that a loop, two separate pairs and a unit with both ends on one net do not. Made-up islands test the dummy reach at 2.000 um (passes) and 2.005 um (fails) and a dummy shorter than its unit. A missing file, a garbled file, an empty layout and a layout with two top cells must each fail.
+Made-up units test that four units joined end to end read as one chain, in either order, and that a loop, two separate pairs and a unit with both ends on one net do not. Made-up islands test the dummy reach at 2.000 um (passes) and at 2.001 um and 2.005 um (fail), a dummy short of its unit at each of its four ends, and an active unit of another group in the place of a dummy. A made-up quad of two-gate units, with one unit's gates moved by 4 nm and 2 nm and then by 2 nm and 4 nm, must report a 2 nm offset in both cases, and a quad with each device in one column must fail as off the diagonals. Made-up mirrors test a mirror of dummies only and a dummy between two units of a row. Made-up nested rings test that a PMOS gate is counted in the inner ntap ring, in either order of the two rings.
+
+A missing file, a folder, a garbled file, a layout without cells, an empty layout, a layout with two top cells, one with a 0.5 nm database unit and one that holds only a Metal1 box must each fail. On the command line these fail with one line on stderr, nothing on stdout, exit status 1 and no file left behind, as does a run without PDK_ROOT. A planted copy must print its faults on stderr only.
 
 The off_centroid fault of signoff/column8.toml (tests/faults/off_centroid.patch) places the upper row of gm_cell's pair quad as A B instead of B A and leaves out the dummy above its right unit. signoff's faults check applies it to a copy, runs ``make all`` and ``make check-layout``, and requires the command to fail and print "off-centroid". It passed in ``signoff run signoff/column8.toml --only faults`` on revision 8d30ac7.
 

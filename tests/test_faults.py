@@ -109,7 +109,7 @@ def test_off_centroid(tmp_path):
            "diff -u the edited pleqo/primitives/quad.py against the current one, below the patch's header")
     done = _layout_check(tmp_path)
     assert done.returncode == 1
-    faults = [line for line in done.stdout.splitlines() if ": FAIL " in line]
+    faults = [line for line in done.stderr.splitlines() if ": FAIL " in line]
     assert all(line.startswith("gm_cell: FAIL gm_cell_pair at") for line in faults)
     assert any("off-centroid" in line for line in faults)
     assert any("dummy missing above" in line for line in faults)

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -47,13 +48,35 @@ def instance_at(layout, cell_name, x, y):
     raise AssertionError(f"no instance at ({x}, {y}) in {cell_name}")
 
 
-def move_unit(key, dx):
-    """Moves the lower left unit of a gm_cell quad by dx database units."""
+def lower_left_unit(layout, key):
+    grid = quad._grid(spec(key))
+    return instance_at(layout, f"gm_cell_{key}", grid["unit0"], grid["row1"])
+
+
+def move_unit(key, dx, dy=0):
+    """Moves the lower left unit of a gm_cell quad by dx and dy database units."""
     def edit(layout):
-        grid = quad._grid(spec(key))
-        instance = instance_at(layout, f"gm_cell_{key}", grid["unit0"], grid["row1"])
-        instance.transform(db.Trans(dx, 0))
+        lower_left_unit(layout, key).transform(db.Trans(dx, dy))
     return edit
+
+
+def delete_unit(layout):
+    lower_left_unit(layout, "pair").delete()
+
+
+def add_unit(layout):
+    """A fifth pair unit, placed 20 um left of the lower left one."""
+    unit = lower_left_unit(layout, "pair")
+    layout.cell("gm_cell_pair").insert(db.CellInstArray(unit.cell_index, db.Trans(db.Vector(-20000, 0)) * unit.trans))
+
+
+def split_gate(layout):
+    """A narrow second gate across the left column of the pair's lower left unit, beside its contacts."""
+    unit = lower_left_unit(layout, "pair")
+    poly = layout.layer(*tech.layer("GatPoly"))
+    gate = unit.cell.bbox(poly)
+    strip = db.Box(gate.left - 100, gate.bottom, gate.left - 40, gate.top)
+    layout.cell("gm_cell_pair").shapes(poly).insert(strip.transformed(unit.trans))
 
 
 def delete_dummy(layout):
@@ -92,6 +115,34 @@ def flatten_pair(layout):
     layout.cell("gm_cell_pair").prune_cell()
 
 
+def array_pair(layout):
+    top = layout.cell("gm_cell")
+    placed = [instance for instance in top.each_inst() if instance.cell.name == "gm_cell_pair"][0]
+    top.insert(db.CellInstArray(placed.cell_index, placed.trans, db.Vector(40000, 0), db.Vector(0, 40000), 2, 1))
+    placed.delete()
+
+
+def bare_gate(layout):
+    """A gate over the left end of an Activ box, outside the cell's rings."""
+    top = layout.cell("gm_cell")
+    top.shapes(layout.layer(*tech.layer("Activ"))).insert(db.Box(40000, 0, 41000, 1000))
+    top.shapes(layout.layer(*tech.layer("GatPoly"))).insert(db.Box(39800, -200, 40300, 1200))
+
+
+def sliver(layout):
+    layout.cell("gm_cell").shapes(layout.layer(*tech.layer("Activ"))).insert(db.Box(40000, 0, 40001, 1000))
+
+
+def delete_ptap(layout):
+    layout.cell("gm_cell_ptap").prune_cell()
+
+
+def strip_psd(layout):
+    ring = layout.cell("gm_cell_ptap")
+    ring.flatten(True)
+    ring.shapes(layout.layer(*tech.layer("pSD"))).clear()
+
+
 def reasons(result):
     return [fault.reason for fault in result.faults]
 
@@ -103,7 +154,7 @@ def test_built_cells_pass(views, name, quads):
     result = check.check(str(views[name]))
     assert result.faults == []
     assert len(result.quads) == quads
-    assert all(found.dummies == 12 and found.offset == 0 for found in result.quads)
+    assert all(found.dummies == 12 and found.offset in (0, None) for found in result.quads)
     assert {(ring.kind, ring.net) for ring in result.rings} == {("ptap", "vss"), ("ntap", "vdd")}
 
 
@@ -116,7 +167,12 @@ def test_gm_cell_rings_hold_every_gate(views):
 def test_tail_read_as_one_chain(views):
     tail = [found for found in check.check(str(views["gm_cell"])).quads if found.cell == "gm_cell_tail"][0]
     assert [name.split(" at ")[0] for name in tail.devices] == ["chain vbn-vcn"]
-    assert tail.offset == 0 and tail.dummies == 12
+    assert tail.offset is None and tail.dummies == 12
+
+    # the chain has no centroid, so the worst offset is another quad's
+    result = check.check(str(views["gm_cell"]))
+    assert result.worst.cell != "gm_cell_tail"
+    assert any(line.endswith("no centroid, 12 dummies") and "gm_cell_tail" in line for line in check.report(result))
 
 
 @pytest.mark.parametrize("ends, chained", [
@@ -175,20 +231,55 @@ def test_dump_holder_passes(views):
 
 # planted copies
 
-def test_unit_moved_one_grid_step(views, tmp_path):
-    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", STEP))))
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP)])
+def test_unit_moved_one_grid_step(views, tmp_path, dx, dy):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", dx, dy))))
     assert {fault.cell for fault in result.faults} == {"gm_cell_pair"}
+    assert len(result.faults) == 2
     assert reasons(result)[0].startswith("off-centroid: wp at")
-    # the dummy below stays where it was, so it no longer spans the unit
+    # the dummy below (or beside) stays where it was, so it no longer spans the unit
     assert reasons(result)[1].endswith("does not cover its edge")
     assert result.worst.offset == pytest.approx(tech.GRID / 2)
 
 
-@pytest.mark.parametrize("dx, fails", [(2, False), (3, True)])
-def test_centroid_limit(views, tmp_path, dx, fails):
-    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", dx))))
-    assert result.worst.offset == pytest.approx(dx * tech.DBU / 2)
+@pytest.mark.parametrize("dx, dy, fails", [(2, 0, False), (3, 0, True), (0, 2, False), (0, 3, True)])
+def test_centroid_limit(views, tmp_path, dx, dy, fails):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", dx, dy))))
+    assert result.worst.offset == pytest.approx((dx + dy) * tech.DBU / 2)
     assert any(reason.startswith("off-centroid") for reason in reasons(result)) == fails
+
+
+@pytest.mark.parametrize("edit, count", [(delete_unit, 3), (add_unit, 5)])
+def test_quad_unit_count(views, tmp_path, edit, count):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, edit)))
+    assert f"{count} active units where a quad has 4" in reasons(result)
+    assert "gm_cell_pair" not in {found.cell for found in result.quads}
+
+
+def test_quad_unit_detached(views, tmp_path):
+    # 20 um away the unit's columns and gate lose their wires and read as a third device
+    result = check.check(str(planted(views["gm_cell"], tmp_path, move_unit("pair", -20000))))
+    assert "the four units form 3 devices, a quad holds 2" in reasons(result)
+
+
+def test_quad_unit_with_two_gates(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, split_gate)))
+    assert reasons(result) == ["the units have different numbers of gates"]
+
+
+def test_quad_placed_as_array(views, tmp_path):
+    with pytest.raises(check.LayoutCheckError, match="gm_cell: gm_cell_pair is placed as an array"):
+        check.check(str(planted(views["gm_cell"], tmp_path, array_pair)))
+
+
+def test_gate_without_diffusion(views, tmp_path):
+    with pytest.raises(check.LayoutCheckError, match=r"gm_cell: the gate at \(40.0, 0.0\) um has no source and drain"):
+        check.check(str(planted(views["gm_cell"], tmp_path, bare_gate)))
+
+
+def test_tap_too_narrow(views, tmp_path):
+    with pytest.raises(check.LayoutCheckError, match=r"gm_cell: the tap at \(40.0, 0.0\) um is too narrow to probe"):
+        check.check(str(planted(views["gm_cell"], tmp_path, sliver)))
 
 
 def test_dummy_deleted(views, tmp_path):
@@ -206,6 +297,17 @@ def test_ring_cut(views, tmp_path):
 def test_ring_on_wrong_tap(views, tmp_path):
     result = check.check(str(planted(views["gm_cell"], tmp_path, implant_ntap)))
     assert reasons(result) == ["wrong tap: 5 pmos gates inside a p+ diffusion in NWell ring, ntap on vdd expected"]
+
+
+def test_ring_without_implant(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, strip_psd)))
+    assert reasons(result) == ["wrong tap: 49 nmos gates inside a n+ diffusion outside NWell ring, "
+                               "ptap on vss expected"]
+
+
+def test_quads_without_ring(views, tmp_path):
+    result = check.check(str(planted(views["gm_cell"], tmp_path, delete_ptap)))
+    assert reasons(result) == ["no ring: 49 nmos gates inside no guard ring"]
 
 
 def test_ring_on_wrong_net(views, tmp_path):
@@ -233,12 +335,13 @@ def test_worst_quad_reported(views, tmp_path, pair_steps, degeneration_steps, wo
 
 # dummy reach, on made-up islands
 
-def island(box, net):
-    gate = check.Gate(db.Box(box.left + 100, box.bottom, box.right - 100, box.top), "nmos", net, net, net)
+def island(box, net, column=None):
+    column = column or net
+    gate = check.Gate(db.Box(box.left + 100, box.bottom, box.right - 100, box.top), "nmos", net, column, column)
     return check.Island(db.Polygon(box), [gate])
 
 
-@pytest.mark.parametrize("gap, fails", [(2000, False), (2005, True)])
+@pytest.mark.parametrize("gap, fails", [(2000, False), (2001, True), (2005, True)])
 def test_dummy_reach(gap, fails):
     unit = island(db.Box(0, 0, 1000, 1000), "wp")
     dummy = island(db.Box(0, -gap - 400, 1000, -gap), "vss")
@@ -247,12 +350,100 @@ def test_dummy_reach(gap, fails):
     assert bool(result.faults) == fails
 
 
-def test_short_dummy_found():
-    unit = island(db.Box(0, 0, 1000, 1000), "wp")
-    dummy = island(db.Box(0, -800, 900, -400), "vss")
+@pytest.mark.parametrize("direction, box", [("below", db.Box(0, -800, 900, -400)),
+                                            ("below", db.Box(100, -800, 1000, -400)),
+                                            ("left", db.Box(-800, 0, -400, 900)),
+                                            ("left", db.Box(-800, 100, -400, 1000))])
+def test_short_dummy_found(direction, box):
+    unit = island(db.Box(0, 0, 1000, 1000), "wp", "dp")
+    dummy = island(box, "vss")
     result = check.Result("made_up")
-    check.shield(result, "quad", unit, "below", [unit, dummy], [unit])
-    assert "does not cover its edge" in reasons(result)[0]
+    check.shield(result, "quad", unit, direction, [unit, dummy], [unit])
+    assert reasons(result) == [f"the dummy {direction} the unit wp at (0.0, 0.0) does not cover its edge"]
+
+
+def test_device_beside_unit_is_no_dummy():
+    unit = island(db.Box(0, 0, 1000, 1000), "wp", "dp")
+    other = island(db.Box(0, -800, 1000, -400), "wn", "dn")
+    result = check.Result("made_up")
+    check.shield(result, "quad", unit, "below", [unit, other], [unit])
+    assert reasons(result) == ["dummy missing below the unit wp at (0.0, 0.0), "
+                               "the nearest device wn at (0.0, -0.8) is not a dummy"]
+
+
+# quads and mirrors of made-up units, two gates each
+
+def unit(x, y, gate, columns, shifts=(0, 0)):
+    gates = [check.Gate(db.Box(x + 300 + 1000 * index + shift, y, x + 800 + 1000 * index + shift, y + 1000),
+                        "nmos", gate, columns[index], columns[index + 1]) for index, shift in enumerate(shifts)]
+    return check.Island(db.Polygon(db.Box(x, y, x + 2100, y + 1000)), gates)
+
+
+def made_up_quad(upper, shifts=(0, 0)):
+    """Units of devices a and b, a b in the lower row and upper in the upper one."""
+    nets = {"a": ("ga", ["a0", "a1", "a2"]), "b": ("gb", ["b0", "b1", "b2"])}
+    units = [unit(0, 0, *nets["a"], shifts), unit(3000, 0, *nets["b"])]
+    units += [unit(3000 * index, 2000, *nets[name]) for index, name in enumerate(upper)]
+    result = check.Result("made_up")
+    check.check_quad(result, "quad", (0, 0), units, units, check.local_nets(units))
+    return result
+
+
+@pytest.mark.parametrize("shifts", [(4, 2), (2, 4)])
+def test_worst_gate_position_counts(shifts):
+    # one unit of device a moved 4 nm at one gate and 2 nm at the other puts the centroids 2 nm apart
+    (found,) = made_up_quad("ba", shifts).quads
+    assert found.offset == pytest.approx(0.002)
+
+
+def test_quad_units_in_columns():
+    result = made_up_quad("ab")
+    assert [reason for reason in reasons(result) if reason.startswith("off-centroid")] == [
+        "off-centroid: ga at (0.0, 0.0) and gb at (3.0, 0.0) do not sit on opposite diagonals",
+        "off-centroid: ga at (0.0, 0.0) and gb at (3.0, 0.0) centroids 3.0000 um apart, limit 0.00125 um"]
+
+
+def test_mirror_without_active_units():
+    dummies = [island(db.Box(0, 0, 1000, 1000), "vss"), island(db.Box(1500, 0, 2500, 1000), "vss")]
+    result = check.Result("made_up")
+    check.check_mirror(result, "made_up_mirror", (0, 0), dummies, dummies, {})
+    assert reasons(result) == ["no active units in the mirror"]
+
+
+def test_mirror_dummy_between_units():
+    row = [island(db.Box(-1500, 0, -500, 1000), "vss"), island(db.Box(0, 0, 1000, 1000), "vbn", "outa"),
+           island(db.Box(1500, 0, 2500, 1000), "vss"), island(db.Box(3000, 0, 4000, 1000), "vbn", "outb"),
+           island(db.Box(4500, 0, 5500, 1000), "vss")]
+    result = check.Result("made_up")
+    check.check_mirror(result, "made_up_mirror", (0, 0), row, row, check.local_nets(row))
+    assert "dummy between the units of the row at (0.0, 0.0) um" in reasons(result)
+
+
+# rings of made-up taps, nested
+
+class Taps:
+    def __init__(self, kinds):
+        self.kinds = kinds
+
+    def tap(self, island):
+        return self.kinds[island.box.left]
+
+
+def ring(outer, inner):
+    polygon = db.Polygon(db.Box(-outer, -outer, outer, outer))
+    polygon.insert_hole(db.Box(-inner, -inner, inner, inner))
+    return check.Island(polygon, [])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gate_counted_in_innermost_ring(reverse):
+    gate = check.Gate(db.Box(-500, -500, 500, 500), "pmos", "g", "s", "d")
+    rings = [ring(20000, 19000), ring(5000, 4000)]
+    taps = Taps({-20000: ("ptap", "vss"), -5000: ("ntap", "vdd")})
+    result = check.Result("made_up")
+    check.check_rings(result, taps, [check.Island(db.Polygon(gate.box), [gate])] + rings[::-1 if reverse else 1])
+    assert result.faults == []
+    assert sorted((found.kind, found.gates) for found in result.rings) == [("ntap", {"pmos": 1}), ("ptap", {})]
 
 
 # inputs that cannot be read
@@ -285,17 +476,93 @@ def test_two_top_cells(views, tmp_path):
         check.check(str(planted(views["gm_cell"], tmp_path, extra)))
 
 
+def test_no_cells(tmp_path):
+    path = tmp_path / "none.gds"
+    db.Layout().write(str(path))
+    with pytest.raises(check.LayoutCheckError, match="0 top cells, one expected"):
+        check.check(str(path))
+
+
+def test_other_database_unit(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.0005
+    layout.create_cell("fine").shapes(layout.layer(*tech.layer("Metal1"))).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "fine.gds"
+    layout.write(str(path))
+    with pytest.raises(check.LayoutCheckError, match="database unit 0.0005 um, 0.001 um expected"):
+        check.check(str(path))
+
+
 # command line
 
-def run(*paths):
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def run(*paths, cwd=None, env=None):
+    # the package is found from any folder, since it is not installed
+    env = dict(os.environ if env is None else env, PYTHONPATH=ROOT)
     return subprocess.run([sys.executable, "-m", "pleqo.checks.layout", *map(str, paths)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, cwd=cwd, env=env)
+
+
+def snapshot(folder):
+    return sorted((str(path.relative_to(folder)), path.stat().st_size) for path in folder.rglob("*"))
+
+
+def one_line_failure(folder, *paths, env=None):
+    """The command's error, run in folder, which it must leave as it was."""
+    before = snapshot(folder)
+    done = run(*paths, cwd=folder, env=env)
+    assert done.returncode == 1
+    assert done.stdout == "" and len(done.stderr.splitlines()) == 1
+    assert snapshot(folder) == before
+    return done.stderr.strip()
+
+
+def metal_only(folder):
+    layout = pdk.new_layout()
+    layout.create_cell("plate").shapes(layout.layer(*tech.layer("Metal1"))).insert(db.Box(0, 0, 1000, 1000))
+    path = folder / "plate.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_nothing_to_check(tmp_path):
+    path = metal_only(tmp_path)
+    assert one_line_failure(tmp_path, path.name) == ("python3 -m pleqo.checks.layout: plate.gds: nothing to check, "
+                                                     "plate holds no transistor and no closed guard ring")
+
+
+def test_folder_given(tmp_path):
+    (tmp_path / "gds").mkdir()
+    assert one_line_failure(tmp_path, "gds") == "python3 -m pleqo.checks.layout: gds is a folder, not a layout file"
+
+
+def test_kit_root_unset(views, tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    line = one_line_failure(tmp_path, views["gm_cell"], env=env)
+    assert line.startswith("python3 -m pleqo.checks.layout: PDK_ROOT is not set")
+
+
+def test_command_faults_on_stderr(views, tmp_path):
+    path = planted(views["gm_cell"], tmp_path, delete_dummy)
+    before = snapshot(tmp_path)
+    done = run(path, cwd=tmp_path)
+    assert done.returncode == 1
+    assert snapshot(tmp_path) == before
+    assert not any(": FAIL " in line for line in done.stdout.splitlines())
+    assert "gm_cell: quad gm_cell_pair at (0.55, 24.45) um" in done.stdout
+    errors = done.stderr.splitlines()
+    assert len(errors) == 2
+    assert errors[0].startswith("gm_cell: FAIL gm_cell_pair at") and "dummy missing below" in errors[0]
+    assert errors[1] == "gm_cell: 1 faults"
 
 
 def test_command_passes_built_cells(views):
     done = run(views["gm_cell"], views["gm_doublet"])
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.splitlines()[-1] == "gm_doublet: pass"
+    assert done.stderr == ""
 
 
 def test_command_fails_planted_copy_and_unreadable_file(views, tmp_path):
@@ -303,7 +570,7 @@ def test_command_fails_planted_copy_and_unreadable_file(views, tmp_path):
     garbled.write_text("garbled\n")
     done = run(planted(views["gm_cell"], tmp_path, delete_dummy), garbled)
     assert done.returncode == 1
-    lines = done.stdout.splitlines()
+    lines = done.stderr.splitlines()
     assert any(line.startswith("gm_cell: FAIL gm_cell_pair at") and "dummy missing below" in line for line in lines)
     assert any("garbled.gds: not a readable layout" in line for line in lines)
     assert lines[-1].endswith("2 of 2 layouts failed")
@@ -406,6 +673,31 @@ def test_mirror_forced_off_centroid(mirrors, tmp_path):
     assert result.mirrors[0].rows == ["outa outa outb outb"]
     assert len(result.faults) == 1
     assert result.faults[0].reason.startswith("off-centroid: outa and outb centroids")
+
+
+def move_mirror_unit(built, slot, dx, dy):
+    """Moves the gates of the unit in the given slot of the mirror row by dx and dy database units."""
+    row = sorted((placed for _, row, placed in built.units if row == 0), key=lambda placed: placed.x)
+    low, high = row[slot].x - 0.15, row[slot].x + row[1].x - row[0].x - 0.15
+
+    def edit(layout):
+        cell = layout.cell(built.spec.name)
+        for instance in list(cell.each_inst()):
+            box = instance.dbbox()
+            if instance.dcplx_trans.disp.y == pytest.approx(row[slot].y) and low < box.left and box.right < high:
+                instance.transform(db.Trans(dx, dy))
+    return edit
+
+
+# the outer outa unit moved out in x, and the inner outb unit moved up, by 1.0 nm and 1.5 nm of centroid
+@pytest.mark.parametrize("slot, dx, dy, apart", [(0, -2, 0, None), (0, -3, 0, "3.4115 um apart in x and 0.0000"),
+                                                 (1, 0, 2, None), (1, 0, 3, "3.4100 um apart in x and 0.0015")])
+def test_mirror_centroid_limit(mirrors, tmp_path, slot, dx, dy, apart):
+    path, built = mirrors["pair"]
+    result = check.check(str(planted(path, tmp_path, move_mirror_unit(built, slot, dx, dy))))
+    assert result.mirrors[0].rows == ["outa outb outa outb"]
+    assert reasons(result) == ([f"off-centroid: outa and outb centroids {apart} um in y, beyond the 3.410 um "
+                                f"unit pitch"] if apart else [])
 
 
 def test_pmos_mirror_without_ring(mirrors, tmp_path):

@@ -57,7 +57,8 @@ class Quad:
     cell: str
     origin: tuple
     devices: list
-    offset: float
+    # None for a chain, which has no centroid
+    offset: object
     dummies: int
 
 
@@ -88,8 +89,9 @@ class Result:
 
     @property
     def worst(self):
-        """The quad with the largest centroid offset, or None without quads."""
-        return max(self.quads, key=lambda quad: quad.offset, default=None)
+        """The quad with the largest centroid offset, or None without a quad that has one."""
+        return max((quad for quad in self.quads if quad.offset is not None), key=lambda quad: quad.offset,
+                   default=None)
 
     def fail(self, cell, where, reason):
         self.faults.append(Fault(cell, where, reason))
@@ -105,6 +107,8 @@ def point(box):
 
 def read(path):
     """The layout and its one top cell."""
+    if os.path.isdir(path):
+        raise LayoutCheckError(f"{path} is a folder, not a layout file")
     if not os.path.isfile(path):
         raise LayoutCheckError(f"{path}: no such file")
     layout = db.Layout()
@@ -189,18 +193,21 @@ class Extraction:
             kind = "p+ diffusion in NWell" if implanted else "ntap"
         else:
             kind = "ptap" if implanted else "n+ diffusion outside NWell"
-        return kind, self.net(self.diffusion, inner_point(island.polygon))
+        at = inner_point(island.polygon)
+        if at is None:
+            raise LayoutCheckError(f"{self.top.name}: the tap at {point(island.box)} um is too narrow to probe")
+        return kind, self.net(self.diffusion, at)
 
 
 def inner_point(polygon):
-    """A point just inside the polygon, next to the middle of one of its edges."""
+    """A point just inside the polygon, next to the middle of one of its edges, or None."""
     for edge in polygon.each_edge():
         middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
         for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             candidate = db.Point(middle.x + dx, middle.y + dy)
             if polygon.inside(candidate) and not on_edge(polygon, candidate):
                 return candidate
-    raise LayoutCheckError(f"no point inside the polygon at {point(polygon.bbox())} um")
+    return None
 
 
 def on_edge(polygon, at):
@@ -311,7 +318,7 @@ def check_quad(result, name, origin, members, islands, local):
         return
 
     # a chain is one device, so it has no centroid to match
-    offset = 0.0
+    offset = None
     if first is not None:
         offset = max(max(abs(a[0] - b[0]), abs(a[1] - b[1]))
                      for a, b in zip(centroids(first), centroids(second)))
@@ -320,7 +327,7 @@ def check_quad(result, name, origin, members, islands, local):
         gates = sorted({gate.net for unit in units for gate in unit.gates if not gate.net.startswith("$")})
         lowest = min(units, key=lambda unit: (unit.box.bottom, unit.box.left))
         devices = [f"chain {'-'.join(gates) or 'unlabelled'} at {point(lowest.box)}"]
-    if offset > CENTROID_LIMIT:
+    if offset is not None and offset > CENTROID_LIMIT:
         result.fail(name, origin, f"off-centroid: {device_name(first)} and {device_name(second)} "
                                   f"centroids {offset:.4f} um apart, limit {CENTROID_LIMIT:.5f} um")
 
@@ -508,7 +515,7 @@ def check_mirror(result, name, origin, members, islands, local):
             if any(apart > step + CENTROID_LIMIT for apart, step in zip(offset, pitch)):
                 rows_pitch = f" or the {pitch[1]:.3f} um row pitch" if len(lower) > 1 else ""
                 result.fail(name, origin, f"off-centroid: {labels[first]} and {labels[second]} centroids "
-                                          f"{offset[0]:.3f} um apart in x and {offset[1]:.3f} um in y, beyond "
+                                          f"{offset[0]:.4f} um apart in x and {offset[1]:.4f} um in y, beyond "
                                           f"the {pitch[0]:.3f} um unit pitch{rows_pitch}")
 
     order = [" ".join(labels.get(branch_key(unit), "?") for unit in row) for row in lower]
@@ -582,14 +589,20 @@ def check(path):
     if stray:
         result.fail(top.name, point(stray[0].box), f"{len(stray)} dummies outside any quad cell")
     check_rings(result, extraction, islands)
+
+    # a layout without transistors or rings would otherwise pass with nothing read
+    if not any(island.gates for island in islands) and not result.rings:
+        raise LayoutCheckError(f"{path}: nothing to check, {top.name} holds no transistor and no closed guard ring")
     return result
 
 
 def report(result):
+    """What was found in the cell, ending in pass when nothing failed."""
     lines = []
     for quad in result.quads:
+        centroid = "no centroid" if quad.offset is None else f"centroid offset {quad.offset:.4f} um"
         lines.append(f"{result.cell}: quad {quad.cell} at {quad.origin} um, devices {' and '.join(quad.devices)}, "
-                     f"centroid offset {quad.offset:.4f} um, {quad.dummies} dummies")
+                     f"{centroid}, {quad.dummies} dummies")
     for mirror in result.mirrors:
         lines.append(f"{result.cell}: mirror {mirror.cell} at {mirror.origin} um, rows {' / '.join(mirror.rows)}, "
                      f"{mirror.dummies} dummies")
@@ -600,10 +613,17 @@ def report(result):
     worst = result.worst
     if worst is not None:
         lines.append(f"{result.cell}: worst centroid offset {worst.offset:.4f} um in {worst.cell}")
-    for fault in result.faults:
-        lines.append(f"{result.cell}: FAIL {fault.cell} at {fault.where} um: {fault.reason}")
-    lines.append(f"{result.cell}: {'pass' if not result.faults else f'{len(result.faults)} faults'}")
+    if not result.faults:
+        lines.append(f"{result.cell}: pass")
     return lines
+
+
+def complaints(result):
+    """One line per fault and their count, none when the cell passed."""
+    if not result.faults:
+        return []
+    lines = [f"{result.cell}: FAIL {fault.cell} at {fault.where} um: {fault.reason}" for fault in result.faults]
+    return lines + [f"{result.cell}: {len(result.faults)} faults"]
 
 
 def main(argv=None):
@@ -612,21 +632,25 @@ def main(argv=None):
     parser.add_argument("layouts", nargs="+", help="GDS files, one top cell each")
     args = parser.parse_args(argv)
 
+    # flush each stream as it is written, so that the two stay in order where they are joined
     failed = 0
     for path in args.layouts:
         try:
             result = check(path)
         except (LayoutCheckError, tech.KitError) as error:
-            print(f"{parser.prog}: {error}")
+            print(f"{parser.prog}: {cli.reason(error)}", file=sys.stderr, flush=True)
             failed += 1
             continue
-        print("\n".join(report(result)))
-        failed += bool(result.faults)
-    if failed:
-        print(f"{parser.prog}: {failed} of {len(args.layouts)} layouts failed")
-        return 1
-    return 0
+        found = report(result)
+        if found:
+            print("\n".join(found), flush=True)
+        if result.faults:
+            print("\n".join(complaints(result)), file=sys.stderr, flush=True)
+            failed += 1
+    if failed and len(args.layouts) > 1:
+        print(f"{parser.prog}: {failed} of {len(args.layouts)} layouts failed", file=sys.stderr, flush=True)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main, "python3 -m pleqo.checks.layout"))
