@@ -161,23 +161,23 @@ vc sets the effective ratio as L exp((vcm - vc) / n U_T). vc must therefore come
 Linearization study
 -------------------
 
-``python3 -m pleqo.study`` simulates both arrangements in schematic with ideal tails at the five process corners of cornerMOSlv (27 °C). The drains are held at 1.0 V, the weight common mode and vc are 0.7 V, and G_m is the small-signal AC transconductance at the DC weights -100 mV, 0 and +100 mV. For each arrangement, pair length, degeneration length and pair width (3 um and 4 um per unit), the drawn L is swept from 1.0 to 3.0 in steps of 0.05. The tail current of every point is set at tt so that G_m(0) is the 15.54 nS target and then held at every corner. The flattest L of each sweep becomes a candidate, and each candidate gets two 40-row Monte Carlo runs on mos_tt_mismatch with seed 12, one with an ideal tail and one with the row's own tail devices at the nominal vbn. The cell outline comes from ``gm_cell.outline``, which is the box that build draws and signoff measures. A whole run took about 2.5 minutes on three ngspice workers.
+``python3 -m pleqo.study`` simulates both arrangements in schematic with ideal tails at the five process corners of cornerMOSlv (27 °C). The drains are held at 1.0 V, the weight common mode and vc are 0.7 V, and G_m is the small-signal AC transconductance at the DC weights -100 mV, 0 and +100 mV. For each arrangement, pair length, degeneration length and pair width (3 um and 4 um per unit), the drawn L is swept from 1.0 to 3.0 in steps of 0.05. The tail current of every point is set at tt so that G_m(0) is the 15.54 nS target and then held at every corner. The flattest L of each sweep becomes a candidate, and each candidate gets two 40-row Monte Carlo runs on mos_tt_mismatch with seed 12, one with an ideal tail and one with the row's own tail devices at the nominal vbn. The cell outline comes from ``gm_cell.outline``, which is the box that build draws and signoff measures, and a row that gm_cell does not draw (the bridge) is marked not drawn. A whole run of revision c815324 took 4.9 minutes on 2 cores (``taskset -c 0,1``) with its default three ngspice workers, and the tables below are from that run.
 
 The candidate with the largest worst-corner margin on gm_flatness is chosen among those that meet the row budgets: input offset σ ≤ 4 mV, row gain σ ≤ 3% with the tail, and a cell of at most 30 um × 40 um. The two Monte Carlo runs are separate draws of 40 rows, which fix σ only to about 11%, so the offset budget is held against the larger of the two. The table below gives selected candidates of the run. Offsets are given as with own tails / with ideal tails.
 
 ===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
 Candidate    Pair (um)    Degen. (um)  L     Worst dev. (%)   Offset σ (mV)   Gain σ  Cell (um)     Budgets
 ===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
-s_2_3_w4     4 / 2        3 / 3        2.00  1.5 (ff_bcs)     3.90 / 4.43     2.83 %  26.5 × 38.0   offset
-s_3_4p5_w3   3 / 3        2.25 / 4.5   2.00  1.3 (ss_wcs)     3.59 / 4.07     2.73 %  28.3 × 34.5   offset
-s_3_4p5_w4   4 / 3        3 / 4.5      2.00  1.6 (ff_bcs)     3.17 / 3.61     2.54 %  28.3 × 38.0   met, chosen
-s_3_5p61_w4  4 / 3        3.18 / 5.61  2.35  3.7 (ss_wcs)     2.78 / 3.16     2.46 %  29.0 × 38.4   met
-s_4_6_w4     4 / 4        3 / 6        2.00  1.4 (ff_bcs)     2.73 / 3.10     2.38 %  32.3 × 38.0   width
-b_2_4_w3     3 / 2        1.46 / 4     2.05  1.2 (tt)         3.47 / 1.75     3.99 %  26.5 × 31.5   gain
-b_3_5p61_w3  3 / 3        1.44 / 5.61  1.95  1.3 (tt)         3.28 / 1.43     3.47 %  29.0 × 31.5   gain
+s_2_3_w4     4 / 2        3 / 3        2.00  1.5 (ff_bcs)     4.02 / 4.43     2.11 %  26.5 × 39.4   offset
+s_3_4p5_w3   3 / 3        2.25 / 4.5   2.00  1.3 (ss_wcs)     3.70 / 4.07     2.03 %  28.3 × 35.9   offset
+s_3_4p5_w4   4 / 3        3 / 4.5      2.00  1.6 (ff_bcs)     3.27 / 3.61     1.85 %  28.3 × 39.4   met, chosen
+s_3_5p61_w4  4 / 3        3.18 / 5.61  2.35  3.7 (ss_wcs)     2.89 / 3.16     1.81 %  29.0 × 39.8   met
+s_4_6_w4     4 / 4        3 / 6        2.00  1.4 (ff_bcs)     2.81 / 3.10     1.71 %  32.3 × 39.4   width
+b_2_4_w3     3 / 2        1.46 / 4     2.05  1.2 (tt)         3.48 / 1.75     3.89 %  not drawn     gain
+b_3_5p61_w3  3 / 3        1.44 / 5.61  1.95  1.3 (tt)         3.35 / 1.43     3.48 %  not drawn     gain
 ===========  ===========  ===========  ====  ===============  ==============  ======  ============  ================
 
-The corners spread least where the degeneration device is about 1.5 times as long as the pair device and the drawn L is near 2. There G_m(±100 mV) / G_m(0) of the chosen row moves by less than 0.02 over the five corners. Every series candidate on this ridge keeps the worst corner within 1.6%, against 3.7% and 3.8% for the plan's lengths of 3 um and 5.61 um, and the choice between them is made by the mismatch budgets and the outline. The bridge arrangement is as flat, and without tail mismatch its offset is only 1.1 mV to 1.8 mV, because the bridge carries no current at zero weight. Its two tails, however, add their mismatch to the offset, and the bridge's mismatch moves the gain. Every bridge candidate misses the gain budget or the width. The chosen row is s_3_4p5_w4.
+The corners spread least where the degeneration device is about 1.5 times as long as the pair device and the drawn L is near 2. There G_m(±100 mV) / G_m(0) of the chosen row moves by less than 0.02 over the five corners. Every series candidate on this ridge keeps the worst corner within 1.6%, against 3.7% and 3.8% for the plan's lengths of 3 um and 5.61 um, and the choice between them is made by the mismatch budgets and the outline. The bridge arrangement is as flat, and without tail mismatch its offset is only 1.1 mV to 1.8 mV, because the bridge carries no current at zero weight. Its two tails, however, add their mismatch to the offset, and the bridge's mismatch moves the gain, 3.0% to 4.3% with its own tails. gm_cell draws the series arrangement only, so no bridge candidate has an outline or can be chosen. The chosen row is s_3_4p5_w4.
 
 The sweep of L at the chosen lengths is given below for both arrangements (selected rows of the study's table).
 
@@ -219,11 +219,11 @@ A threshold shift of a degeneration device moves the input by L_eff times as muc
 =========  ===========  ============  ====  ==============  ==============  ======  ============
 A_d / A_p  Pair (um)    Degen. (um)   L     Worst dev. (%)  Offset σ (mV)   Gain σ  Cell (um)
 =========  ===========  ============  ====  ==============  ==============  ======  ============
-0.5        5.67 / 3     3.91 / 2.17   1.05  8.3 (ff_bcs)    3.77 / 4.25     2.60 %  28.3 × 43.2
-1.1        4.05 / 3     3.04 / 4.39   1.95  0.8 (ff_bcs)    3.16 / 3.59     2.54 %  28.3 × 38.2
-1.5        3.4 / 3      2.69 / 5.69   2.40  3.7 (ff_bcs)    3.01 / 3.42     2.56 %  29.3 × 36.2
-2          2.83 / 3     2.37 / 7.16   2.85  6.4 (ss_wcs)    2.91 / 3.31     2.60 %  35.2 × 34.4
-3          2.12 / 3     2.12 / 9      3.00  18.4 (ss_wcs)   2.58 / 2.89     2.65 %  42.5 × 32.5
+0.5        5.67 / 3     3.91 / 2.17   1.05  8.3 (ff_bcs)    3.78 / 4.25     1.83 %  28.3 × 44.6
+1.1        4.05 / 3     3.04 / 4.39   1.95  0.8 (ff_bcs)    3.26 / 3.59     1.85 %  28.3 × 39.6
+1.5        3.4 / 3      2.69 / 5.69   2.40  3.7 (ff_bcs)    3.13 / 3.42     1.90 %  29.3 × 37.6
+2          2.83 / 3     2.37 / 7.16   2.85  6.4 (ss_wcs)    3.06 / 3.31     1.98 %  35.2 × 35.8
+3          2.12 / 3     2.12 / 9      3.00  18.4 (ss_wcs)   2.75 / 2.89     2.08 %  42.5 × 33.9
 =========  ===========  ============  ====  ==============  ==============  ======  ============
 
 Moving area into the degeneration device lowers the offset, as expected, but the flattest curve sits near a share of 1.1, and at a share of 2 the longer degeneration device moves the flattest L to 2.85 and the worst corner to 6.4%, in a cell too wide for the row. The chosen row has a drawn share of 1.125.
