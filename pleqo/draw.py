@@ -93,12 +93,11 @@ def outline(cell, grid=tech.PLACEMENT_GRID):
 
 def off_grid(cell, grid=tech.PLACEMENT_GRID):
     """Why cell's outline does not start at the origin or span whole steps of grid, or None."""
+    extent, step = cell.bbox(), round(grid / cell.layout().dbu)
     bounds = cell.dbbox()
-    step = round(grid / cell.layout().dbu)
-    box_ = cell.bbox()
-    if (box_.left, box_.bottom) != (0, 0):
+    if (extent.left, extent.bottom) != (0, 0):
         return f"{cell.name} starts at ({bounds.left:g}, {bounds.bottom:g}) um, not at the origin"
-    if box_.width() % step or box_.height() % step:
+    if extent.width() % step or extent.height() % step:
         return f"{cell.name} is {bounds.width():g} um x {bounds.height():g} um, not whole {grid:g} um steps"
     return None
 
