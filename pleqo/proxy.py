@@ -140,7 +140,7 @@ def timed(deck, folder):
 
 
 def reduction(parser, args):
-    """The proxy on every cell's full and reduced extraction at three corners, one run at a time per job."""
+    """The proxy on every cell's full and reduced extraction at three corners, args.jobs runs at once."""
     try:
         parent = os.path.abspath(args.folder or tempfile.mkdtemp(prefix="pleqo_reduction_"))
         runs = {(name, corner): prepare(name, parent, corner=corner, netlists=REDUCTION)
