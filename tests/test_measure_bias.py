@@ -83,6 +83,32 @@ def test_bias_rejects_reversed_current_and_one_level(tmp_path):
         bias_errors(single)
 
 
+@pytest.mark.parametrize("options, name", [({"tails": {4: (0.0, -1.0)}}, "tail4"), ({"fold": (-1.0, 0.0)}, "fold")])
+def test_bias_rejects_zero_current(tmp_path, options, name):
+    with pytest.raises(MeasureError, match=f"{name} does not sink current"):
+        bias_errors(bias_file(tmp_path / "zero.txt", **options))
+
+
+@pytest.mark.parametrize("order", [(2, 1), (1, 1)], ids=["falling", "repeated"])
+def test_bias_rejects_out_not_rising(tmp_path, order):
+    path = bias_file(tmp_path / "bias.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [lines[index] for index in order]) + "\n")
+    with pytest.raises(MeasureError, match="out must rise"):
+        bias_errors(path)
+
+
+def test_bias_first_level_figures(tmp_path):
+    figures = bias_figures(bias_file(tmp_path / "bias.txt", tails={0: (0.004, -0.012), 3: (0.02, 0.006),
+                                                                   5: (-0.008, 0.016)}))
+
+    # both read out at 0.3 V, the mean over all eight rows
+    assert figures["tail0_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["tail_mean_pct"] == pytest.approx((0.4 + 2.0 - 0.8) / 8, abs=1e-4)
+    assert figures["tail_worst_row"] == 3
+    assert figures["tail_worst_pct"] == pytest.approx(2.0, abs=1e-4)
+
+
 @pytest.mark.parametrize("levels", [(0.012, -0.0205), (-0.0205, 0.012)], ids=["second_worse", "first_worse"])
 def test_bias_hold_error(tmp_path, levels):
     path = bias_file(tmp_path / "bias.txt", hold=levels)

@@ -79,7 +79,8 @@ def test_dump_worst_in_both_orders(tmp_path, offsets_p, offsets_n, worst):
 @pytest.mark.parametrize("offsets_p, offsets_n, empty, full", [
     ({0: 0.002, 8: -0.001}, {0: -0.003, 8: 0.0005}, -3.0, -1.0),
     ({0: -0.003, 8: 0.0005}, {0: 0.002, 8: -0.001}, -3.0, -1.0),
-])
+    ({0: 2 * TIE, 8: -2 * TIE}, {0: -2 * TIE, 8: 2 * TIE}, 7.8125, -7.8125),
+], ids=["n_larger", "p_larger", "tie"])
 def test_dump_ends(tmp_path, offsets_p, offsets_n, empty, full):
     figures = dump_figures(dump_file(tmp_path / "dump.txt", offsets_p, offsets_n))
     assert figures["offset_empty_mv"] == pytest.approx(empty, abs=1e-6)
@@ -135,7 +136,15 @@ def swap_middle_rows(path):
     (lambda path: set_idump(path, [7.49, 7, 6, 5, 4, 3, 2, 1, 0]), "only 7.49 tails"),
     (lambda path: set_idump(path, [8, 7, 6, 5, 4, 3, 2, 1, 0.51]), "at k = 8, it must stay below half a tail"),
     (lambda path: set_idump(path, [8, 7, 6, 5, 4, 3, 2, 1, -0.51]), "-1.556 nA at k = 8"),
-], ids=["short", "unsorted", "no_three", "flat", "reversed", "six_tails", "just_short", "full_high", "full_low"])
+    (lambda path: set_idump(path, [8, 7, 6, 5, 4, 3, 2, 0, -0.1]), "idump is 0 nA at k = 7"),
+    (lambda path: set_idump(path, [8, 7, 6, 5, 4, 3, 2, 1, 0.5]), "1.525 nA at k = 8, it must stay below"),
+    (lambda path: set_idump(path, [8, 7, 6, 5, 4, 3, 2, 1, -0.5]), "-1.525 nA at k = 8, it must stay below"),
+    (lambda path: shift_k(path, 0, 1.1e-6), "k must rise from 0 to 8"),
+    (lambda path: shift_k(path, 0, -1.1e-6), "k must rise from 0 to 8"),
+    (lambda path: shift_k(path, 8, 8 - 1.1e-6), "k must rise from 0 to 8"),
+    (lambda path: shift_k(path, 3, 3 + 1.1e-6), "k must pass every whole value from 0 to 8"),
+], ids=["short", "unsorted", "no_three", "flat", "reversed", "six_tails", "just_short", "full_high", "full_low",
+        "zero_at_seven", "full_half", "full_minus_half", "start_past", "start_below", "end_past", "three_past"])
 def test_dump_bad_sweep(tmp_path, edit, message):
     path = edit(dump_file(tmp_path / "dump.txt", {}, {}))
     with pytest.raises(MeasureError, match=message):
@@ -159,7 +168,16 @@ def test_dump_reads_whole_rows_of_a_fine_sweep(tmp_path):
     assert result.worst == (6, "n", pytest.approx(-0.006))
 
 
-@pytest.mark.parametrize("tails", [[7.51, 7, 6, 5, 4, 3, 2, 1, 0.49], [8, 7, 6, 5, 4, 3, 2, 1, -0.49]])
+@pytest.mark.parametrize("tails", [[7.51, 7, 6, 5, 4, 3, 2, 1, 0.49], [8, 7, 6, 5, 4, 3, 2, 1, -0.49],
+                                   [7.5, 7, 6, 5, 4, 3, 2, 1, 0]])
 def test_dump_sweep_just_inside(tmp_path, tails):
     result = dump_levels(set_idump(dump_file(tmp_path / "dump.txt", {}, {}), tails))
     assert result.idump.max() == pytest.approx(tails[0] * DUMP_TAIL)
+
+
+@pytest.mark.parametrize("old, new", [(0, 0.9e-6), (0, -0.9e-6), (8, 8 + 0.9e-6), (8, 8 - 0.9e-6), (3, 3 + 0.9e-6)],
+                         ids=["start_above", "start_below", "end_above", "end_below", "three_above"])
+def test_dump_k_within_slack(tmp_path, old, new):
+    result = dump_levels(shift_k(dump_file(tmp_path / "dump.txt", {5: 0.003}, {}), old, new))
+    assert result.rows_on.tolist() == list(range(DUMP_ROWS + 1))
+    assert result.worst == (5, "p", pytest.approx(0.003))

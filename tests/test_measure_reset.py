@@ -7,7 +7,7 @@ import pytest
 
 from pleqo import sizing
 from pleqo.measure.common import MeasureError
-from pleqo.measure.reset import RESET_CYCLE_FILE, RESET_HOLD_FILE, reset_folder
+from pleqo.measure.reset import RESET_CYCLE_FILE, RESET_HOLD_FILE, VRESET_SPREAD, reset_folder
 
 from test_measure import ROOT, drop_column, figures_of, replace_field
 
@@ -18,8 +18,8 @@ RST_PULSE = ((0.0, 0.0), (95e-9, 0.0), (105e-9, RST_HIGH), (895e-9, RST_HIGH), (
 RST_LOW = ((0.0, 0.0),)
 
 
-def rst_falling_at(instant):
-    return ((0.0, 0.0), (95e-9, 0.0), (105e-9, RST_HIGH), (instant - 5e-9, RST_HIGH), (instant + 5e-9, 0.0))
+def rst_falling_at(instant, width=10e-9):
+    return ((0.0, 0.0), (95e-9, 0.0), (105e-9, RST_HIGH), (instant - width / 2, RST_HIGH), (instant + width / 2, 0.0))
 
 
 def wave(time, corners):
@@ -34,15 +34,15 @@ def write_reset(path, time, out, vreset, rst):
 
 
 def reset_run(folder, settle=0.0, injection=0.0, drift_cycle=0.0, drift_hold=0.0, end=30e-6,
-              rst_cycle=RST_PULSE, rst_hold=RST_LOW, spread=0.0):
+              rst_cycle=RST_PULSE, rst_hold=RST_LOW, spread=0.0, reset_level=VRESET):
     """Both reset files sampled every 10 ns, errors in volts.
 
     In the cycle out settles to vreset + settle, steps by injection as rst falls at 900 ns and drifts by
     drift_cycle from 1.1 us to the end. In the hold out drifts by drift_hold from 0.9 V.
     """
     time = np.linspace(0.0, end, round(end / 10e-9) + 1)
-    vreset = wave(time, ((0.0, VRESET), (end, VRESET + spread)))
-    level = VRESET + settle
+    vreset = wave(time, ((0.0, reset_level), (end, reset_level + spread)))
+    level = reset_level + settle
     opened = level + injection
     out = wave(time, ((0.0, 0.9), (100e-9, 0.9), (500e-9, level), (900e-9, level), (910e-9, opened),
                       (1.1e-6, opened), (end, opened + drift_cycle)))
@@ -109,6 +109,14 @@ def test_reset_injection_sign(tmp_path, injection):
     assert figures["reset_counts"] == pytest.approx(0.15, abs=1e-4)
 
 
+def test_reset_settle_reads_vreset_at_the_fall(tmp_path):
+    folder = reset_run(tmp_path, settle=0.1 * COUNT, spread=0.6e-3)
+    edit_reset(folder, RESET_CYCLE_FILE, replace_field(1, 2, f"{VRESET - 0.3e-3:.17e}"))
+
+    # rst falls through 600 mV at 900 ns, so the last point before the fall is at 890 ns
+    assert reset_folder(folder).settle == pytest.approx(0.1 * COUNT - 0.6e-3 * 890e-9 / 30e-6, abs=1e-9)
+
+
 @pytest.mark.parametrize("rst_cycle, rst_hold, message", [
     (RST_PULSE[:3], RST_LOW, "rising 1 and falling 0 times"),
     (RST_PULSE + ((2e-6, 0.0), (2.01e-6, RST_HIGH), (2.5e-6, RST_HIGH), (2.51e-6, 0.0)), RST_LOW,
@@ -116,7 +124,8 @@ def test_reset_injection_sign(tmp_path, injection):
     (((0.0, RST_HIGH), (895e-9, RST_HIGH), (905e-9, 0.0)), RST_LOW, "starts high"),
     (RST_LOW, RST_LOW, "rst never rises"),
     (RST_PULSE, RST_PULSE, "reset_hold.txt: rst is above 600 mV at 0.11 us, the switch must stay open"),
-], ids=["never_falls", "twice", "starts_high", "never_rises", "hold_pulse"])
+    (RST_PULSE, ((0.0, 0.0), (10e-6, 0.0), (10.01e-6, 0.61), (10.02e-6, 0.0)), "rst is above 600 mV at 10.01 us"),
+], ids=["never_falls", "twice", "starts_high", "never_rises", "hold_pulse", "hold_bump_past"])
 def test_reset_bad_rst(tmp_path, rst_cycle, rst_hold, message):
     with pytest.raises(MeasureError, match=re.escape(message)):
         reset_folder(reset_run(tmp_path, rst_cycle=rst_cycle, rst_hold=rst_hold))
@@ -130,11 +139,13 @@ def thin(rows):
 @pytest.mark.parametrize("options, edit, message", [
     ({"end": 28.99e-6}, None, "the run covers 28.99 us, at least 29 us"),
     ({"rst_cycle": rst_falling_at(29.91e-6)}, None, "rst falls at 29.91 us and the data ends at 30 us"),
+    # a 100 ns fall is straight between samples, so the crossing is read back where it was placed
+    ({"rst_cycle": rst_falling_at(29.9005e-6, 100e-9)}, None, "rst falls at 29.9005 us and the data ends at 30 us"),
     ({"spread": 1.001e-3}, None, "vreset moves by 1.001 mV"),
     ({}, (RESET_CYCLE_FILE, lambda lines: lines[:50] + [lines[49]] + lines[50:]),
      "the time is not rising at point 50"),
     ({}, (RESET_HOLD_FILE, thin(9)), "9 time points, at least 10"),
-], ids=["short_run", "fall_near_end", "vreset_moves", "time_repeated", "nine_points"])
+], ids=["short_run", "fall_near_end", "fall_just_past", "vreset_moves", "time_repeated", "nine_points"])
 def test_reset_bad_run(tmp_path, options, edit, message):
     folder = reset_run(tmp_path, **options)
     if edit:
@@ -146,10 +157,13 @@ def test_reset_bad_run(tmp_path, options, edit, message):
 @pytest.mark.parametrize("options, edit", [
     ({"end": 29e-6}, None),
     ({"rst_cycle": rst_falling_at(29.89e-6)}, None),
+    ({"rst_cycle": rst_falling_at(29.8995e-6, 100e-9)}, None),
     ({"spread": 0.999e-3}, None),
+    # no two levels near 0.32 V differ by exactly VRESET_SPREAD in binary, so vreset runs from 1 mV to 2 mV
+    ({"spread": VRESET_SPREAD, "reset_level": VRESET_SPREAD}, None),
     ({"rst_hold": ((0.0, 0.0), (10e-6, 0.0), (10.01e-6, 0.59), (10.02e-6, 0.0))}, None),
     ({}, (RESET_HOLD_FILE, thin(10))),
-], ids=["run_29us", "fall_inside", "vreset_inside", "hold_bump", "ten_points"])
+], ids=["run_29us", "fall_inside", "fall_just_inside", "vreset_inside", "vreset_exact", "hold_bump", "ten_points"])
 def test_reset_just_inside(tmp_path, options, edit):
     folder = reset_run(tmp_path, drift_hold=0.1 * COUNT, **options)
     if edit:

@@ -167,8 +167,19 @@ def test_subtractor_missing_and_garbled(tmp_path):
     (1, at(8, 0.9, chop=0.6 - 1e-3), "chop is 0.599 V at point 63, the file is for chop high"),
     (1, lambda point: None if (point["case"], point["out"]) == (2, 0.6) else point, "case 2, out 600 mV"),
     (0, at(2, 0.6, out=0.6 + 2e-6), "case 2, out 600.002 mV"),
+    (0, at(0, 0.5, case=-1.0), "case -1 at point 3 is not a whole number from 0 to 8"),
+    (1, at(8, 0.6, case=9.0), "case 9 at point 60 is not a whole number from 0 to 8"),
+    (0, lambda point: None if point["case"] == 0 else point, "no points for case 0"),
+    (1, lambda point: None if point["case"] == 8 else point, "no points for case 8"),
+    (1, at(4, 0.9, out=0.9 - 1.1e-6), "899.999 mV in case 4, it must reach 300 mV and 900 mV"),
+    (0, at(2, 0.3, out=0.3 + 1.1e-6), "300.001 mV to 900 mV in case 2"),
+    (0, at(3, 0.6, case=3 + 1.1e-6), "case 3 at point 25 is not a whole number"),
+    (0, at(2, 0.6, out=0.6 + 1.1e-6), "case 2, out 600.001 mV"),
+    (1, at(5, 0.7, ip=-1.01e-12), "ip is -1.01 pA at case 5, out 700 mV"),
 ], ids=["out_low_top", "out_high_bottom", "no_case", "case_nine", "half_case", "negative_ip", "negative_in",
-        "chop_high_in_low", "chop_low_in_high", "point_missing", "point_moved"])
+        "chop_high_in_low", "chop_low_in_high", "point_missing", "point_moved", "one_point_below", "one_point_above",
+        "no_first_case", "no_last_case", "top_just_past", "bottom_just_past", "case_just_past", "point_just_moved",
+        "ip_just_past"])
 def test_subtractor_bad_run(tmp_path, chopped, change, message):
     folder = subtractor_run(tmp_path)
     edit_points(folder / f"subtractor_{chopped}.txt", change)
@@ -176,12 +187,28 @@ def test_subtractor_bad_run(tmp_path, chopped, change, message):
         subtractor_folder(folder)
 
 
+@pytest.mark.parametrize("number", [9, -1])
+def test_subtractor_extra_case_in_both_files(tmp_path, number):
+    folder = subtractor_run(tmp_path, currents={number: (3.05e-9, 0.0)})
+    with pytest.raises(MeasureError, match=f"case {number} at point 64 is not a whole number from 0 to 8"):
+        subtractor_folder(folder)
+
+
+def test_subtractor_point_repeated(tmp_path):
+    path = subtractor_run(tmp_path) / "subtractor_1.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[5]]) + "\n")
+    with pytest.raises(MeasureError, match="case 0, out 700 mV of .*subtractor_0.txt matches 2 points"):
+        subtractor_folder(tmp_path)
+
+
 def test_subtractor_just_inside(tmp_path):
     folder = subtractor_run(tmp_path, {(1, 6, 0.8): 20e-12})
-    for change in (at(4, 0.9, out=0.9 - 0.5e-6), at(3, 0.6, case=3 + 0.5e-6), at(0, 0.5, ip=-0.5e-12),
-                   at(1, 0.4, chop=0.1)):
+    for change in (at(4, 0.9, out=0.9 - 0.9e-6), at(3, 0.6, case=3 + 0.9e-6), at(0, 0.5, ip=-0.99e-12),
+                   at(1, 0.4, chop=0.1), at(0, 0.3, case=-0.9e-6)):
         edit_points(folder / "subtractor_0.txt", change)
-    for change in (at(2, 0.3, out=0.3 + 0.5e-6), at(0, 0.9, **{"in": -0.5e-12}), at(8, 0.9, chop=0.6)):
+    for change in (at(2, 0.3, out=0.3 + 0.9e-6), at(0, 0.9, **{"in": -0.99e-12}), at(8, 0.9, chop=0.6),
+                   at(8, 0.9, case=8 + 0.9e-6)):
         edit_points(folder / "subtractor_1.txt", change)
 
     result = subtractor_folder(folder)
