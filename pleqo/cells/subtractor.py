@@ -118,7 +118,7 @@ def build(layout, sub=None, holder=None, name="subtractor"):
     vss_x, vss_y = row.vss
 
     # channel A: the mirror's trunks to the switch row's, and vss to the inverters' ring
-    pins = [route.Pin(net, (flipped(box)[0] + flipped(box)[2]) / 2, built.height, "below")
+    pins = [route.Pin(net, mirror_x + built.width - (box[0] + box[2]) / 2, built.height, "below")
             for net, box in built.pins.items() if net in DOWN + ("vss",)]
     pins += [route.Pin(net, trunks[net], edge_low, "above") for net in DOWN]
     pins.append(route.Pin("vss", vss_x, vss_y + route.END, "above"))
