@@ -175,3 +175,5 @@ The tails read at ff_bcs include a current that is not the tail's. The two steer
 i_dis and i_ped rise by up to 2.2% from out = 0.3 V to 0.9 V at ff_bcs, through the output conductance of their single 5 um cascode unit. That slope acts during the discharge, so the discharge and pedestal cells need more output resistance than this sink gives, for example a second cascode. At out = 0.3 V, i_dis comes to 9.17 tail currents at ff_bcs, where the tails carry the switches' gate current, and to 9.34 to 9.46 at the other corners.
 
 The row tail_mismatch samples the bias testbench 40 times at tt with signoff's fixed seeds and takes σ of the first row's tail error. The run gave 1.96%, against 1.97% from ``sizing.tail_error_sigma``. The same row gave 1.69% on revision 32a7463, before the side mirror and the vcp diode were added, which changed the draws of every sample. tests/test_sizing.py runs its own 40-sample Monte Carlo of the reference branch and one tail chain in schematic and holds the equation within a factor of 1.5 of it, and outside that factor when the equation is doubled or halved.
+
+After power-up, ibias alone charges the bias cell's mirror gates, and vcp, the dump and the subtractor's mirror gate follow them. A conversion that starts before they have settled is not valid. No testbench of the project runs power-up, so no settling time is given here.

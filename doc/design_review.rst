@@ -64,7 +64,7 @@ Round 1
 Second review
 -------------
 
-These cases come from a later reading of the plan.
+These cases come from later readings of the plan and of the documents.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +76,9 @@ These cases come from a later reading of the plan.
    * - 1
      - The reset phase is too short to settle the rows after they have idled, and benches that run a single conversion hide it.
      - Fixed in the plan and in gm_cell by a tail that is never switched.
+   * - 2
+     - The documents left out that figures hold at 27 °C only, that wp and wn are driven symmetrically about vc, that power-up must settle first, and that the dump holder rings under heavy loads.
+     - Stated in README.md and doc/.
 
 The case was found on the doublet row, which was then drawn as gm_cell. In a schematic run of that row at tt with its tail switched on by rst or pwm, a 16 T_u pulse at full weight after 320 T_u of idle and 16 T_u of reset carried far less charge than the same pulse from a settled row, because the source nodes had not settled within the reset. The tail is therefore never switched. Each row draws its tail current all the time, and the drain steering alone follows pwm. The standing tail current is part of the quiescent row. No row of this project has a switched tail, so no command or testbench of the project repeats that run.
 

@@ -3,7 +3,7 @@ Dump holder
 
 Every row whose pulse is off sends both drain currents into the dump net, so the dump carries from zero to all eight tail currents. When pwm switches, a row's pair drains move from the dump's voltage to the summing nets' voltage, and the charge of their capacitance lands in the sums. The dump holder keeps the dump within 10 mV of the summing nets over that whole range of dump current.
 
-The holder is a flipped voltage follower. The sense device is a PMOS common-gate device on vcp from dump to the node ihold, the same unit as the subtractor's summing-net cascodes (4 um / 1 um, body on vdd). The bias cell sinks a constant hold current from ihold, so the sense device always carries that current and dump sits one V_SG above vcp. The source device, a long PMOS from vdd into dump with its gate on ihold, supplies the hold current and whatever the rows draw from dump. When the rows draw more, dump falls, the sense device's current drops below the hold current, ihold falls and the source device conducts more. The loop needs no compensation capacitor. A schematic trial with dump loads from 20 fF to 2 pF stepped by one tail current moved dump by 3 mV at most, without ringing.
+The holder is a flipped voltage follower. The sense device is a PMOS common-gate device on vcp from dump to the node ihold, the same unit as the subtractor's summing-net cascodes (4 um / 1 um, body on vdd). The bias cell sinks a constant hold current from ihold, so the sense device always carries that current and dump sits one V_SG above vcp. The source device, a long PMOS from vdd into dump with its gate on ihold, supplies the hold current and whatever the rows draw from dump. When the rows draw more, dump falls, the sense device's current drops below the hold current, ihold falls and the source device conducts more. The loop has no compensation capacitor. A schematic trial with dump loads from 20 fF to 2 pF stepped by one tail current moved dump by 3 mV at most. With 2 pF the step response rings, because a heavy load brings the dump node's pole down near the pole at ihold, so the loop goes without compensation only at light loads such as the rows' dump wiring and steering drains. The trial is not kept, and no testbench of the project runs the holder in a transient.
 
 A summing net sits one V_SG above vcp as well, with its cascode carrying i_fold less the rows' current on that net. At zero weight that cascode current runs from i_fold (31.6 nA, every row on the dump) down to i_fold less four tails (19.4 nA, every row on the sums), which moves the summing nets by about 13 mV in weak inversion. The hold current of 8 bias units (25.3 nA) lies between the two, so the dump sits about 6 mV below the sums with every row dumped and 7 mV above them with every row on the sums. A cascode current that follows the sums exactly would need the dump current itself, because the sums' cascode current rises as the dump current rises while the sense device's current stays fixed.
 

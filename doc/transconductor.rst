@@ -28,11 +28,11 @@ Ports
    * - wp, wn
      - analog input
      - Metal3, bottom
-     - Weight gate voltages, within ±100 mV of vcm = 0.7 V
+     - Weight gate voltages, driven symmetrically about vc: w = wp - wn within ±100 mV, and (wp + wn) / 2 within ±1 mV of vc for the column's gain and ±5 mV for gm_flatness (vc tolerance, below). A single-ended weight, with wn held at vc, moves the pair's common mode by w/2, 50 mV at full weight.
    * - vc
      - analog input
      - Metal3, bottom
-     - Gate voltage of both degeneration devices, the weight common mode
+     - Gate voltage of both degeneration devices, the weight common mode, 0.7 V
    * - vbn
      - analog input
      - Metal3, bottom

@@ -2,6 +2,8 @@
 
 Pleqo generates PWM-driven analog multiply-accumulate columns for the IHP SG13G2 process at 1.2 V. It is a Python library on klayout.db. Each row of a column is a differential pair in sub-threshold with voltage-controlled degeneration, whose drain currents are steered onto the column by a pulse-width-coded input while its tail conducts all the time. The row currents are summed on two nets, subtracted by a folded cascode mirror and integrated on a MIM capacitor, which is then discharged at a constant rate while a counter reads out the result. Every device is an instance of the kit's SG13_dev PCells, and every cell is written together with its SPICE and CDL netlists, so the row count is a parameter of the generator. The first block is column8, a column of eight rows, of which the transconductor cell gm_cell, the bias cell, the dump holder, the subtractor and the reset switch are built so far. The row built first, a doublet of diode-degenerated pairs, is kept as gm_doublet for comparison and is not used by the column.
 
+Every figure in this README and in doc/ is at 27 °C and a supply of 1.2 V: the corners of signoff/column8.limits.toml vary the process and the capacitances only. The count's gain G_m / i_dis follows 1/U_T, because a row's G_m in weak inversion is proportional to its tail current over n U_T while i_dis is mirrored from ibias like the tails, so the gain holds at no other temperature.
+
 ## Requirements
 
 | Tool | Version run | Use |
