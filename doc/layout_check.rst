@@ -1,7 +1,7 @@
 Layout check
 ============
 
-Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet, bias, dump_holder, subtractor and reset), and ``make test`` runs it before the unit tests.
+Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It also checks the space beside wide metal lines, where the kit's DRC deck passed a layout that breaks the rule (Space beside wide lines, below). It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet, bias, dump_holder, subtractor and reset), and ``make test`` runs it before the unit tests.
 
 .. code-block:: text
 
@@ -64,6 +64,42 @@ Guard rings
 
 A tap island with a hole is a closed ring. Each gate belongs to the innermost closed ring around it. NMOS gates must sit in a ptap ring on vss and PMOS gates in an ntap ring on vdd. A gate in no closed ring fails as "ring open" when a tap without a hole surrounds it, and as "no ring" otherwise. A ring of the wrong kind fails as "wrong tap" and a ring on another net as "wrong net".
 
+Space beside wide lines
+-----------------------
+
+The kit's deck writes M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its parts wider than the rule's width, over a projection longer than the rule's run, and runs it shielded. Shielded, it passed the two 0.4 um Metal1 bars 0.2 um apart over 17 um to 23 um that gm_cell and gm_doublet had between stacked quads, where M1.e asks for 0.22 um, and signoff's DRC, which runs that deck, passed them too. The check runs the same separation unshielded on Metal1 to Metal5, with the space, width and run of the kit's tech file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Space (um)
+     - Beside a line wider than (um)
+     - Over a run of more than (um)
+   * - M1.e
+     - Metal1
+     - 0.22
+     - 0.3
+     - 1.0
+   * - M1.f
+     - Metal1
+     - 0.6
+     - 10.0
+     - 10.0
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.24
+     - 0.39
+     - 1.0
+   * - Mn.f
+     - Metal2 to Metal5
+     - 0.6
+     - 10.0
+     - 10.0
+
+The rules hold whatever the nets. Stacked quads therefore share one bar: ``quad.join`` fills the 0.2 um between the bars of two quads with Metal1, over the width of the narrower, and refuses quads that tie their dummies to different nets.
+
 Dummy groups
 ------------
 
@@ -98,7 +134,7 @@ tests/test_layout_check.py counts the dummies of every group in the built cells.
 Output
 ------
 
-The check prints every quad, mirror and ring it finds on stdout, then the worst centroid offset, and ends a cell that passes with ``CELL: pass``. A chain prints ``no centroid`` in place of its offset and is left out of the worst one. The faults go to stderr, one line each as ``CELL: FAIL SUBCELL at (x, y) um: reason``, followed by ``CELL: N faults``. Both streams are flushed line by line, so they stay in order where they are joined (as in a make log). The check exits with 1 when any file fails, and with more than one file it ends with ``N of M layouts failed`` on stderr.
+The check prints every quad, mirror and ring it finds on stdout, then the rules of the space beside wide lines it ran, then the worst centroid offset, and ends a cell that passes with ``CELL: pass``. A chain prints ``no centroid`` in place of its offset and is left out of the worst one. The faults go to stderr, one line each as ``CELL: FAIL SUBCELL at (x, y) um: reason``, followed by ``CELL: N faults``. A fault of the space beside wide lines names the top cell and the lower left corner of the two edges, and reads ``RULE: LAYER GAP um beside a line wider than W um over more than R um, S um required``. Both streams are flushed line by line, so they stay in order where they are joined (as in a make log). The check exits with 1 when any file fails, and with more than one file it ends with ``N of M layouts failed`` on stderr.
 
 A file that cannot be checked is reported on stderr in one line, and the check goes on with the next file. This happens when the path is missing or a folder, when the file is not a readable layout, has no top cell or more than one, has an empty top cell, or has a database unit other than 1 nm, and when the kit's layer table cannot be read. It also happens when the layout holds no transistor and no closed guard ring, because nothing would be checked, when a gate has no diffusion on its left or right, when a tap is too narrow to place a probe point inside it, and when a cell is placed as an array, which the check does not read.
 
@@ -158,10 +194,14 @@ inner B unit moved up by 3 nm, and by 2 nm                   off-centroid at 1.5
 PMOS mirror without its ntap ring                            no ring
 ===========================================================  ===================================================
 
+Bars drawn left of the reset cell test the space beside wide lines at the edges of each rule. On Metal1, 0.4 um bars pass at 0.22 um and fail at 0.215 um, 0.3 um bars pass at 0.2 um, a 0.305 um bar below or above a 0.3 um one fails at 0.2 um, and 0.4 um bars 0.2 um apart pass over a run of 1.0 um and fail over 1.005 um, whether both bars span the run or the upper one is moved 4 um and 3.995 um to the left or right of a 5 um lower one. A 10.005 um plate fails beside a line 0.595 um away over 12 um and passes at 0.6 um, and a 10.0 um plate passes at 0.595 um (M1.f). On Metal2, 0.4 um bars pass at 0.24 um and fail at 0.235 um and 0.39 um bars pass at 0.21 um; on Metal5 a 0.395 um bar fails at 0.235 um beside a 0.2 um one, and on Metal3 a 10.005 um plate fails at 0.595 um (Mn.f). A failing case must report its gap as drawn (0.215 um, 0.200 um, 0.595 um or 0.235 um). gm_cell and gm_doublet built with ``quad.join`` drawing nothing must each fail M1.e twice, at 0.200 um, at the two gaps between their quads, and every built cell must pass with the rules listed in its report.
+
 Made-up units test that four units joined end to end read as one chain, in either order, and that a loop, two separate pairs and a unit with both ends on one net do not. Made-up islands test the dummy reach at 2.000 um (passes) and at 2.001 um and 2.005 um (fail), a dummy short of its unit at each of its four ends, and an active unit of another group in the place of a dummy. A made-up quad of two-gate units, with one unit's gates moved by 4 nm and 2 nm and then by 2 nm and 4 nm, must report a 2 nm offset in both cases, and a quad with each device in one column must fail as off the diagonals. Made-up mirrors test a mirror of dummies only and a dummy between two units of a row. Made-up nested rings test that a PMOS gate is counted in the inner ntap ring, in either order of the two rings.
 
 A missing file, a folder, a garbled file, a layout without cells, an empty layout, a layout with two top cells, one with a 0.5 nm database unit and one that holds only a Metal1 box must each fail. On the command line these fail with one line on stderr, nothing on stdout, exit status 1 and no file left behind, as does a run without PDK_ROOT. A planted copy must print its faults on stderr only.
 
 The off_centroid fault of signoff/column8.toml (tests/faults/off_centroid.patch) places the upper row of gm_cell's pair quad as A B instead of B A and leaves out the dummy above its right unit. signoff's faults check applies it to a copy, runs ``make all`` and ``make check-layout``, and requires the command to fail and print "off-centroid". It passed in ``signoff run signoff/column8.toml --only faults`` on revision 8d30ac7.
 
-The check does not judge a quad whose units are mirrored (it counts a mirrored unit as another device), groups nested deeper than one cell below the top, or the spacing rules of the kit, which signoff's DRC covers.
+The unjoined_bars fault (tests/faults/unjoined_bars.patch) makes ``quad.join`` return before it draws, so the bars of stacked quads in gm_cell and gm_doublet stay 0.2 um apart. signoff's faults check runs ``make all`` and ``make check-layout`` on a patched copy and requires the command to fail and print "M1.e".
+
+The check does not judge a quad whose units are mirrored (it counts a mirrored unit as another device), groups nested deeper than one cell below the top, TopMetal1 and TopMetal2, or the other spacing rules of the kit, which signoff's DRC covers.

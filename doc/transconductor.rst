@@ -288,7 +288,7 @@ The time constants use τ = C n U_T / I (Section 2.3.1 of the dissertation) with
 Layout
 ------
 
-gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tail at the bottom, the degeneration devices in the middle and the pair devices at the top. Each quad places its two devices in the order A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. The tail quad holds the tail chain, with the cascode unit and the first mirror unit in its lower row and the other two mirror units in its upper row, so the chain runs ta, tc, tx, tm, vss and crosses between the rows at tx. The layout check reads it as one chain of four units in series. The PMOS steering switches and the inverter sit beside the pair quad in their own ntap ring, with the inverter NMOS below that ring. The cell outline starts at the origin, spans whole steps of the 0.1 um placement grid and lies 0.15 um outside the ptap ring on every side. pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the implant, and nothing is drawn outside the outline.
+gm_cell is drawn by ``pleqo.cells.gm_cell`` from ``sizing.design()``. Three common-centroid quads are placed above each other inside a ptap ring: the tail at the bottom, the degeneration devices in the middle and the pair devices at the top. Each quad places its two devices in the order A B above B A, with a dummy unit at both ends of each row and a row of narrow dummy units above and below, all tied to vss. A 0.4 um Metal1 bar on vss runs along the top and bottom of each quad, and the bars of stacked quads are joined across the 0.2 um between them, a gap that M1.e does not allow between lines wider than 0.3 um (doc/layout_check.rst); gm_doublet's quads are joined the same way. The tail quad holds the tail chain, with the cascode unit and the first mirror unit in its lower row and the other two mirror units in its upper row, so the chain runs ta, tc, tx, tm, vss and crosses between the rows at tx. The layout check reads it as one chain of four units in series. The PMOS steering switches and the inverter sit beside the pair quad in their own ntap ring, with the inverter NMOS below that ring. The cell outline starts at the origin, spans whole steps of the 0.1 um placement grid and lies 0.15 um outside the ptap ring on every side. pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the implant, and nothing is drawn outside the outline.
 
 Column nets run on Metal2 tracks across each quad row and gate nets on Metal2 tracks in the row's contact channel. Metal3 trunks on the left join the tracks of each net across the quads and carry wp, wn, vc, vbn and vcn to the bottom edge. The island's dp and dn columns reach the lower row of the pair quad through Metal3 trunks and Metal2 extensions of its dp and dn tracks, and sum_p, sum_n and dump leave at the top edge. The cell has 54 transistors, of which 36 are dummy units, and the LVS of the sign-off run below matches all 54. The layout check (``make check-layout``) finds the three quads of the built GDS with equal centroids and all 12 dummy units each, every NMOS gate in the ptap ring on vss and every PMOS gate in the ntap ring on vdd. The kit's KLayout LVS deck in deep mode matches the GDS against the CDL netlist (tests/test_klayout_lvs.py), and does the same for gm_doublet.
 

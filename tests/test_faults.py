@@ -115,6 +115,17 @@ def test_off_centroid(tmp_path):
     assert any("dummy missing above" in line for line in faults)
 
 
+def test_unjoined_bars(tmp_path):
+    _copy(tmp_path)
+    _apply(os.path.join(FAULTS, "unjoined_bars.patch"), tmp_path,
+           "diff -u the edited pleqo/primitives/quad.py against the current one, below the patch's header")
+    done = _layout_check(tmp_path)
+    assert done.returncode == 1
+    faults = [line for line in done.stderr.splitlines() if ": FAIL " in line]
+    assert [line.split(" at ")[0] for line in faults] == ["gm_cell: FAIL gm_cell"] * 2 + ["gm_doublet: FAIL gm_doublet"] * 2
+    assert all("M1.e: Metal1 0.200 um" in line for line in faults)
+
+
 def test_off_centroid_clean_copy_passes(tmp_path):
     _copy(tmp_path)
     done = _layout_check(tmp_path)

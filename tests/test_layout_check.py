@@ -723,3 +723,71 @@ def test_dummy_groups_in_built_cells(views, name):
     result = check.check(str(views[name]))
     found = {group.cell: group.dummies for group in result.quads + result.mirrors}
     assert found == DUMMY_GROUPS[name]
+
+
+def bars(metal, low, high, gap, run, shift=0.0):
+    """Two bars run um long, low and high um wide and gap um apart, left of the cell; the upper one moved right by shift."""
+    def edit(layout):
+        shapes = layout.top_cell().shapes(layout.layer(*tech.layer(metal)))
+        shapes.insert(db.DBox(-40, 0, -40 + run, low))
+        shapes.insert(db.DBox(-40 + shift, low + gap, -40 + shift + run, low + gap + high))
+    return edit
+
+
+def wide_faults(result):
+    return [fault.reason for fault in result.faults if fault.reason[:4] in ("M1.e", "M1.f", "Mn.e", "Mn.f")]
+
+
+@pytest.mark.parametrize("metal, low, high, gap, run, fault", [
+    ("Metal1", 0.4, 0.4, 0.22, 5.0, None),
+    ("Metal1", 0.4, 0.4, 0.215, 5.0, "M1.e: Metal1 0.215 um"),
+    ("Metal1", 0.3, 0.3, 0.2, 5.0, None),
+    ("Metal1", 0.305, 0.3, 0.2, 5.0, "M1.e: Metal1 0.200 um"),
+    ("Metal1", 0.3, 0.305, 0.2, 5.0, "M1.e: Metal1 0.200 um"),
+    ("Metal1", 0.4, 0.4, 0.2, 1.0, None),
+    ("Metal1", 0.4, 0.4, 0.2, 1.005, "M1.e: Metal1 0.200 um"),
+    ("Metal1", 10.005, 0.2, 0.6, 12.0, None),
+    ("Metal1", 10.005, 0.2, 0.595, 12.0, "M1.f: Metal1 0.595 um"),
+    ("Metal1", 10.0, 0.2, 0.595, 12.0, None),
+    ("Metal2", 0.4, 0.4, 0.24, 5.0, None),
+    ("Metal2", 0.4, 0.4, 0.235, 5.0, "Mn.e: Metal2 0.235 um"),
+    ("Metal2", 0.39, 0.39, 0.21, 5.0, None),
+    ("Metal5", 0.2, 0.395, 0.235, 5.0, "Mn.e: Metal5 0.235 um"),
+    ("Metal3", 10.005, 0.2, 0.595, 12.0, "Mn.f: Metal3 0.595 um"),
+])
+def test_space_beside_wide_lines(views, tmp_path, metal, low, high, gap, run, fault):
+    result = check.check(str(planted(views["reset"], tmp_path, bars(metal, low, high, gap, run))))
+    found = wide_faults(result)
+    if fault is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and found[0].startswith(fault), found
+        assert [f.where for f in result.faults] == [(-40.0, low)]
+
+
+@pytest.mark.parametrize("shift, fault", [(4.0, False), (3.995, True), (-4.0, False), (-3.995, True)])
+def test_space_beside_wide_lines_over_part_of_a_run(views, tmp_path, shift, fault):
+    result = check.check(str(planted(views["reset"], tmp_path, bars("Metal1", 0.4, 0.4, 0.2, 5.0, shift))))
+    assert len(wide_faults(result)) == fault
+
+
+@pytest.mark.parametrize("name, cell, ys", [("gm_cell", gm_cell, [12.35, 24.25]),
+                                            ("gm_doublet", gm_doublet, [10.95, 21.65])])
+def test_stacked_quads_unjoined(tmp_path, monkeypatch, name, cell, ys):
+    monkeypatch.setattr(quad, "join", lambda *args: None)
+    layout = pdk.new_layout()
+    path = tmp_path / f"{name}.gds"
+    cell.build(layout).cell.write(str(path))
+    result = check.check(str(path))
+    assert [fault.where for fault in result.faults] == [(0.8, y) for y in ys]
+    assert all(reason.startswith("M1.e: Metal1 0.200 um beside a line wider than 0.3 um over more than 1.0 um, "
+                                 "0.22 um required") for reason in wide_faults(result))
+    assert len(wide_faults(result)) == 2
+
+
+@pytest.mark.parametrize("name", sorted(DUMMY_GROUPS))
+def test_built_cells_keep_space_beside_wide_lines(views, name):
+    result = check.check(str(views[name]))
+    assert wide_faults(result) == []
+    assert f"{name}: space beside wide lines, M1.e, M1.f on Metal1; Mn.e, Mn.f on Metal2, Metal3, Metal4, Metal5" \
+        in check.report(result)

@@ -38,6 +38,32 @@ def test_quad_dummies_and_circuit():
     assert len(dummies) == 2 * 8 + 4
 
 
+def test_join_spans_both_bars():
+    layout = pdk.new_layout()
+    below = leg_quad(layout)
+    above = quad.build(layout, quad.QuadSpec("upper", "nmos", 1.0, [1.0], quad.Unit("a", ["g"], ["d", "s"]),
+                                             quad.Unit("b", ["g"], ["d", "s"]), ports=["g", "d", "s"]))
+    top = layout.create_cell("top")
+    quad.join(top, below, above, 0.4, 1.0, 1.0 + below.height + 0.2)
+    shapes = list(top.shapes(layout.layer(*tech.layer("Metal1"))).each())
+    assert len(shapes) == 1
+    assert shapes[0].dbox == klayout.db.DBox(0.4, 1.0 + below.height - quad.BAR, 0.4 + min(below.width, above.width),
+                                             1.0 + below.height + 0.2 + quad.BAR)
+
+
+def test_join_refuses_other_ties_and_overlap():
+    layout = pdk.new_layout()
+    below = leg_quad(layout)
+    other = quad.build(layout, quad.QuadSpec("other", "nmos", 1.0, [1.0], quad.Unit("a", ["g"], ["d", "s"]),
+                                             quad.Unit("b", ["g"], ["d", "s"]), tie="d", ports=["g", "d", "s"]))
+    top = layout.create_cell("top")
+    with pytest.raises(ValueError, match="different nets"):
+        quad.join(top, below, other, 0.4, 0.0, below.height + 0.2)
+    with pytest.raises(ValueError, match="overlaps"):
+        quad.join(top, below, below, 0.4, 0.0, below.height - 0.005)
+    quad.join(top, below, below, 0.4, 0.0, below.height)
+
+
 def test_guard_ring_closed():
     layout = pdk.new_layout()
     ring = guard.build(layout, "ring", "ptap1", (0, 0, 12, 9), "vss", "sub")

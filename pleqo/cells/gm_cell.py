@@ -105,6 +105,9 @@ def build(layout, row=None, name="gm_cell"):
         circuit.include(built.circuit, key, {net: net for net in built.circuit.ports})
         for net, ty, x1, x2 in built.tracks:
             tracks.append((net, ty + y, x1 + FRAME_X, x2 + FRAME_X))
+        if quads:
+            below = list(quads)[-1]
+            quad.join(cell, quads[below], built, FRAME_X, plan["origins"][below], y)
         quads[key] = built
 
     ring = guard.build(layout, f"{name}_ptap", "ptap1", plan["inner"], "vss", "sub")

@@ -63,6 +63,9 @@ def build(layout, row=None, name="gm_doublet"):
         for net, ty, x1, x2 in q.tracks:
             tracks.append((net, ty + y, x1 + frame_x, x2 + frame_x))
 
+    quad.join(cell, tail, narrow, frame_x, y_tail, y_narrow)
+    quad.join(cell, narrow, wide, frame_x, y_narrow, y_wide)
+
     ring = guard.build(layout, f"{name}_ptap", "ptap1", inner, "vss", "sub")
     draw.place(cell, ring.cell, 0, 0)
     circuit.include(ring.circuit, "ptap", {"vss": "vss", "sub": "sub"})

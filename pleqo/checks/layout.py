@@ -15,6 +15,9 @@ SUPPLY = {"ptap": "vss", "ntap": "vdd"}
 TAP_FOR = {"nmos": "ptap", "pmos": "ntap"}
 METALS = ("Metal1", "Metal2", "Metal3")
 VIAS = ("Via1", "Via2")
+# space beside wide lines, by the kit's rule names
+WIDE_RULES = (("Metal1", "M1_e"), ("Metal1", "M1_f"),
+              *((f"Metal{n}", f"Mn_{kind}") for n in range(2, 6) for kind in "ef"))
 
 
 class LayoutCheckError(ValueError):
@@ -86,6 +89,7 @@ class Result:
     mirrors: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     faults: list = field(default_factory=list)
+    spaced: list = field(default_factory=list)
 
     @property
     def worst(self):
@@ -565,6 +569,31 @@ def check_rings(result, extraction, islands):
     result.rings = [ring for ring in rings if ring.closed]
 
 
+def dbu(value):
+    return int(round(value / tech.DBU))
+
+
+def check_wide_space(result, layout, top):
+    """Space beside lines wider than each rule's width over a run longer than its length."""
+    for name, rule in WIDE_RULES:
+        label = rule.replace("_", ".")
+        space, width, run = (tech.rule(key) for key in (rule, f"{rule}_w", f"{rule}_cr"))
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+        half = dbu(width / 2)
+        wide = metal.sized(-half).sized(half)
+        # shielded, as the kit's deck runs it, this passed two 0.4 um Metal1 bars 0.2 um apart
+        pairs = metal.separation_check(wide, dbu(space), False, db.Metrics.Euclidian, None, dbu(run) + 1, None,
+                                       False)
+        found = {}
+        for pair in pairs.each():
+            found.setdefault((pair.bbox().left, pair.bbox().bottom, pair.bbox().right, pair.bbox().top), pair)
+        for key in sorted(found):
+            result.fail(top.name, point(found[key].bbox()),
+                        f"{label}: {name} {um(found[key].distance()):.3f} um beside a line wider than {width} um "
+                        f"over more than {run} um, {space} um required")
+        result.spaced.append((label, name))
+
+
 def check(path):
     """Quads, mirrors, dummies and guard rings of the one top cell of the layout at path."""
     layout, top = read(path)
@@ -589,6 +618,7 @@ def check(path):
     if stray:
         result.fail(top.name, point(stray[0].box), f"{len(stray)} dummies outside any quad cell")
     check_rings(result, extraction, islands)
+    check_wide_space(result, layout, top)
 
     # a layout without transistors or rings would otherwise pass with nothing read
     if not any(island.gates for island in islands) and not result.rings:
@@ -610,6 +640,15 @@ def report(result):
         counted = ", ".join(f"{count} {kind}" for kind, count in sorted(ring.gates.items())) or "no"
         lines.append(f"{result.cell}: ring {ring.kind} on {ring.net} at {point(ring.box)} um "
                      f"around {counted} gates")
+    if result.spaced:
+        rules = {}
+        for label, metal in result.spaced:
+            rules.setdefault(metal, []).append(label)
+        metals = {}
+        for metal, labels in rules.items():
+            metals.setdefault(", ".join(labels), []).append(metal)
+        checked = "; ".join(f"{labels} on {', '.join(names)}" for labels, names in metals.items())
+        lines.append(f"{result.cell}: space beside wide lines, {checked}")
     worst = result.worst
     if worst is not None:
         lines.append(f"{result.cell}: worst centroid offset {worst.offset:.4f} um in {worst.cell}")
@@ -628,7 +667,7 @@ def complaints(result):
 
 def main(argv=None):
     parser = cli.Parser(prog="python3 -m pleqo.checks.layout",
-                        description="centroids, dummies and guard rings of built layouts")
+                        description="centroids, dummies, guard rings and space beside wide lines of built layouts")
     parser.add_argument("layouts", nargs="+", help="GDS files, one top cell each")
     args = parser.parse_args(argv)
 

@@ -189,6 +189,16 @@ def build(layout, spec):
     return Quad(spec, cell, circuit, width, height, tracks, centroids(units), units)
 
 
+def join(cell, below, above, x, y_below, y_above):
+    """Metal1 across the gap between the bars of two quads placed at x, one above the other."""
+    # two bars wider than 0.3 um need 0.22 um between them over more than 1 um (M1.e)
+    if below.spec.tie != above.spec.tie:
+        raise ValueError(f"{below.spec.name} and {above.spec.name} tie their dummies to different nets")
+    if y_above < y_below + below.height:
+        raise ValueError(f"{above.spec.name} overlaps {below.spec.name}")
+    draw.box(cell, "Metal1", x, y_below + below.height - BAR, x + min(below.width, above.width), y_above + BAR)
+
+
 def centroids(units):
     """Centroid of each device, keyed by (unit name, gate index), from the placed units."""
     points = {}

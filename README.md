@@ -30,7 +30,7 @@ The library is also run directly:
 | Command | Result |
 | --- | --- |
 | `python3 -m pleqo build --out DIR` | DIR/gds/CELL.gds, DIR/spice/CELL.spice and DIR/cdl/CELL.cdl for gm_cell, gm_doublet, bias, dump_holder, subtractor and reset, and the size of each cell |
-| `python3 -m pleqo.checks.layout GDS...` | The layout check: each quad's and mirror's centroids and dummies and each device group's guard ring, read from the GDS |
+| `python3 -m pleqo.checks.layout GDS...` | The layout check: each quad's and mirror's centroids and dummies, each device group's guard ring and the space beside wide metal lines, read from the GDS |
 | `python3 -m pleqo.study` | The study of the voltage-controlled degeneration: both arrangements, sweeps of L over length pairs at the five process corners, Monte Carlo of offset and gain, the chosen sizes, vc tolerance and the split of gate area, printed as RST tables (4.9 minutes on 2 cores for revision c815324) |
 | `python3 -m pleqo.study doublet` | The doublet's study of linearization forms |
 | `python3 -m pleqo.sizing` | The row's sizing figures: G_m target, n and effective L from the kit's devices, the G_m equation against simulation, time constants, offset and gain sigma against Monte Carlo, and the bias reference's sigma and a tail's sigma against its set value with their own Monte Carlo |
