@@ -202,6 +202,6 @@ A missing file, a folder, a garbled file, a layout without cells, an empty layou
 
 The off_centroid fault of signoff/column8.toml (tests/faults/off_centroid.patch) places the upper row of gm_cell's pair quad as A B instead of B A and leaves out the dummy above its right unit. signoff's faults check applies it to a copy, runs ``make all`` and ``make check-layout``, and requires the command to fail and print "off-centroid". It passed in ``signoff run signoff/column8.toml --only faults`` on revision 8d30ac7.
 
-The unjoined_bars fault (tests/faults/unjoined_bars.patch) makes ``quad.join`` return before it draws, so the bars of stacked quads in gm_cell and gm_doublet stay 0.2 um apart. signoff's faults check runs ``make all`` and ``make check-layout`` on a patched copy and requires the command to fail and print "M1.e".
+The unjoined_bars fault (tests/faults/unjoined_bars.patch) makes ``quad.join`` return before it draws, so the bars of stacked quads in gm_cell and gm_doublet stay 0.2 um apart. signoff's faults check runs ``make all`` and ``make check-layout`` on a patched copy and requires the command to fail and print "M1.e: Metal1", which only a fault line holds.
 
 The check does not judge a quad whose units are mirrored (it counts a mirrored unit as another device), groups nested deeper than one cell below the top, TopMetal1 and TopMetal2, or the other spacing rules of the kit, which signoff's DRC covers.

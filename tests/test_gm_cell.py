@@ -6,6 +6,7 @@ import pytest
 
 from pleqo import draw, pdk, sizing, tech
 from pleqo.cells import gm_cell
+from pleqo.checks import layout as check
 from pleqo.primitives import guard, quad
 
 
@@ -50,6 +51,16 @@ def abutted_drc(built, folder, kit_drc, overlap=0.0):
 
 def test_rows_abut_on_their_outlines(built, tmp_path, kit_drc):
     assert abutted_drc(built, tmp_path, kit_drc) == set()
+
+
+def test_rows_abut_with_space_beside_wide_lines(built):
+    layout = built.layout
+    top = layout.create_cell("abutted_wide")
+    for x, y in [(0, 0), (built.width, 0), (0, built.height), (built.width, built.height)]:
+        top.insert(db.DCellInstArray(built.cell.cell_index(), db.DTrans(x, y)))
+    result = check.Result(top.name)
+    check.check_wide_space(result, layout, top)
+    assert result.faults == [] and len(result.spaced) == 10
 
 
 def test_rings_abutted_without_the_halo_break_the_rules(built, tmp_path, kit_drc):

@@ -595,7 +595,7 @@ def check_wide_space(result, layout, top):
 
 
 def check(path):
-    """Quads, mirrors, dummies and guard rings of the one top cell of the layout at path."""
+    """Quads, mirrors, dummies, guard rings and the space beside wide lines of the one top cell at path."""
     layout, top = read(path)
     extraction = Extraction(layout, top)
     islands = extraction.islands()

@@ -46,7 +46,7 @@ The library is also run directly:
 
 --out is required. The views are drawn and written into a hidden folder inside DIR, on DIR's own file system, and moved into place only when every one of them is written, so DIR holds either all new views or the old ones. Other files in DIR are left alone, and builds into different folders can run at the same time, also where they share a parent folder that does not exist yet. Every command checks its arguments, and the kit and ngspice where it needs them, before it draws or simulates anything, and a failure ends with one line that names the cause and a non-zero exit status.
 
-The printed size is the bounding box of everything drawn, as signoff measures it, and is also the cell's outline, and the count is that of the transistors, dummies included and tap rings left out. The outline starts at the origin and spans whole steps of the 0.1 um placement grid, where a prBoundary box over the outline rounds it up, and tests/test_primitives.py holds every built cell to it. In a row cell the outline lies 0.15 um outside the ptap ring, and pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the pSD. tests/test_gm_cell.py runs the kit's KLayout DRC (tables activ, cont, metal1, metaln, psd, nwell and nbulay) on four gm_cells placed edge to edge, and on the same four with their halos overlapped, which must break M1.b.
+The printed size is the bounding box of everything drawn, as signoff measures it, and is also the cell's outline, and the count is that of the transistors, dummies included and tap rings left out. The outline starts at the origin and spans whole steps of the 0.1 um placement grid, where a prBoundary box over the outline rounds it up, and tests/test_primitives.py holds every built cell to it. In a row cell the outline lies 0.15 um outside the ptap ring, and pSD fills that halo, so rows placed edge to edge keep their rings 0.3 um apart (Act.b) and share the pSD. tests/test_gm_cell.py runs the kit's KLayout DRC (tables activ, cont, metal1, metaln, psd, nwell and nbulay) on four gm_cells placed edge to edge, and on the same four with their halos overlapped, which must break M1.b. The same test holds the four placed edge to edge to the layout check's space beside wide lines (doc/layout_check.rst).
 
 The SPICE netlist is the one simulated and compared by signoff's LVS, with ptap1 and ntap1 written as wires. The CDL netlist is for the kit's KLayout LVS deck, which extracts every ptap1 and ntap1 as a device.
 
