@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .. import cli, tech
+from .. import cli, draw, tech
 
 # a symmetric quad drawn on the grid gives equal centroids exactly, and one unit moved by one
 # grid step puts them half a step apart
@@ -569,21 +569,17 @@ def check_rings(result, extraction, islands):
     result.rings = [ring for ring in rings if ring.closed]
 
 
-def dbu(value):
-    return int(round(value / tech.DBU))
-
-
 def check_wide_space(result, layout, top):
     """Space beside lines wider than each rule's width over a run longer than its length."""
     for name, rule in WIDE_RULES:
         label = rule.replace("_", ".")
         space, width, run = (tech.rule(key) for key in (rule, f"{rule}_w", f"{rule}_cr"))
         metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
-        half = dbu(width / 2)
+        half = draw.dbu(width / 2)
         wide = metal.sized(-half).sized(half)
         # shielded, as the kit's deck runs it, this passed two 0.4 um Metal1 bars 0.2 um apart
-        pairs = metal.separation_check(wide, dbu(space), False, db.Metrics.Euclidian, None, dbu(run) + 1, None,
-                                       False)
+        pairs = metal.separation_check(wide, draw.dbu(space), False, db.Metrics.Euclidian, None, draw.dbu(run) + 1,
+                                       None, False)
         found = {}
         for pair in pairs.each():
             found.setdefault((pair.bbox().left, pair.bbox().bottom, pair.bbox().right, pair.bbox().top), pair)
