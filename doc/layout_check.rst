@@ -1,7 +1,7 @@
 Layout check
 ============
 
-Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It also checks the space beside wide metal lines, where the kit's DRC deck passed a layout that breaks the rule (Space beside wide lines, below). It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet, bias, dump_holder, subtractor and reset), and ``make test`` runs it before the unit tests.
+Extraction cannot tell a common-centroid quad from one whose units have moved, and it does not notice a missing dummy or a guard ring that is open, so ``pleqo.checks.layout`` reads these from the built GDS. It also checks the space beside wide metal lines, which the kit's DRC deck does not see in every case (Space beside wide lines, below). It never uses the generator's own records of what it drew. ``make check-layout`` runs it on every built cell (gm_cell, gm_doublet, bias, dump_holder, subtractor and reset), and ``make test`` runs it before the unit tests.
 
 .. code-block:: text
 
@@ -67,7 +67,7 @@ A tap island with a hole is a closed ring. Each gate belongs to the innermost cl
 Space beside wide lines
 -----------------------
 
-The kit's deck writes M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its parts wider than the rule's width, over a projection longer than the rule's run, and runs it shielded. Shielded, it passed the two 0.4 um Metal1 bars 0.2 um apart over 17 um to 23 um that gm_cell and gm_doublet had between stacked quads, where M1.e asks for 0.22 um, and signoff's DRC, which runs that deck, passed them too. The check runs the same separation unshielded on Metal1 to Metal5, with the space, width and run of the kit's tech file:
+The kit's deck writes M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its parts wider than the rule's width, over a projection longer than the rule's run, and runs it shielded, which passes two 0.4 um Metal1 bars 0.2 um apart over 17 um where M1.e asks for 0.22 um; signoff's DRC runs that deck. The check runs the same separation unshielded on Metal1 to Metal5, with the space, width and run of the kit's tech file:
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +202,6 @@ A missing file, a folder, a garbled file, a layout without cells, an empty layou
 
 The off_centroid fault of signoff/column8.toml (tests/faults/off_centroid.patch) places the upper row of gm_cell's pair quad as A B instead of B A and leaves out the dummy above its right unit. signoff's faults check applies it to a copy, runs ``make all`` and ``make check-layout``, and requires the command to fail and print "off-centroid". It passed in ``signoff run signoff/column8.toml --only faults`` on revision 8d30ac7.
 
-The unjoined_bars fault (tests/faults/unjoined_bars.patch) makes ``quad.join`` return before it draws, so the bars of stacked quads in gm_cell and gm_doublet stay 0.2 um apart. signoff's faults check runs ``make all`` and ``make check-layout`` on a patched copy and requires the command to fail and print "M1.e: Metal1", which only a fault line holds.
+The unjoined_bars fault (tests/faults/unjoined_bars.patch) makes ``quad.join`` return before it draws, so the bars of stacked quads in gm_cell and gm_doublet stay 0.2 um apart. signoff's faults check runs ``make all`` and ``make check-layout`` on a patched copy and requires the command to fail and print "M1.e: Metal1", which only a fault line holds. It passed in the faults check of ``.ci/run`` on a clean clone of revision 53a7c38, with the other five faults.
 
 The check does not judge a quad whose units are mirrored (it counts a mirrored unit as another device), groups nested deeper than one cell below the top, TopMetal1 and TopMetal2, or the other spacing rules of the kit, which signoff's DRC covers.

@@ -577,7 +577,7 @@ def check_wide_space(result, layout, top):
         metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
         half = draw.dbu(width / 2)
         wide = metal.sized(-half).sized(half)
-        # shielded, as the kit's deck runs it, this passed two 0.4 um Metal1 bars 0.2 um apart
+        # shielded, as the kit's deck runs it, two 0.4 um Metal1 bars 0.2 um apart pass
         pairs = metal.separation_check(wide, draw.dbu(space), False, db.Metrics.Euclidian, None, draw.dbu(run) + 1,
                                        None, False)
         found = {}
