@@ -726,7 +726,7 @@ def test_dummy_groups_in_built_cells(views, name):
 
 
 def bars(metal, low, high, gap, run, shift=0.0):
-    """Two bars run um long, low and high um wide and gap um apart, left of the cell; the upper one moved right by shift."""
+    """Two bars run um long, low and high um wide and gap um apart left of the cell, the upper one shift um right."""
     def edit(layout):
         shapes = layout.top_cell().shapes(layout.layer(*tech.layer(metal)))
         shapes.insert(db.DBox(-40, 0, -40 + run, low))
@@ -789,5 +789,5 @@ def test_stacked_quads_unjoined(tmp_path, monkeypatch, name, cell, ys):
 def test_built_cells_keep_space_beside_wide_lines(views, name):
     result = check.check(str(views[name]))
     assert wide_faults(result) == []
-    assert f"{name}: space beside wide lines, M1.e, M1.f on Metal1; Mn.e, Mn.f on Metal2, Metal3, Metal4, Metal5" \
-        in check.report(result)
+    assert (f"{name}: space beside wide lines, M1.e on Metal1; M1.f on Metal1; Mn.e on Metal2, Metal3, Metal4, "
+            f"Metal5; Mn.f on Metal2, Metal3, Metal4, Metal5") in check.report(result)

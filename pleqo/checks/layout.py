@@ -637,13 +637,10 @@ def report(result):
         lines.append(f"{result.cell}: ring {ring.kind} on {ring.net} at {point(ring.box)} um "
                      f"around {counted} gates")
     if result.spaced:
-        rules = {}
-        for label, metal in result.spaced:
-            rules.setdefault(metal, []).append(label)
         metals = {}
-        for metal, labels in rules.items():
-            metals.setdefault(", ".join(labels), []).append(metal)
-        checked = "; ".join(f"{labels} on {', '.join(names)}" for labels, names in metals.items())
+        for label, metal in result.spaced:
+            metals.setdefault(label, []).append(metal)
+        checked = "; ".join(f"{label} on {', '.join(names)}" for label, names in metals.items())
         lines.append(f"{result.cell}: space beside wide lines, {checked}")
     worst = result.worst
     if worst is not None:
